@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# benches.py: one post step per sign-off bench
+# ------------------------------------------------------------------------------
+
+from contextlib import contextmanager
+
+import numpy as np
+
+from . import MeasureError, figure
+from .files import COMPLEX, PASSES, REAL, read_phases, read_state, read_table
+from .line import line_mv
+from .loop import loop_gain, phase_margin
+from .psrr import PSRR_POINTS, at_frequency, psrr_db
+from .settle import settle_time, within_band
+from .state import state_line, state_problems
+from .supply import supply_current, window_state
+from .tc import tc_ppm, vref_error_pct
+from .testmode import mux_error, phase_means, pin_error_mv, vref_shift_mv
+from .window import last_periods, window_mean
+
+TRANSIENT     = (REAL, REAL, REAL, REAL)
+TESTMODE      = (REAL, REAL, REAL, REAL, REAL, REAL, REAL)
+TESTMODE_NAME = ("vref", "vreg", "isupply", "vtest", "vbe", "vptat")
+AC_PAIR       = (REAL, COMPLEX, COMPLEX)
+SWEEP         = (REAL, REAL)
+
+LOOP_SETTINGS = ("normal", "pin")
+RAMPS         = (("startup_1.txt", "ramp to 3.0 V"), ("startup_2.txt", "ramp to the corner VDD"))
+
+SETTLED_PERIODS = 2
+IDLE_PERIODS    = 10
+
+
+@contextmanager
+def about(label):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{label}: {error}") from None
+
+
+def operating_point(folder):
+    state = read_state(folder / "state.txt")
+    problems = state_problems(state["vreg"], state["vref"], state["ivdd"])
+    return state, problems
+
+
+# ------------------------------------------------------------------------------
+# dc
+# ------------------------------------------------------------------------------
+
+def dc(folder):
+    state, problems = operating_point(folder)
+    if problems:
+        return [state_line(problems)]
+
+    temp_path = folder / "dc_temp.txt"
+    temp, vref_temp = read_table(temp_path, SWEEP)
+    _, vref_line = read_table(folder / "dc_line.txt", SWEEP)
+    with about(temp_path):
+        tc = tc_ppm(temp, vref_temp)
+
+    return [figure("vref", state["vref"]),
+            figure("vref_error_pct", vref_error_pct(vref_temp)),
+            figure("tc_ppm", tc),
+            figure("line_mv", line_mv(vref_line))]
+
+
+# ------------------------------------------------------------------------------
+# psrr
+# ------------------------------------------------------------------------------
+
+def psrr(folder):
+    _, problems = operating_point(folder)
+    if problems:
+        return [state_line(problems)]
+
+    path = folder / "psrr_ac.txt"
+    freq, vref, vsupply = read_table(path, AC_PAIR, order="increasing")
+    rejection = psrr_db(vref, vsupply)
+    with about(path):
+        return [figure(name, at_frequency(freq, rejection, target)) for name, target in PSRR_POINTS]
+
+
+# ------------------------------------------------------------------------------
+# loop_core, loop_vreg
+# ------------------------------------------------------------------------------
+
+def loop(folder):
+    _, problems = operating_point(folder)
+    if problems:
+        return [state_line(problems)]
+
+    lines = []
+    for setting in LOOP_SETTINGS:
+        voltage_path = folder / f"loop_{setting}_v.txt"
+        current_path = folder / f"loop_{setting}_i.txt"
+        freq, v_driver, v_load = read_table(voltage_path, AC_PAIR, order="increasing")
+        current_freq, i_meas, i_inj = read_table(current_path, AC_PAIR, order="increasing")
+        if current_freq.shape != freq.shape or not np.allclose(current_freq, freq, rtol=1e-6, atol=0):
+            raise MeasureError(f"{current_path}: frequency grid differs from {voltage_path}")
+
+        with about(f"{voltage_path} with {current_path.name}"), np.errstate(all="ignore"):
+            gain = loop_gain(v_driver, v_load, i_meas, i_inj)
+            if not np.all(np.isfinite(gain)):
+                bad = freq[~np.isfinite(gain)][0]
+                raise MeasureError(f"loop gain is not finite at {bad:.6g} Hz (a zero probe signal)")
+            lines.append(figure("pm_deg", phase_margin(freq, gain)))
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# startup
+# ------------------------------------------------------------------------------
+
+def startup(folder):
+    lines, failed = [], False
+    for name, label in RAMPS:
+        path = folder / name
+        time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
+        with about(path):
+            start, end = last_periods(time, SETTLED_PERIODS)
+
+        problems = state_problems(*window_state(time, vref, vreg, current, start, end))
+        if problems:
+            lines.append(state_line(problems, f"{label}, {name}"))
+            failed = True
+            continue
+
+        final = window_mean(time, vref, start, end)
+        if not within_band(time, vref, final, start, end):
+            lines.append(f"startup: VREF did not settle ({label}, {name})")
+            failed = True
+            continue
+        lines.append(figure("settle_us", settle_time(time, vref, final) * 1e6))
+
+    # One ramp's figure alone would let the row pass on the other ramp
+    if failed:
+        return [line for line in lines if not line.startswith("settle_us")]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# idle
+# ------------------------------------------------------------------------------
+
+def idle(folder):
+    path = folder / "idle.txt"
+    time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
+    with about(path):
+        start, end = last_periods(time, IDLE_PERIODS)
+
+    problems = state_problems(*window_state(time, vref, vreg, current, start, end))
+    if problems:
+        return [state_line(problems)]
+    return [figure("ivdd_ua", supply_current(time, current, start, end) * 1e6)]
+
+
+# ------------------------------------------------------------------------------
+# testmode
+# ------------------------------------------------------------------------------
+
+def testmode(folder):
+    phases_path = folder / "phases.txt"
+    phases = read_phases(phases_path)
+
+    passes = []
+    for pass_name in PASSES:
+        own = [phase for phase in phases if phase.pass_name == pass_name]
+        if not own:
+            raise MeasureError(f"{phases_path}: no phase for pass {pass_name}")
+        path = folder / f"testmode_{pass_name}.txt"
+        time, *columns = read_table(path, TESTMODE, order="nondecreasing")
+        signals = dict(zip(TESTMODE_NAME, columns))
+        with about(path):
+            passes.append([(phase, phase_means(time, signals, phase)) for phase in own])
+
+    # state on each pass's first phase
+    lines = []
+    for measured in passes:
+        first, means = measured[0]
+        problems = state_problems(means["vreg"], means["vref"], abs(means["isupply"]))
+        if problems:
+            lines.append(state_line(problems, f"pass {first.pass_name}, phase {first.name}"))
+    if lines:
+        return lines
+
+    # mux on every phase
+    with about(phases_path):
+        lines = [figure("pin_error_mv", pin_error_mv(passes))]
+    errors = [error for measured in passes for phase, means in measured
+              if (error := mux_error(phase, means))]
+    if errors:
+        return lines + errors
+
+    with about(phases_path):
+        return lines + [figure("vref_shift_mv", vref_shift_mv(passes))]
+
+
+BENCHES = {
+    "dc":        dc,
+    "psrr":      psrr,
+    "loop_core": loop,
+    "loop_vreg": loop,
+    "startup":   startup,
+    "idle":      idle,
+    "testmode":  testmode,
+}
