@@ -1,0 +1,114 @@
+Design failures
+===============
+
+Each failure met while building the first cut is listed with its cause and
+fix. Figures come from schematic simulations with the SKY130 models in ngspice.
+
+1. Devices longer than 20 um
+----------------------------
+
+A 10/40 NMOS load stopped ngspice with "could not find a valid modelname".
+The g5v0d10v5 models end at L = 20.2 um. Long loads are drawn as two 20 um
+devices in series.
+
+2. Core bias branch could not start
+-----------------------------------
+
+The first core cascoded its bias branch from pcas, and pcas was generated
+from the current of that same branch. With no current the cascode sat at its
+threshold and the branch stayed off, so the mirror cascodes had no gate
+voltage and VREF stayed at 0 V. The bias branch now feeds its NMOS diode
+directly. Its accuracy does not matter, because it only sets pcas and the OTA
+tail.
+
+3. Cascode bias diode too narrow
+--------------------------------
+
+A 2/20 diode for pcas gave a VSG 0.8 V above the unit's threshold, twice the
+intended 2 Vov, and squeezed the branch C cascode at ff, 125 C. It is 4/20.
+
+4. Start-up sensed its own pull on pgate
+----------------------------------------
+
+The first start-up pulled pgate low and released when a copy taken from
+pgate conducted. It saw its own pull, released at once, and left the core in
+the zero-current state with VREG at 1.9 V (tt, ramp to 3.0 V). The start-up
+now charges ngate instead, so the pgate copy carries only current that the
+core's own loop lets through.
+
+5. VBE in the detector's source
+-------------------------------
+
+A PNP placed under the VREG-sense transistor to add a VBE to the threshold
+raised the source of the current detector as well. Its VGS fell to 0.72 V,
+below threshold, and the start-up never released. The VREG condition is now a
+series device above the detector.
+
+6. Limit cycle after a fast ramp to 5.5 V
+-----------------------------------------
+
+With ngate charged at up to 30 uA from VDD, ngate overshot to 1.7 V at ff,
+-40 C. The core current and the feed (14 copies of it) jumped, VREG rose
+faster than pgate could follow, and the feed grew further. VREG then swung
+between 2.3 and 5.4 V for the whole 120 us run. Both loops were stable in
+small signal there (59 and 64 degrees). The injection is now weaker (L = 10)
+and a 4 pF capacitor from pgate to VREG makes pgate follow fast VREG steps.
+
+7. Injection taken from VREG
+----------------------------
+
+Charging ngate from VREG instead of VDD stopped the overshoot but left every
+corner in a false state with VREG near 1.1 V. The injection was too weak to
+lift the core while VREG was low. It was returned to VDD.
+
+8. Release before the feed bias could conduct
+---------------------------------------------
+
+The feed bias in the pre-regulator is a diode stack that needs VREG near
+1.9 V. The start-up released once VREG passed one NMOS threshold, and its
+NMOS follower could not lift VREG above VDD less a threshold with body
+effect. VREF settled at 0.44 to 0.98 V at every corner. Release now also needs
+VREG/2 above an NMOS threshold, and VREG is fed by a PMOS from VDD while the
+start-up is engaged.
+
+9. False operating points with the start-up in place
+----------------------------------------------------
+
+With the start-up's comparator in the circuit, Newton failed from time to
+time and ngspice's gmin stepping then stopped on points that were no
+solution. At tt the dc bench read VREF = 1.1894 V at 125 C against 1.1960 V
+from a fresh start, and a 1 C sweep jumped to VREF = 1.42 V, so the first TC
+figure was 55.7 ppm/C. Started from every node voltage of such a point, Newton
+went straight to the working state. Removing the start-up's actions removed
+every failure. The benches now take the operating point from a 200 us
+power-up transient (ngspice optran), and the TC at tt is 22.5 ppm/C.
+
+10. VBE select from a pin at 0 V
+--------------------------------
+
+Selecting VBE with the pin precharged to 0 V shares the pin's 20 pF with node
+A, which falls to 30 mV. The core OTA then cuts the core current, and at ss,
+-40 C the core took about 65 us to recover with the start-up half engaged.
+The testmode bench held each select for only 54 us and read a VREF shift of
+354 mV. The selects are now held 144 us, and the shift is under 0.1 mV at
+every corner. The recovery time itself is a property of the circuit and is
+listed in the datasheet's test-mode section once that exists.
+
+11. Test mux power-up
+---------------------
+
+In a 10 us VDD ramp the filtered well rail trailed VDD, so a node above it
+turned its PMOS gate on and the pin rose to about 1 V at ss_cold. A PMOS
+bypass now shorts the filter until a slow stack releases it. Below one
+threshold of VDD neither the shifter's load nor its inverter can hold the
+select off, so small capacitors to VDD carry those nodes up during a ramp.
+
+12. Feed bias of the pre-regulator
+----------------------------------
+
+An uncascoded sink under the feed's mirror diode let VDD ripple through its
+output conductance, and the feed copies that current 13 times into VREG. The
+PSRR of VREG at 100 kHz stayed near 35 dB until the sink was cascoded. A
+cascode gate taken from a stack of diodes then left the core current copy no
+headroom at ss, -40 C, and a short cascode at 5.5 V and 125 C passed ripple
+through its substrate current. The sink cascode's gate is now VREG.

@@ -1,0 +1,111 @@
+# nanbgr
+
+nanbgr is a 1.200 V bandgap reference hard macro for SKY130. It is built only
+from g5v0d10v5 MOS devices, pnp_05v5 bipolars and res_high_po resistors, and
+runs from a 3.0 to 5.5 V rail shared with switching logic, over -40 to 125 C.
+
+The core never sees VDD. A cascoded PMOS feed supplies an internal rail
+VREG = 2 x VREF = 2.4 V, and a shunt loop holds it. The PTAT core, its OTA and
+the shunt OTA run from VREG, so supply ripple reaches the core only through the
+feed's output impedance and is then rejected again by the core. A test mux
+puts VREF, VREG, the VBE of Q0 or the PTAT node on a tester pin.
+
+## 1. Block diagram
+
+```
+ VDD o--+-------------------+-----------------------------------+
+        |                   |                                   |
+    [startup]--feeds------>[prereg: cascoded feed from pgate]  [testmux: 4 gates, 4 shifters]
+        |  charges ngate    |                                   |     ^ tsel[3:0] (VDDL)
+        |          VREG o---+--[shunt NMOS]<-sgate-[shunt_ota]  +--o VTEST
+        |                   |     Cc VREG to sgate    (+) vtap = VREG/2
+        |                   |                         (-) VREF
+        +--senses pgate--> [core: Q0 | R2 + 8 x Q1 | R3 + Q2, R4, R5 | R_ptat]--o VREF
+                             OTA(A, B) -> ota_out = ngate -> level shift -> pgate
+```
+
+## 2. Ports
+
+The macro has these ports.
+
+| Port        | Type          | Range             | Use                                          |
+|-------------|---------------|-------------------|----------------------------------------------|
+| VDD         | supply        | 3.0 to 5.5 V      | main rail                                    |
+| VSS         | ground        | 0 V               | PNP collectors and all returns               |
+| VDDL        | supply        | 0, 1.62 to 1.98 V | logic rail for the select inputs, may be absent |
+| VREF        | analog output | 1.200 V           | 2 pF load, no DC current                     |
+| VTEST       | analog output | 0 to VDD          | test pin, 20 pF tester load                  |
+| tsel0..3    | digital input | VDDL levels       | one-hot: VREF, VREG, VBE of Q0, VPTAT; all low is off |
+
+The blocks are leaf subcircuits in spice/, one a file, wired by
+spice/nanbgr.spice. nanbgr_split is the same top level with both loops split
+at their probe points (ota_out to ngate, sgate_ota to sgate) for the loop
+benches.
+
+| Block                | File                               | Contents                                            |
+|----------------------|------------------------------------|-----------------------------------------------------|
+| nanbgr_core          | nanbgr_core.spice                  | PNPs, R2 to R_ptat, cascoded mirrors, level shift, bias |
+| nanbgr_core_ota      | nanbgr_core_ota.spice              | PMOS-input five-transistor OTA                      |
+| nanbgr_prereg        | nanbgr_prereg.spice                | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc |
+| nanbgr_shunt_ota     | nanbgr_shunt_ota.spice             | NMOS-input five-transistor OTA                      |
+| nanbgr_startup       | nanbgr_startup.spice               | charges ngate and feeds VREG until the core conducts |
+| nanbgr_testmux       | nanbgr_testmux.spice               | transmission gates, filtered well rail              |
+| nanbgr_level_shifter | nanbgr_level_shifter.spice         | VDDL-gated select shifter                           |
+
+## 3. Results
+
+The figures below come from the schematic (every block as transistors, with
+estimated wire loads and junction areas) in the run `signoff run
+signoff/nanbgr.toml` that `.ci/run` makes on a clean clone. Worst is the worst
+value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C)
+and ff_hot (5.5 V, 125 C, low R and C), and over both temperature ends where
+a row names them. Nothing is extracted from a layout yet.
+
+| Row               | Limit          | Worst     | Where               | Source    |
+|-------------------|----------------|-----------|---------------------|-----------|
+| vref_typical      | 1.182 to 1.218 V | 1.2004 V | tt                  | schematic |
+| vref_accuracy     | at most 3 %    | 0.34 %    | ff_hot              | schematic |
+| tc                | at most 60 ppm/C | 22.7 ppm/C | ss_cold          | schematic |
+| line_regulation   | at most 2 mV   | 0.053 mV  | ff_hot              | schematic |
+| vref_sigma        | at most 12 mV  | 10.3 mV   | tt, 30 samples      | schematic |
+| tc_mismatch (stretch) | at most 80 ppm/C | 30.2 ppm/C | tt, sample 4   | schematic |
+| psrr_100hz        | at least 60 dB | 117.9 dB  | ff_hot              | schematic |
+| psrr_100khz       | at least 35 dB | 85.7 dB   | ff_hot              | schematic |
+| psrr_1mhz (stretch) | at least 30 dB | 56.1 dB | ss_cold             | schematic |
+| startup_time      | at most 50 us  | 41.4 us   | ss_cold, -40 C      | schematic |
+| core_phase_margin | at least 45 deg | 60.8 deg | ff_hot, -40 C       | schematic |
+| vreg_phase_margin | at least 45 deg | 58.3 deg | ff_hot, -40 C       | schematic |
+| supply_current    | at most 60 uA  | 31.5 uA   | tt, 5.0 V           | schematic |
+| testmode_shift    | at most 1 mV   | 0.059 mV  | ff_hot              | schematic |
+| testmode_pin      | at most 5 mV   | 0.0003 mV | ff_hot              | schematic |
+
+model_agreement, the logic rows and the flow rows are not measured, because
+the Verilog-A model and the test-mode controller are not built yet. They stand
+in signoff/pending with the drawn core, whose extracted PSRR and TC the
+specification also binds.
+
+## 4. Use
+
+The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with
+numpy and pytest, and the sign-off tool `signoff`. On a fresh machine, from a
+clone:
+
+    make results    # every sign-off bench at tt on the schematic, then the results table
+    make test       # the measurement code's tests
+
+`make signoff` runs `signoff run signoff/nanbgr.toml`, which runs every bench
+at every corner, the mismatch samples and the planted fault. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending, which holds every row not yet met
+and every part not yet built.
+
+Block benches live in benches/block and run outside sign-off, one corner or
+crossing at a time:
+
+    make block DECK=benches/block/prereg.sp CORNER=ss_cold
+    make crossings
+
+## 5. Documents
+
+- doc/design_review.rst: the review findings, their fixes and the runs that cover them.
+- doc/failures.rst: the design failures met so far, with cause and fix.
