@@ -1,8 +1,8 @@
 Design review
 =============
 
-The findings DR1 to DR13 come from the design review held on the
-architecture before any design work. Two further cases, R1 and R2, came from
+The findings DR1 to DR13 come from the design review of the architecture,
+made before any design work. Two further cases, R1 and R2, came from
 a second reading of the architecture. Each finding is listed with its failing
 case, its severity, the fix built into the circuit or the reason for none, and
 the bench or run that covers it. Figures are from the

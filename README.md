@@ -109,3 +109,4 @@ crossing at a time:
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
+- doc/core.rst: operating point, mismatch budget and loop compensation of the core.
