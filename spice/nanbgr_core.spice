@@ -35,12 +35,23 @@ XMLS2 ls1   ngate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 
 XMLS3 pgate ngate ls3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21 $ second finger, 2 uA in all
 XMLS4 ls3   ngate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21 $ lower half of XMLS3
 
-* pgate follows fast VREG steps through XCPG, so the mirror and the feed copy
+* pgate follows fast VREG steps through the XCPG units, so the mirror and the feed copy
 * taken from pgate do not jump with VREG.
-XCPG pgate VREG sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, against the 10 pF of unit gates
+XCPG1 pgate VREG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ 4 pF in four units, the MIM generator stops at 30 um
+XCPG2 pgate VREG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ XCPG unit
+XCPG3 pgate VREG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ XCPG unit
+XCPG4 pgate VREG sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ XCPG unit
 
 * Dominant pole of the core loop
-XCNG ngate VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 13 pF: crossover near 50 kHz, well below the pgate pole
+XCNG1 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ 13 pF in nine units: crossover near 50 kHz, well below the pgate pole
+XCNG2 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG3 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG4 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG5 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG6 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG7 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG8 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
+XCNG9 ngate VSS  sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 $ XCNG unit
 
 * ------------------------------------------------------------------------------
 * Bias: cascode gate and OTA tail
@@ -67,107 +78,132 @@ XQ1G VSS VSS e1  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units around Q0
 XQ1H VSS VSS e1  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units around Q0
 XQ2  VSS VSS e2  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ output PNP, 4 uA
 
-XR2A nb_top r2m  VSS sky130_fd_pr__res_high_po w=1 l=40 $ R2, unit 1 of 2
-XR2B r2m    e1   VSS sky130_fd_pr__res_high_po w=1 l=40 $ R2, unit 2 of 2
+* Every resistor is made of 0.69 um units in one orientation. R2, R3, R4 and
+* R_ptat share the 13.1 um unit and are interleaved in the array, so their
+* ratios hold. R5 is long units of the same width.
 
-XR3A vbg r3a VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3B r3a r3b VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3C r3b r3c VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3D r3c r3d VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3E r3d r3e VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3F r3e r3f VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3G r3f r3g VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3H r3g r3h VSS sky130_fd_pr__res_high_po w=1 l=40 $ R3 unit
-XR3T r3h e2  VSS sky130_fd_pr__res_high_po w=1 l=60 $ R3 remainder, sets the TC
+XR2_1    nb_top  r2_1    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ 6.7 kohm unit, R2 = 4 units for 2 uA
+XR2_2    r2_1    r2_2    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R2 unit
+XR2_3    r2_2    r2_3    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R2 unit
+XR2_4    r2_3    e1      VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R2 unit
 
-XR4  vbg vref VSS sky130_fd_pr__res_high_po w=1 l=8 $ trim segment
-XR5A vref r5a VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5, about 40 (R3 + R4) in all
-XR5B r5a  r5b VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
-XR5C r5b  r5c VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
-XR5D r5c  r5d VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
-XR5E r5d  r5e VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
-XR5F r5e  r5f VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
-XR5G r5f  r5g VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
-XR5H r5g  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=640 $ R5 unit
+XR3_1    vbg     r3_1    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 = 19 units, 2 R3 / R2 = 9.5 sets the TC
+XR3_2    r3_1    r3_2    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_3    r3_2    r3_3    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_4    r3_3    r3_4    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_5    r3_4    r3_5    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_6    r3_5    r3_6    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_7    r3_6    r3_7    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_8    r3_7    r3_8    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_9    r3_8    r3_9    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_10   r3_9    r3_10   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_11   r3_10   r3_11   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_12   r3_11   r3_12   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_13   r3_12   r3_13   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_14   r3_13   r3_14   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_15   r3_14   r3_15   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_16   r3_15   r3_16   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_17   r3_16   r3_17   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_18   r3_17   r3_18   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
+XR3_19   r3_18   e2      VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R3 unit
 
-XRP1 vptat rp1 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit, 10 R2 in 20
-XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP4 rp3 rp4 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP5 rp4 rp5 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP6 rp5 rp6 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP7 rp6 rp7 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP8 rp7 rp8 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRP9 rp8 rp9 VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPA rp9 rpa VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPB rpa rpb VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPC rpb rpc VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPD rpc rpd VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPE rpd rpe VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPF rpe rpf VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPG rpf rpg VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPH rpg rph VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPI rph rpi VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPJ rpi rpj VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
-XRPK rpj VSS VSS sky130_fd_pr__res_high_po w=1 l=40 $ R_ptat unit
+XR4      vbg     vref    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ trim segment, one unit
+
+XR5_1    vref    r5_1    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 = 48 long units, 39 (R3 + R4) for 1.200 V
+XR5_2    r5_1    r5_2    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_3    r5_2    r5_3    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_4    r5_3    r5_4    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_5    r5_4    r5_5    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_6    r5_5    r5_6    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_7    r5_6    r5_7    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_8    r5_7    r5_8    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_9    r5_8    r5_9    VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_10   r5_9    r5_10   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_11   r5_10   r5_11   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_12   r5_11   r5_12   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_13   r5_12   r5_13   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_14   r5_13   r5_14   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_15   r5_14   r5_15   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_16   r5_15   r5_16   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_17   r5_16   r5_17   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_18   r5_17   r5_18   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_19   r5_18   r5_19   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_20   r5_19   r5_20   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_21   r5_20   r5_21   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_22   r5_21   r5_22   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_23   r5_22   r5_23   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_24   r5_23   r5_24   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_25   r5_24   r5_25   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_26   r5_25   r5_26   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_27   r5_26   r5_27   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_28   r5_27   r5_28   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_29   r5_28   r5_29   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_30   r5_29   r5_30   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_31   r5_30   r5_31   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_32   r5_31   r5_32   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_33   r5_32   r5_33   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_34   r5_33   r5_34   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_35   r5_34   r5_35   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_36   r5_35   r5_36   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_37   r5_36   r5_37   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_38   r5_37   r5_38   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_39   r5_38   r5_39   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_40   r5_39   r5_40   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_41   r5_40   r5_41   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_42   r5_41   r5_42   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_43   r5_42   r5_43   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_44   r5_43   r5_44   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_45   r5_44   r5_45   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_46   r5_45   r5_46   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_47   r5_46   r5_47   VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+XR5_48   r5_47   VSS     VSS sky130_fd_pr__res_high_po_0p69 l=231.7 $ R5 unit
+
+XRP_1    vptat   rp_1    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat = 40 units, 10 R2
+XRP_2    rp_1    rp_2    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_3    rp_2    rp_3    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_4    rp_3    rp_4    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_5    rp_4    rp_5    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_6    rp_5    rp_6    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_7    rp_6    rp_7    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_8    rp_7    rp_8    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_9    rp_8    rp_9    VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_10   rp_9    rp_10   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_11   rp_10   rp_11   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_12   rp_11   rp_12   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_13   rp_12   rp_13   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_14   rp_13   rp_14   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_15   rp_14   rp_15   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_16   rp_15   rp_16   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_17   rp_16   rp_17   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_18   rp_17   rp_18   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_19   rp_18   rp_19   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_20   rp_19   rp_20   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_21   rp_20   rp_21   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_22   rp_21   rp_22   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_23   rp_22   rp_23   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_24   rp_23   rp_24   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_25   rp_24   rp_25   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_26   rp_25   rp_26   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_27   rp_26   rp_27   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_28   rp_27   rp_28   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_29   rp_28   rp_29   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_30   rp_29   rp_30   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_31   rp_30   rp_31   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_32   rp_31   rp_32   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_33   rp_32   rp_33   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_34   rp_33   rp_34   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_35   rp_34   rp_35   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_36   rp_35   rp_36   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_37   rp_36   rp_37   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_38   rp_37   rp_38   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_39   rp_38   rp_39   VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+XRP_40   rp_39   VSS     VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
+
 
 * ------------------------------------------------------------------------------
 * Core OTA
 * ------------------------------------------------------------------------------
 
 XOTA VREG VSS vbe nb_top ota_out pbias nanbgr_core_ota
-
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-Cw_sa     sa     VSS 2f
-Cw_sb     sb     VSS 2f
-Cw_sc1    sc1    VSS 2f
-Cw_sc2    sc2    VSS 2f
-Cw_sd     sd     VSS 2f
-Cw_nb_top nb_top VSS 5f
-Cw_e1     e1     VSS 10f
-Cw_e2     e2     VSS 3f
-Cw_vbg    vbg    VSS 5f
-Cw_r2m    r2m    VSS 1f
-Cw_pcas   pcas   VSS 10f
-Cw_pbias  pbias  VSS 5f
-Cw_nbias  nbias  VSS 5f
-Cw_ls1    ls1    VSS 1f
-Cw_ls3    ls3    VSS 1f
-Cw_r3a    r3a    VSS 1f
-Cw_r3b    r3b    VSS 1f
-Cw_r3c    r3c    VSS 1f
-Cw_r3d    r3d    VSS 1f
-Cw_r3e    r3e    VSS 1f
-Cw_r3f    r3f    VSS 1f
-Cw_r3g    r3g    VSS 1f
-Cw_r3h    r3h    VSS 1f
-Cw_r5a    r5a    VSS 1f
-Cw_r5b    r5b    VSS 1f
-Cw_r5c    r5c    VSS 1f
-Cw_r5d    r5d    VSS 1f
-Cw_r5e    r5e    VSS 1f
-Cw_r5f    r5f    VSS 1f
-Cw_r5g    r5g    VSS 1f
-Cw_rp1    rp1    VSS 1f
-Cw_rp2    rp2    VSS 1f
-Cw_rp3    rp3    VSS 1f
-Cw_rp4    rp4    VSS 1f
-Cw_rp5    rp5    VSS 1f
-Cw_rp6    rp6    VSS 1f
-Cw_rp7    rp7    VSS 1f
-Cw_rp8    rp8    VSS 1f
-Cw_rp9    rp9    VSS 1f
-Cw_rpa    rpa    VSS 1f
-Cw_rpb    rpb    VSS 1f
-Cw_rpc    rpc    VSS 1f
-Cw_rpd    rpd    VSS 1f
-Cw_rpe    rpe    VSS 1f
-Cw_rpf    rpf    VSS 1f
-Cw_rpg    rpg    VSS 1f
-Cw_rph    rph    VSS 1f
-Cw_rpi    rpi    VSS 1f
-Cw_rpj    rpj    VSS 1f
 
 .ends nanbgr_core
