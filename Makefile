@@ -2,25 +2,28 @@
 # Makefile: benches, tests and sign-off of nanbgr
 # ------------------------------------------------------------------------------
 
-CONFIG  := signoff/nanbgr.toml
-BENCHES := dc psrr loop_core loop_vreg startup idle testmode
-PYTHON  ?= python3
-CORNER  ?= tt
+CONFIG    := signoff/nanbgr.toml
+CROSSING  := signoff/crossings/nanbgr_crossings.toml
+BENCHES   := dc psrr loop_core loop_vreg startup idle testmode
+BLOCKS    := prereg prereg_loop prereg_psrr prereg_tran testmux
+CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc
+PYTHON    ?= python3
+CORNER    ?= tt
 
-.PHONY: setup results test signoff block crossings clean
+.PHONY: setup results test signoff block crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Every sign-off bench at one corner on the schematic, then one table
+# Every sign-off bench once at one corner on the schematic, then one table
 results: setup
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/results/$$bench || exit 1; \
 	done
 	@echo
-	@head -n 2 build/signoff/nanbgr.sim.dc/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/nanbgr.sim.$$bench/spec/table.md; done
+	@head -n 2 build/results/dc/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/results/$$bench/spec/table.md; done
 
 test: setup
 	$(PYTHON) -m pytest -q
@@ -28,21 +31,25 @@ test: setup
 signoff:
 	signoff run $(CONFIG)
 
-# One block bench: make block DECK=benches/block/prereg.sp CORNER=ss_cold
+# One block bench at one corner: make block BENCH=prereg CORNER=ss_hot_3v0
 block:
-	tools/blockbench $(DECK) $(CORNER)
+	signoff sim $(CROSSING) $(BENCH) --corner $(CORNER) --samples 0 --out build/block/$(BENCH)_$(CORNER)
 
-# Crossings that the sign-off corners leave out, run by hand before the
-# corners close
-CROSSINGS := ss:3.0:125:nom:1.62 ff:3.0:-40:nom:1.62 ss:5.5:-40:nom:1.62 \
-             ss:3.0:-40:low:1.62 ff:5.5:125:high:1.98
-
+# Every bench once at each crossing that the sign-off corners leave out
 crossings:
-	@for deck in benches/block/*.sp; do \
-	  for corner in $(CROSSINGS); do \
-	    echo "== $$deck at $$corner"; tools/blockbench $$deck $$corner || exit 1; \
+	@mkdir -p build/crossings
+	@for corner in $(CORNERS); do \
+	  for bench in $(BENCHES) $(BLOCKS); do \
+	    echo "== signoff sim $(CROSSING) $$bench --corner $$corner --samples 0"; \
+	    signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
+
+# VREF sigma over 300 mismatch samples and its sensitivity table, at tt
+mismatch:
+	signoff sim $(CONFIG) dc --corner tt --samples 300 --out build/mismatch/dc300
+	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --out build/mismatch/table
 
 clean:
 	rm -rf build spec

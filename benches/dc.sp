@@ -32,12 +32,13 @@ echo "vref $&vref_op" >> state.txt
 echo "ivdd $&ivdd_op" >> state.txt
 
 * Sweeps, only from the working state
-* Outside it every sweep point falls back to a power-up transient, which takes
-* many minutes, and the post script prints no figure anyway.
+* ngspice solves every sweep point from scratch, through the power-up
+* transient of the optran line, so the grid is kept coarse: 15 C steps and
+* 0.25 V steps, ends included.
 if (vreg_op > 2.2) & (vreg_op < 2.6) & (vref_op > 1.1) & (vref_op < 1.3) & (ivdd_op < 60e-6)
-  dc temp -40 125 5
+  dc temp -40 125 15
   wrdata dc_temp.txt v(vref)
-  dc vsupply 3.0 5.5 0.05
+  dc vsupply 3.0 5.5 0.25
   wrdata dc_line.txt v(vref)
 end
 .endc
