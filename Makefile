@@ -7,7 +7,7 @@ BENCHES := dc psrr loop_core loop_vreg startup idle testmode
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: setup results test signoff block crossings clean
+.PHONY: setup results test signoff block crossings layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,6 +27,18 @@ test: setup
 
 signoff:
 	signoff run $(CONFIG)
+
+# Core layout: Magic writes the cell and its generated devices, then the GDS.
+# Magic carries on after an error in a batch script, so the log is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nanbgr_core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/nanbgr_core.gds ]; then \
+	  grep "^Error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; \
+	fi
 
 # One block bench: make block DECK=benches/block/prereg.sp CORNER=ss_cold
 block:

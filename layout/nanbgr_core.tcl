@@ -1,0 +1,603 @@
+# ------------------------------------------------------------------------------
+# nanbgr_core.tcl: Magic script that draws the nanbgr core
+# ------------------------------------------------------------------------------
+# Run from the output folder: magic -dnull -noconsole -rcfile sky130A.magicrc
+# Wiring keeps to two directions: horizontal tracks on metal1 in the channels
+# between device rows, vertical drops on metal2. Every global net has a metal2
+# spine at the left edge, labelled at the bottom edge. The MIM arrays sit on
+# metal3 and metal4 above the mirror rows.
+
+load nanbgr_core -silent
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square m1 $x $y 0.25; square via1 $x $y 0.15; square m2 $x $y 0.25 }
+proc via2 {x y} { square m2 $x $y 0.3;  square via2 $x $y 0.16; square m3 $x $y 0.3 }
+proc via3 {x y} { square m3 $x $y 0.35; square via3 $x $y 0.18; square m4 $x $y 0.35 }
+proc mcon {x y} { square li $x $y 0.2;  square mcon $x $y 0.1;  square m1 $x $y 0.2 }
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Place a generated device with the centre of its fixed box at (cx, cy)
+proc place {device name cx cy args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set fixed [cellname property [instance list celldef] FIXED_BBOX]
+    set bbox [box values]
+    set x [expr {($cx * 200 - ([lindex $fixed 2] - [lindex $fixed 0]) / 2.0 + [lindex $bbox 0]) / 200.0}]
+    set y [expr {($cy * 200 - ([lindex $fixed 3] - [lindex $fixed 1]) / 2.0 + [lindex $bbox 1]) / 200.0}]
+    move to [grid $x]um [grid $y]um
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# MOS units
+# ------------------------------------------------------------------------------
+# Every unit is one finger with its own guard ring. A PMOS ring carries metal1
+# on its top side and is tied there to the left (source) strip, because every
+# PMOS body of the core sits on its own source.
+
+array set device {}
+
+proc mos {name kind w l cx cy} {
+    global device
+    if {$kind eq "p"} {
+        place sky130_fd_pr__pfet_g5v0d10v5 $name $cx $cy w $w l $l nf 1 viagt 100
+        set gate 0.32
+        set ring 1.01
+    } else {
+        place sky130_fd_pr__nfet_g5v0d10v5 $name $cx $cy w $w l $l nf 1
+        set gate 0.275
+        set ring 0.965
+    }
+    set device($name) [list $cx $cy $w $l $gate $ring]
+
+    if {$kind eq "p"} {
+        set edge [expr {$cx - $l / 2.0}]
+        set top  [expr {$cy + $w / 2.0}]
+        rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.03}] $top
+        rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.3}] [expr {$top + $ring}]
+    }
+}
+
+# Terminal point: s and d strips at mid height, gate strip top or bottom
+proc pin {name term {dx 0}} {
+    global device
+    lassign $device($name) cx cy w l gate ring
+    switch $term {
+        s  { return [list [expr {$cx - $l / 2.0 - 0.145}] $cy] }
+        d  { return [list [expr {$cx + $l / 2.0 + 0.145}] $cy] }
+        gt { return [list [expr {$cx + $dx}] [expr {$cy + $w / 2.0 + $gate}]] }
+        gb { return [list [expr {$cx + $dx}] [expr {$cy - $w / 2.0 - $gate}]] }
+    }
+}
+
+proc pwell_half {l} { return [expr {$l / 2.0 + 1.29}] }
+
+# ------------------------------------------------------------------------------
+# Channels, tracks and spines
+# ------------------------------------------------------------------------------
+
+set spines {VREG VSS pgate ngate ota_out vref vbe vptat pcas nbias pbias nb_top vbg e1 e2 tail dp}
+set spine_pitch 1.5
+set spine_left  2.0
+array set spine_x {}
+set i 0
+foreach net $spines {
+    set spine_x($net) [expr {$spine_left + $i * $spine_pitch}]
+    incr i
+}
+set x0 [expr {$spine_left + [llength $spines] * $spine_pitch + 3.0}]
+
+array set channel {}
+array set span {}
+set drops {}
+
+proc channel {name nets y} {
+    global channel
+    set channel($name) [list $y $nets]
+    return [expr {$y + [llength $nets] + 1.0}]
+}
+
+proc tracky {chan net} {
+    global channel
+    lassign $channel($chan) base nets
+    set index [lsearch -exact $nets $net]
+    if {$index < 0} { error "net $net has no track in channel $chan" }
+    return [expr {$base + 1.0 + $index}]
+}
+
+# Drop from a terminal to a track: via, metal2 and via
+proc drop {chan net point} {
+    global drops
+    lassign $point x y
+    set ty [tracky $chan $net]
+    foreach other $drops {
+        lassign $other ox oy1 oy2
+        if {abs($ox - $x) < 0.9 && min($y, $ty) < $oy2 + 0.6 && max($y, $ty) > $oy1 - 0.6} {
+            error "drop of $net at ($x, $y) meets the drop at x $ox"
+        }
+    }
+    lappend drops [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+    via1 $x $y
+    via1 $x $ty
+    vwire m2 $x $y $ty 0.4
+    return $ty
+}
+
+# A net's track runs from its spine to its farthest drop
+proc to {chan net point} {
+    global span
+    drop $chan $net $point
+    set x [lindex $point 0]
+    set key "$chan $net"
+    if {[info exists span($key)]} {
+        lassign $span($key) lo hi
+        set span($key) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+
+# A link joins two resistor ends on its own piece of track
+proc link {chan track xa xb y} {
+    drop $chan $track [list $xa $y]
+    set ty [drop $chan $track [list $xb $y]]
+    hwire m1 $xa $xb $ty 0.4
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan, bottom to top
+# ------------------------------------------------------------------------------
+
+set short_l 13.1
+set long_l  231.7
+set res_pitch 1.17
+
+set y 1.0
+set y [channel ch0 {R2L R3L RPL e2 vref VSS} $y]
+set row1 [expr {$y + 20.0}]
+set y [expr {$row1 + 20.0}]
+set y [channel ch1 {R2L R3L RPL nb_top e1 vbg vptat e2 vbe VSS} $y]
+set rown [expr {$y + 8.0}]
+set y [expr {$rown + 8.0}]
+set y [channel ch2 {nbias pcas pbias ngate pgate ls1 ls3 dps ops dp ota_out tail nb_top vbe VREG} $y]
+set rowp2 [expr {$y + 52.5}]
+set y [expr {$rowp2 + 53.0}]
+set y [channel ch3 {VREG pbias tail dp ota_out vbe nb_top pcas} $y]
+set rowp1 [expr {$y + 52.5}]
+set y [expr {$rowp1 + 55.0}]
+set y [channel ch4 {VREG pgate vref VSS} $y]
+set rowm [expr {$y + 17.5}]
+set y [expr {$rowm + 17.5}]
+set y [channel ch5 {sa sb sc1 sc2 sd nbias pgate VREG} $y]
+set rowc [expr {$y + 17.5}]
+set y [expr {$rowc + 17.5}]
+set y [channel ch6 {pcas vbe nb_top vbg vptat VREG} $y]
+set top $y
+
+# ------------------------------------------------------------------------------
+# Mirror row and cascode row
+# ------------------------------------------------------------------------------
+# Matches: the branch units A, B, C, D, the bias copy E and the diode PD share
+# one row, A and B symmetric about PD, C1 and C2 at the two ends around them.
+# Each cascode stands above its own mirror unit. Dummies close both rows.
+
+set mirror_pitch 26.0
+set mirror_names {DM1 XMC1 XMD XMA XMPD XMB XME XMC2 DM2}
+set mirror_drain {VREG sc1 sd sa pgate sb nbias sc2 VREG}
+set cascode_names {DC1 XMC1C XMDC XMAC DC2 XMBC DC3 XMC2C DC4}
+set cascode_source {VREG sc1 sd sa VREG sb VREG sc2 VREG}
+set cascode_drain {VREG vbg vptat vbe VREG nb_top VREG vbg VREG}
+
+for {set i 0} {$i < 9} {incr i} {
+    set cx [expr {$x0 + 12.0 + $i * $mirror_pitch}]
+
+    set name [lindex $mirror_names $i]
+    set drain [lindex $mirror_drain $i]
+    mos $name p 30 20 $cx $rowm
+    to ch4 VREG [pin $name s]
+    if {$drain eq "VREG"} {
+        to ch4 VREG [pin $name gb]
+        to ch4 VREG [pin $name d]
+    } else {
+        to ch4 pgate [pin $name gb]
+        to ch5 $drain [pin $name d]
+    }
+
+    set name [lindex $cascode_names $i]
+    set source [lindex $cascode_source $i]
+    set drain [lindex $cascode_drain $i]
+    mos $name p 30 4 $cx $rowc
+    to ch5 $source [pin $name s]
+    if {$drain eq "VREG"} {
+        to ch6 VREG [pin $name gt]
+        to ch6 VREG [pin $name d]
+    } else {
+        to ch6 pcas [pin $name gt]
+        to ch6 $drain [pin $name d]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# OTA and bias
+# ------------------------------------------------------------------------------
+# Matches: the input pair as a cross-quad (XM1A and XM1B on one diagonal, XM2A
+# and XM2B on the other), the tail units XMT1 and XMT2 stacked beside it with
+# the pbias diode XMPB, and the load as XM3A XM4A XM4B XM3B in one row.
+
+# bias and level shift, row N left
+set x [expr {$x0 + 6.0}]
+foreach {name w l} {XMNB 4 8 XMNC 2 8 XMNP 2 8 XMLS1 10 20 XMLS2 10 20 XMLS3 10 20 XMLS4 10 20} {
+    set half [expr {$l / 2.0 + 1.14}]
+    set x [expr {$x + $half}]
+    mos $name n $w $l $x $rown
+    set x [expr {$x + $half + 2.5}]
+}
+set ota_left [expr {$x + 3.0}]
+
+to ch1 VSS   [pin XMNB s]
+to ch2 nbias [pin XMNB gt]
+to ch2 nbias [pin XMNB d]
+to ch1 VSS   [pin XMNC s]
+to ch2 nbias [pin XMNC gt]
+to ch2 pcas  [pin XMNC d]
+to ch1 VSS   [pin XMNP s]
+to ch2 nbias [pin XMNP gt]
+to ch2 pbias [pin XMNP d]
+to ch2 ls1   [pin XMLS1 s]
+to ch2 ngate [pin XMLS1 gt]
+to ch2 pgate [pin XMLS1 d]
+to ch1 VSS   [pin XMLS2 s]
+to ch2 ngate [pin XMLS2 gt]
+to ch2 ls1   [pin XMLS2 d]
+to ch2 ls3   [pin XMLS3 s]
+to ch2 ngate [pin XMLS3 gt]
+to ch2 pgate [pin XMLS3 d]
+to ch1 VSS   [pin XMLS4 s]
+to ch2 ngate [pin XMLS4 gt]
+to ch2 ls3   [pin XMLS4 d]
+
+# OTA load, row N right
+set x [expr {$ota_left + 4.0}]
+foreach name {XM3A XM4A XM4B XM3B} {
+    set x [expr {$x + 11.14}]
+    mos $name n 10 20 $x $rown
+    set x [expr {$x + 11.14 + 2.5}]
+}
+set ota_right [expr {$x + 1.5}]
+
+to ch2 dps     [pin XM3A s]
+to ch2 dp      [pin XM3A gt]
+to ch2 dp      [pin XM3A d]
+to ch1 VSS     [pin XM3B s]
+to ch2 dp      [pin XM3B gt]
+to ch2 dps     [pin XM3B d]
+to ch2 ops     [pin XM4A s]
+to ch2 dp      [pin XM4A gt]
+to ch2 ota_out [pin XM4A d]
+to ch1 VSS     [pin XM4B s]
+to ch2 dp      [pin XM4B gt]
+to ch2 ops     [pin XM4B d]
+
+# PMOS bias diodes left of the OTA, tails and input quad inside its ring
+set xb [expr {$x0 + 6.0 + [pwell_half 20]}]
+mos XMPC p 4 20 $xb $rowp2
+mos XMPB p 100 4 $xb $rowp1
+to ch2 VREG  [pin XMPC s]
+to ch2 pcas  [pin XMPC gb]
+to ch3 pcas  [pin XMPC d]
+to ch3 VREG  [pin XMPB s]
+to ch3 pbias [pin XMPB gb]
+to ch3 pbias [pin XMPB d]
+
+set xt  [expr {$ota_left + 7.5 + [pwell_half 4]}]
+set xq1 [expr {$xt + [pwell_half 4] + 3.0 + [pwell_half 10]}]
+set xq2 [expr {$xq1 + 2 * [pwell_half 10] + 3.0}]
+mos XMT2 p 100 4  $xt  $rowp2
+mos XM2B p 80  10 $xq1 $rowp2
+mos XM1B p 80  10 $xq2 $rowp2
+mos XMT1 p 100 4  $xt  $rowp1
+mos XM1A p 80  10 $xq1 $rowp1
+mos XM2A p 80  10 $xq2 $rowp1
+
+foreach name {XMT2 XMT1} chan {ch2 ch3} {
+    to $chan VREG  [pin $name s]
+    to $chan pbias [pin $name gb]
+    to $chan tail  [pin $name d]
+}
+foreach name {XM2B XM1B XM1A XM2A} chan {ch2 ch2 ch3 ch3} gate {nb_top vbe vbe nb_top} drain {ota_out dp dp ota_out} {
+    to $chan tail   [pin $name s]
+    to $chan $gate  [pin $name gb]
+    to $chan $drain [pin $name d]
+}
+
+# OTA guard ring, tied to VSS in ch1
+set ring_bottom [expr {$rown - 7.5}]
+set ring_top    [expr {$rowp1 + 53.5}]
+# The generator's ring alone gives thick-oxide marker under 0.6 um (hvi.1), so
+# its diffusion is widened first.
+foreach {xa ya xb yb} [list $ota_left $ring_bottom $ota_right $ring_bottom \
+                            $ota_left $ring_top $ota_right $ring_top \
+                            $ota_left $ring_bottom $ota_left $ring_top \
+                            $ota_right $ring_bottom $ota_right $ring_top] {
+    rect mvpsd [expr {$xa - 0.35}] [expr {$ya - 0.35}] [expr {$xb + 0.35}] [expr {$yb + 0.35}]
+}
+box [grid $ota_left]um [grid $ring_bottom]um [grid $ota_right]um [grid $ring_top]um
+sky130::mvsubconn_guard_draw
+mcon [expr {$ota_right - 2.0}] $ring_bottom
+to ch1 VSS [list [expr {$ota_right - 2.0}] $ring_bottom]
+
+# ------------------------------------------------------------------------------
+# PNP array
+# ------------------------------------------------------------------------------
+# Match: Q0 in the centre of a 3x3 with the eight Q1 units around it, Q2 and
+# dummy units in the ring of the 5x5 array. Every base is tied to the
+# collector ring (VSS); a dummy also has its emitter tied to it.
+
+set pnp_pitch 6.44
+set res_width [expr {66 * $res_pitch + 2.0}]
+set pnp_x [expr {$x0 + $res_width + 6.0}]
+set pnp_y [expr {$row1 - 2.5 * $pnp_pitch - 0.13}]
+box [grid $pnp_x]um [grid $pnp_y]um [grid $pnp_x]um [grid $pnp_y]um
+magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp nx 5 ny 5
+
+proc emitter {i j} {
+    global pnp_x pnp_y pnp_pitch
+    return [list [expr {$pnp_x + $i * $pnp_pitch + 3.35}] [expr {$pnp_y + $j * $pnp_pitch + 3.35}]]
+}
+
+for {set i 0} {$i < 5} {incr i} {
+    for {set j 0} {$j < 5} {incr j} {
+        set ux [expr {$pnp_x + $i * $pnp_pitch}]
+        set uy [expr {$pnp_y + $j * $pnp_pitch}]
+        set inner [expr {$i >= 1 && $i <= 3 && $j >= 1 && $j <= 3}]
+        if {$inner || ($i == 4 && $j == 2)} {
+            rect li [expr {$ux + 3.0}] [expr {$uy + 0.3}] [expr {$ux + 3.7}] [expr {$uy + 1.2}]
+        } else {
+            rect li [expr {$ux + 3.0}] [expr {$uy + 0.3}] [expr {$ux + 3.7}] [expr {$uy + 2.0}]
+        }
+    }
+}
+
+# Q1 ring on metal2
+foreach {i j} {1 1 2 1 3 1 1 2 3 2 1 3 2 3 3 3} {
+    lassign [emitter $i $j] ex ey
+    via1 $ex $ey
+}
+lassign [emitter 1 1] ax ay
+lassign [emitter 3 3] bx by
+hwire m2 $ax $bx $ay 0.5
+hwire m2 $ax $bx $by 0.5
+vwire m2 $ax $ay $by 0.5
+vwire m2 $bx $ay $by 0.5
+to ch1 e1 [emitter 1 3]
+
+# Q2 on metal2, Q0 out on metal3 over the Q1 ring
+to ch1 e2 [emitter 4 2]
+lassign [emitter 2 2] qx qy
+set vbe_y [tracky ch1 vbe]
+via1 $qx $qy
+via2 $qx $qy
+vwire m3 $qx $qy $vbe_y 0.6
+via2 $qx $vbe_y
+via1 $qx $vbe_y
+set span(ch1\ vbe) [list $qx $qx]
+
+# PNP guard ring, tied to the collector ring and to VSS in ch1
+set g0x [expr {$pnp_x - 1.5}]
+set g0y [expr {$pnp_y - 1.5}]
+set g1x [expr {$pnp_x + 4 * $pnp_pitch + 6.7 + 1.5}]
+set g1y [expr {$pnp_y + 4 * $pnp_pitch + 6.7 + 1.5}]
+box [grid $g0x]um [grid $g0y]um [grid $g1x]um [grid $g1y]um
+sky130::subconn_guard_draw
+rect li [expr {$g0x}] [expr {$pnp_y + 3.0}] [expr {$pnp_x + 0.5}] [expr {$pnp_y + 3.7}]
+mcon [expr {$g1x - 2.0}] $g1y
+to ch1 VSS [list [expr {$g1x - 2.0}] $g1y]
+
+# ------------------------------------------------------------------------------
+# Short resistor row
+# ------------------------------------------------------------------------------
+# Match: R2, R3, R4 and R_ptat interleaved in one row of 13.1 um units, the
+# pattern mirrored about the centre so that R2, R3 and R_ptat share a
+# centroid (R4 and one R3 unit form the centre pair). A dummy closes each end.
+# A chain alternates its links between the bottom and the top ends.
+
+set pattern DP3PP3PP2P3PP3PP3PP3PP3P2PP3PP3P43P3PP3PP2P3PP3PP3PP3PP3P2PP3PP3PD
+set units [string length $pattern]
+set res_cx [expr {$x0 + $res_width / 2.0}]
+place sky130_fd_pr__res_high_po_0p69 rshort $res_cx $row1 w 0.69 l $short_l nx $units viagl 100
+
+proc unit_x {cx count k} {
+    global res_pitch
+    return [expr {$cx + ($k - ($count - 1) / 2.0) * $res_pitch}]
+}
+
+set short_top [expr {$row1 + $short_l / 2.0 + 1.0}]
+set short_bot [expr {$row1 - $short_l / 2.0 - 1.0}]
+
+array set chain {2 {R2L nb_top e1} 3 {R3L vbg e2} 4 {- vbg vref} P {RPL vptat VSS}}
+foreach letter {2 3 4 P} {
+    lassign $chain($letter) link first last
+    set slots {}
+    for {set k 0} {$k < $units} {incr k} {
+        if {[string index $pattern $k] eq $letter} { lappend slots $k }
+    }
+    set count [llength $slots]
+    to ch1 $first [list [unit_x $res_cx $units [lindex $slots 0]] $short_top]
+    for {set n 0} {$n < $count - 1} {incr n} {
+        set xa [unit_x $res_cx $units [lindex $slots $n]]
+        set xb [unit_x $res_cx $units [lindex $slots [expr {$n + 1}]]]
+        if {$n % 2 == 0} {
+            link ch0 $link $xa $xb $short_bot
+        } else {
+            link ch1 $link $xa $xb $short_top
+        }
+    }
+    set xl [unit_x $res_cx $units [lindex $slots end]]
+    if {$count % 2 == 1} {
+        to ch0 $last [list $xl $short_bot]
+    } else {
+        to ch1 $last [list $xl $short_top]
+    }
+}
+foreach k [list 0 [expr {$units - 1}]] {
+    to ch0 VSS [list [unit_x $res_cx $units $k] $short_bot]
+    to ch1 VSS [list [unit_x $res_cx $units $k] $short_top]
+}
+set ring_x [expr {$res_cx - ($units - 1) / 2.0 * $res_pitch - 0.91}]
+to ch1 VSS [list $ring_x [expr {$row1 + 5.0}]]
+
+# ------------------------------------------------------------------------------
+# R5 row
+# ------------------------------------------------------------------------------
+# 48 long units in series with a dummy at each end, linked on metal1 at their
+# ends; its two ends meet vref and VSS in ch4.
+
+set long_units 50
+set long_x [expr {$ota_right + 12.0 + $long_units * $res_pitch / 2.0}]
+set long_top_pad [expr {[lindex $channel(ch4) 0] - 3.0}]
+set long_cy [expr {$long_top_pad - $long_l / 2.0 - 1.0}]
+place sky130_fd_pr__res_high_po_0p69 rlong $long_x $long_cy w 0.69 l $long_l nx $long_units viagt 100 viagb 100
+set long_bot_pad [expr {$long_cy - $long_l / 2.0 - 1.0}]
+set long_ring [expr {$long_l / 2.0 + 2.645}]
+
+for {set k 1} {$k < $long_units - 2} {incr k} {
+    set xa [unit_x $long_x $long_units $k]
+    set xb [unit_x $long_x $long_units [expr {$k + 1}]]
+    if {$k % 2 == 1} {
+        hwire m1 $xa $xb $long_bot_pad 0.6
+    } else {
+        hwire m1 $xa $xb $long_top_pad 0.6
+    }
+}
+to ch4 vref [list [unit_x $long_x $long_units 1] $long_top_pad]
+to ch4 VSS  [list [unit_x $long_x $long_units [expr {$long_units - 2}]] $long_top_pad]
+foreach k [list 0 [expr {$long_units - 1}]] {
+    set xd [unit_x $long_x $long_units $k]
+    vwire m1 $xd $long_top_pad [expr {$long_cy + $long_ring}] 0.4
+    vwire m1 $xd $long_bot_pad [expr {$long_cy - $long_ring}] 0.4
+}
+to ch4 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
+
+# ------------------------------------------------------------------------------
+# MIM capacitors over the mirror rows
+# ------------------------------------------------------------------------------
+# XCPG units in the two left columns (pgate on top, VREG below), XCNG units in
+# the five right columns (ngate on top, VSS below). Top plates join on metal4
+# down each column and across the top; bottom plates join on metal3.
+
+set cap_pitch 31.0
+set cap_y0 [expr {$rowm - 10.0}]
+set caps {}
+set n 0
+for {set col 0} {$col < 7} {incr col} {
+    for {set row 0} {$row < 2} {incr row} {
+        set cx [expr {$x0 + 20.0 + $col * $cap_pitch}]
+        set cy [expr {$cap_y0 + $row * $cap_pitch}]
+        if {$col < 2} {
+            set size 22.5
+            set name XCPG[expr {$col * 2 + $row + 1}]
+        } else {
+            incr n
+            if {$n > 9} { continue }
+            set size 26.67
+            set name XCNG$n
+        }
+        place sky130_fd_pr__cap_mim_m3_1 $name $cx $cy w $size l $size
+        lappend caps [list $col $row $cx $cy $size]
+    }
+}
+
+set plate_top [expr {$cap_y0 + $cap_pitch + 17.0}]
+set cap_bottom [expr {$cap_y0 - 17.0}]
+foreach cap $caps {
+    lassign $cap col row cx cy size
+    if {$col < 2} { set bar $plate_top } else { set bar [expr {$plate_top + 3.0}] }
+    vwire m4 [expr {$cx - 0.73}] $cy $bar 2.0
+    if {$row == 0 && !($col == 6)} { vwire m3 $cx $cy [expr {$cy + $cap_pitch}] 2.0 }
+    if {$col != 1 && $col < 6 && !($col == 5 && $row == 1)} { hwire m3 $cx [expr {$cx + $cap_pitch}] $cy 2.0 }
+}
+
+proc cap_drop {net y layer} {
+    global spine_x x0 cap_reach
+    set sx $spine_x($net)
+    if {$layer eq "m4"} {
+        hwire m4 $sx [expr {$x0 + 20.0}] $y 2.0
+        via3 $sx $y
+    } else {
+        hwire m3 $sx [expr {$x0 + 20.0}] $y 2.0
+    }
+    via2 $sx $y
+    set cap_reach($net) $y
+}
+array set cap_reach {}
+cap_drop pgate $plate_top m4
+cap_drop ngate [expr {$plate_top + 3.0}] m4
+hwire m4 [expr {$x0 + 20.0}] [expr {$x0 + 20.0 + $cap_pitch - 0.73}] $plate_top 2.0
+hwire m4 [expr {$x0 + 20.0 + 2 * $cap_pitch - 0.73}] [expr {$x0 + 20.0 + 6 * $cap_pitch - 0.73}] [expr {$plate_top + 3.0}] 2.0
+hwire m4 [expr {$x0 + 20.0}] [expr {$x0 + 20.0 + 2 * $cap_pitch}] [expr {$plate_top + 3.0}] 2.0
+cap_drop VREG $cap_y0 m3
+vwire m3 [expr {$x0 + 20.0 + 2 * $cap_pitch}] $cap_bottom $cap_y0 2.0
+hwire m3 $spine_x(VSS) [expr {$x0 + 20.0 + 2 * $cap_pitch}] $cap_bottom 2.0
+via2 $spine_x(VSS) $cap_bottom
+set cap_reach(VSS) $cap_bottom
+
+# ------------------------------------------------------------------------------
+# Tracks, spines and ports
+# ------------------------------------------------------------------------------
+
+foreach key [array names span] {
+    lassign $key chan net
+    lassign $span($key) lo hi
+    set ty [tracky $chan $net]
+    if {[info exists spine_x($net)]} {
+        set lo $spine_x($net)
+        via1 $lo $ty
+        if {![info exists reach($net)] || $reach($net) < $ty} { set reach($net) $ty }
+    }
+    hwire m1 $lo $hi $ty 0.4
+}
+foreach net $spines {
+    if {[info exists cap_reach($net)] && (![info exists reach($net)] || $reach($net) < $cap_reach($net))} {
+        set reach($net) $cap_reach($net)
+    }
+    if {![info exists reach($net)]} { error "spine $net meets no track" }
+    vwire m2 $spine_x($net) 0 [expr {$reach($net) + 0.3}] 0.4
+}
+
+foreach net {VREG VSS pgate ngate ota_out vref vbe vptat} {
+    set sx $spine_x($net)
+    box [grid [expr {$sx - 0.2}]]um 0um [grid [expr {$sx + 0.2}]]um 0.4um
+    label $net c metal2
+    port make
+}
+
+select top cell
+writeall force
+gds write nanbgr_core.gds
+quit -noprompt
