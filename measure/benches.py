@@ -49,21 +49,37 @@ def operating_point(folder):
 # dc
 # ------------------------------------------------------------------------------
 
+def temperature_sweep(path):
+    temp, vref = read_table(path, SWEEP)
+    with about(path):
+        return vref, tc_ppm(temp, vref)
+
+
 def dc(folder):
     state, problems = operating_point(folder)
     if problems:
         return [state_line(problems)]
 
-    temp_path = folder / "dc_temp.txt"
-    temp, vref_temp = read_table(temp_path, SWEEP)
+    vref_temp, tc = temperature_sweep(folder / "dc_temp.txt")
     _, vref_line = read_table(folder / "dc_line.txt", SWEEP)
-    with about(temp_path):
-        tc = tc_ppm(temp, vref_temp)
 
     return [figure("vref", state["vref"]),
             figure("vref_error_pct", vref_error_pct(vref_temp)),
             figure("tc_ppm", tc),
             figure("line_mv", line_mv(vref_line))]
+
+
+# ------------------------------------------------------------------------------
+# core
+# ------------------------------------------------------------------------------
+
+def core(folder):
+    state, problems = operating_point(folder)
+    if problems:
+        return [state_line(problems)]
+
+    _, tc = temperature_sweep(folder / "core_temp.txt")
+    return [figure("vref", state["vref"]), figure("tc_ppm", tc)]
 
 
 # ------------------------------------------------------------------------------
@@ -199,6 +215,7 @@ def testmode(folder):
 
 BENCHES = {
     "dc":        dc,
+    "core":      core,
     "psrr":      psrr,
     "loop_core": loop,
     "loop_vreg": loop,
