@@ -12,8 +12,8 @@ CORNER  ?= tt
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Every sign-off bench at one corner on the schematic, then one table
-results: setup
+# Every sign-off bench at one corner, then one table
+results: setup layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -25,7 +25,7 @@ results: setup
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # Core layout: Magic writes the cell and its generated devices, then the GDS.

@@ -131,6 +131,9 @@ schematic at the sign-off corners, unless the text says otherwise.
      - PSRR and TC are never judged on the extracted core, although the
        specification binds them as extracted figures.
      - high
-     - Not built yet. The drawn core gets its own configuration of kind
-       analog, and psrr and dc then run with the extracted core substituted.
-     - Listed in signoff/pending (core_layout, core_extracted_rows).
+     - The drawn core has its own configuration of kind analog, and
+       nanbgr.toml substitutes the extracted core in every whole-circuit
+       bench. Only dc at tt has run that way so far (VREF 1.2011 V,
+       21.6 ppm/C).
+     - core_tc at every corner; the other rows on the extracted core are
+       listed in signoff/pending (core_extracted_rows).

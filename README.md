@@ -59,7 +59,8 @@ estimated wire loads and junction areas) in the run `signoff run
 signoff/nanbgr.toml` that `.ci/run` makes on a clean clone. Worst is the worst
 value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C)
 and ff_hot (5.5 V, 125 C, low R and C), and over both temperature ends where
-a row names them. Nothing is extracted from a layout yet.
+a row names them. The table was made before the core was drawn, and has not
+been rerun with the extracted core.
 
 | Row               | Limit          | Worst     | Where               | Source    |
 |-------------------|----------------|-----------|---------------------|-----------|
@@ -84,17 +85,40 @@ the Verilog-A model and the test-mode controller are not built yet. They stand
 in signoff/pending with the drawn core, whose extracted PSRR and TC the
 specification also binds.
 
-## 4. Use
+## 4. Core layout
+
+nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl from the kit's
+Magic device generators (`make layout` writes it to build/layout). The PNPs
+form a 5 x 5 array with Q0 in the centre of the eight Q1 units, the short
+resistor units of R2, R3, R4 and R_ptat are interleaved in one mirrored row,
+R5 is a row of long units, the mirror units and their cascodes stand in two
+common-centroid rows, and the OTA input pair is a cross-quad inside its own
+guard ring. The MIM arrays lie over the mirror rows.
+
+![nanbgr_core layout](doc/nanbgr_core_layout.png)
+
+signoff/nanbgr_core.toml judges the drawn core alone: DRC, LVS, extraction,
+and the row core_tc from benches/core.sp, which is the analog top level with
+the extracted core. Its planted fault leaves one Q1 emitter unconnected, which
+LVS must refuse. The last run of `signoff run signoff/nanbgr_core.toml` gave
+these figures.
+
+| Row     | Limit            | tt          | ss_cold     | ff_hot      | Source    |
+|---------|------------------|-------------|-------------|-------------|-----------|
+| core_tc | at most 60 ppm/C | 21.64 ppm/C | 21.60 ppm/C | 21.97 ppm/C | extracted |
+
+## 5. Use
 
 The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with
 numpy and pytest, and the sign-off tool `signoff`. On a fresh machine, from a
 clone:
 
-    make results    # every sign-off bench at tt on the schematic, then the results table
+    make layout     # the drawn core, which every configuration reads
+    make results    # every sign-off bench at tt, then the results table
     make test       # the measurement code's tests
 
 `make signoff` runs `signoff run signoff/nanbgr.toml`, which runs every bench
-at every corner, the mismatch samples and the planted fault. Only a run whose
+at every corner and the mismatch samples. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which holds every row not yet met
 and every part not yet built.
@@ -105,7 +129,7 @@ crossing at a time:
     make block DECK=benches/block/prereg.sp CORNER=ss_cold
     make crossings
 
-## 5. Documents
+## 6. Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
