@@ -1,11 +1,8 @@
 # ------------------------------------------------------------------------------
 # nanbgr_core.tcl: Magic script that draws the nanbgr core
 # ------------------------------------------------------------------------------
-# Run from the output folder: magic -dnull -noconsole -rcfile sky130A.magicrc
-# Wiring keeps to two directions: horizontal tracks on metal1 in the channels
-# between device rows, vertical drops on metal2. Every global net has a metal2
-# spine at the left edge, labelled at the bottom edge. The MIM arrays sit on
-# metal3 and metal4 above the mirror rows.
+# Run it from the output folder, because writeall puts the generated device
+# cells in the current folder.
 
 load nanbgr_core -silent
 snap internal
@@ -96,7 +93,7 @@ proc pin {name term {dx 0}} {
     }
 }
 
-proc pwell_half {l} { return [expr {$l / 2.0 + 1.29}] }
+proc well_half {l} { return [expr {$l / 2.0 + 1.29}] }
 
 # ------------------------------------------------------------------------------
 # Channels, tracks and spines
@@ -247,8 +244,9 @@ for {set i 0} {$i < 9} {incr i} {
 # OTA and bias
 # ------------------------------------------------------------------------------
 # Matches: the input pair as a cross-quad (XM1A and XM1B on one diagonal, XM2A
-# and XM2B on the other), the tail units XMT1 and XMT2 stacked beside it with
-# the pbias diode XMPB, and the load as XM3A XM4A XM4B XM3B in one row.
+# and XM2B on the other), the tail units XMT1 and XMT2 stacked beside it, the
+# pbias diode XMPB in the same ring, and the load as XM3A XM4A XM4B XM3B in
+# one row.
 
 # bias and level shift, row N left
 set x [expr {$x0 + 6.0}]
@@ -304,26 +302,30 @@ to ch1 VSS     [pin XM4B s]
 to ch2 dp      [pin XM4B gt]
 to ch2 ops     [pin XM4B d]
 
-# PMOS bias diodes left of the OTA, tails and input quad inside its ring
-set xb [expr {$x0 + 6.0 + [pwell_half 20]}]
+# pcas diode left of the OTA
+set xb [expr {$x0 + 6.0 + [well_half 20]}]
 mos XMPC p 4 20 $xb $rowp2
-mos XMPB p 100 4 $xb $rowp1
 to ch2 VREG  [pin XMPC s]
 to ch2 pcas  [pin XMPC gb]
 to ch3 pcas  [pin XMPC d]
-to ch3 VREG  [pin XMPB s]
-to ch3 pbias [pin XMPB gb]
-to ch3 pbias [pin XMPB d]
 
-set xt  [expr {$ota_left + 7.5 + [pwell_half 4]}]
-set xq1 [expr {$xt + [pwell_half 4] + 3.0 + [pwell_half 10]}]
-set xq2 [expr {$xq1 + 2 * [pwell_half 10] + 3.0}]
+# tails, input quad and pbias diode inside the OTA ring
+
+set xt  [expr {$ota_left + 7.5 + [well_half 4]}]
+set xq1 [expr {$xt + [well_half 4] + 3.0 + [well_half 10]}]
+set xq2 [expr {$xq1 + 2 * [well_half 10] + 3.0}]
 mos XMT2 p 100 4  $xt  $rowp2
 mos XM2B p 80  10 $xq1 $rowp2
 mos XM1B p 80  10 $xq2 $rowp2
 mos XMT1 p 100 4  $xt  $rowp1
 mos XM1A p 80  10 $xq1 $rowp1
 mos XM2A p 80  10 $xq2 $rowp1
+
+set xpb [expr {$xq2 + [well_half 10] + 3.0 + [well_half 4]}]
+mos XMPB p 100 4 $xpb $rowp1
+to ch3 VREG  [pin XMPB s]
+to ch3 pbias [pin XMPB gb]
+to ch3 pbias [pin XMPB d]
 
 foreach name {XMT2 XMT1} chan {ch2 ch3} {
     to $chan VREG  [pin $name s]
