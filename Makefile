@@ -10,13 +10,13 @@ CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_l
 PYTHON    ?= python3
 CORNER    ?= tt
 
-.PHONY: setup results test signoff block crossings mismatch clean
+.PHONY: setup results test signoff layout block crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Every sign-off bench once at one corner on the schematic, then one table
-results: setup
+# Every sign-off bench once at one corner, then one table
+results: setup layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/results/$$bench || exit 1; \
@@ -28,15 +28,27 @@ results: setup
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
+# Core layout: Magic writes the cell and its generated devices, then the GDS.
+# Magic carries on after an error in a batch script, so the log is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nanbgr_core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/nanbgr_core.gds ]; then \
+	  grep "^Error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; \
+	fi
+
 # One block bench at one corner: make block BENCH=prereg CORNER=ss_hot_3v0
-block:
+block: layout
 	signoff sim $(CROSSING) $(BENCH) --corner $(CORNER) --samples 0 --out build/block/$(BENCH)_$(CORNER)
 
 # Every bench once at each crossing that the sign-off corners leave out
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CORNERS); do \
 	  for bench in $(BENCHES) $(BLOCKS); do \
@@ -47,9 +59,10 @@ crossings:
 	done
 
 # VREF sigma over 300 mismatch samples and its sensitivity table, at tt
-mismatch:
+# The table steps devices by name, so it runs on the schematic.
+mismatch: layout
 	signoff sim $(CONFIG) dc --corner tt --samples 300 --out build/mismatch/dc300
-	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --out build/mismatch/table
+	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --schematic --out build/mismatch/table
 
 clean:
 	rm -rf build spec
