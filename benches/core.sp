@@ -50,8 +50,10 @@ echo "vref $&vref_op" >> state.txt
 echo "ivdd $&ivdd_op" >> state.txt
 
 * Temperature sweep, only from the working state
+* Every point is solved from scratch through the optran transient, so the
+* grid is 15 C, ends included.
 if (vreg_op > 2.2) & (vreg_op < 2.6) & (vref_op > 1.1) & (vref_op < 1.3) & (ivdd_op < 60e-6)
-  dc temp -40 125 5
+  dc temp -40 125 15
   wrdata core_temp.txt v(vref)
 end
 .endc
