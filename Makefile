@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/nanbgr.toml
-BENCHES := dc psrr loop_core loop_vreg startup idle testmode
+BENCHES := dc psrr loop_core loop_vreg startup idle ripple testmode
 PYTHON  ?= python3
 CORNER  ?= tt
 

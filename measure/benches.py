@@ -7,10 +7,11 @@ from contextlib import contextmanager
 import numpy as np
 
 from . import MeasureError, figure
-from .files import COMPLEX, PASSES, REAL, read_phases, read_state, read_table
+from .files import COMPLEX, PASSES, REAL, read_phases, read_segments, read_state, read_table
 from .line import line_mv
 from .loop import loop_gain, phase_margin
 from .psrr import PSRR_POINTS, at_frequency, psrr_db
+from .ripple import SETTLE_BAND, segment_windows, shift_mv, unsettled
 from .settle import settle_time, within_band
 from .state import state_line, state_problems
 from .supply import supply_current, window_state
@@ -157,6 +158,36 @@ def idle(folder):
 
 
 # ------------------------------------------------------------------------------
+# ripple
+# ------------------------------------------------------------------------------
+
+def ripple(folder):
+    segments_path = folder / "segments.txt"
+    segments = read_segments(segments_path)
+    path = folder / "ripple.txt"
+    time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
+
+    lines = []
+    with about(f"{path} with {segments_path.name}"):
+        for segment in segments:
+            _, last = segment_windows(segment)
+            problems = state_problems(*window_state(time, vref, vreg, current, *last))
+            if problems:
+                lines.append(state_line(problems, f"segment {segment.label}"))
+        if lines:
+            return lines
+
+        moving = unsettled(time, vref, segments)
+        if moving:
+            return [f"ripple: VREF mean moved more than {SETTLE_BAND * 1e3:.6g} mV between the"
+                    f" last two windows (segment {', '.join(moving)})"]
+
+        quiet, *rippled = segments
+        return [figure(f"shift_{segment.label}_mv", shift_mv(time, vref, quiet, segment))
+                for segment in rippled]
+
+
+# ------------------------------------------------------------------------------
 # testmode
 # ------------------------------------------------------------------------------
 
@@ -204,5 +235,6 @@ BENCHES = {
     "loop_vreg": loop,
     "startup":   startup,
     "idle":      idle,
+    "ripple":    ripple,
     "testmode":  testmode,
 }

@@ -16,6 +16,15 @@ COMPLEX = "complex"
 STATE_NAMES = ("vreg", "vref", "ivdd")
 PASSES      = ("low", "high")
 NODES       = ("none", "vref", "vreg", "vbe", "vptat")
+QUIET       = "quiet"
+
+
+@dataclass(frozen=True)
+class Segment:
+    label: str
+    frequency: float
+    start: float
+    end: float
 
 
 @dataclass(frozen=True)
@@ -185,3 +194,37 @@ def read_phases(path):
                                f" phase of pass {pass_name} ends")
         phases.append(phase)
     return phases
+
+
+# ------------------------------------------------------------------------------
+# Ripple segments
+# ------------------------------------------------------------------------------
+
+def read_segments(path):
+    """The quiet segment first, then the ripple segments in time order."""
+    segments = []
+    for number, tokens in _lines(path):
+        if len(tokens) != 4:
+            raise MeasureError(f"{path}: line {number}: {len(tokens)} fields, expected 4"
+                               " (label frequency_hz start_s end_s)")
+        label = tokens[0]
+        if not label.isalnum():
+            raise MeasureError(f"{path}: line {number}: label {label!r} is not a plain word")
+        segment = Segment(label, *(_number(path, number, token) for token in tokens[1:]))
+        if segment.end <= segment.start:
+            raise MeasureError(f"{path}: line {number}: segment {label} ends before it starts")
+        if any(other.label == label for other in segments):
+            raise MeasureError(f"{path}: line {number}: segment {label} given twice")
+        if segments and segment.start < segments[-1].end:
+            raise MeasureError(f"{path}: line {number}: segment {label} starts before"
+                               f" segment {segments[-1].label} ends")
+        if (label == QUIET) != (segment.frequency == 0) or segment.frequency < 0:
+            raise MeasureError(f"{path}: line {number}: segment {label} at {tokens[1]} Hz"
+                               f" (only {QUIET} has no ripple)")
+        if (label == QUIET) != (not segments):
+            raise MeasureError(f"{path}: line {number}: the {QUIET} segment must come first,"
+                               " and only once")
+        segments.append(segment)
+    if len(segments) < 2:
+        raise MeasureError(f"{path}: no ripple segment after {QUIET}")
+    return segments
