@@ -112,3 +112,40 @@ PSRR of VREG at 100 kHz stayed near 35 dB until the sink was cascoded. A
 cascode gate taken from a stack of diodes then left the core current copy no
 headroom at ss, -40 C, and a short cascode at 5.5 V and 125 C passed ripple
 through its substrate current. The sink cascode's gate is now VREG.
+
+13. VREF mean shift under 10 to 30 MHz ripple
+---------------------------------------------
+
+The ripple bench (100 mV peak to peak on VDD through the rail model) read a
+VREF mean shift of 1.10 mV at 10 MHz and 2.79 mV at 30 MHz at ss_cold, 0.67
+and 1.64 mV at tt, and 0.40 and 0.82 mV at ff_hot. VREG carried 50 mV peak
+to peak at 10 MHz and 38 mV at 30 MHz (ss_cold). An .ac run put VREG at 0.55
+of VDD at 3 MHz and 0.38 at 30 MHz.
+
+The shunt loop has no gain there, and VREG had only about 0.4 pF of its own.
+Two paths from VDD reached it. The feed cascode gate hangs on the poly string
+and the mirror gate on its diode, so at 3 MHz the cascode gate followed VDD
+by only 0.54 and the feed passed ripple current. Above 10 MHz the drain
+junctions of the feed cascodes, which sit in the VDD well, formed a
+capacitive divider with VREG. In the core, the OTA's tail rides on VREG and
+its large input pair couples the ripple into nodes A and B (10.5 mV peak to
+peak at 30 MHz). Q0 on node A rectifies it in its exponential, while R2 keeps
+most of it from Q1, so the PTAT current falls and VREF with it (node A -0.46
+mV, VREF -2.79 mV).
+
+Each feed gate now has a 1.8 pF unit to VDD, and VREG has 3.6 pF to VSS.
+VREG stays near 2 % of VDD above 10 MHz and peaks at 6 % near 1 MHz. The
+shifts fell to 0.0022 and 0.0089 mV at ss_cold, 0.0011 and 0.0040 mV at tt,
+and 0.0006 and 0.0006 mV at ff_hot. The VREG loop's worst margin fell from
+58.2 to 54.9 degrees (ff_hot, -40 C), and at ss_cold from 69.7 to 65.7
+degrees.
+
+14. Feed gates held alone
+-------------------------
+
+The first fix held only the feed's two gates to VDD. VREG still passed 0.2 of
+VDD at 30 MHz through the cascodes' drain junctions, and the ripple bench read
+0.10 mV at 10 MHz and 0.71 mV at 30 MHz (ss_cold). Four decoupling units
+(7.3 pF) on VREG brought the shifts to 0.0006 and 0.0023 mV but cost the VREG
+loop 6 degrees at ff_hot (52.1 degrees). Two units meet the rows with a wide
+margin and keep 54.9 degrees.

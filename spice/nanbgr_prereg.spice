@@ -32,6 +32,13 @@ XRcasc4     cascode_node3  cascode_node4  VSS                 sky130_fd_pr__res_
 XRcasc5     cascode_node4  cascode_gate   VSS                 sky130_fd_pr__res_high_po w=0.35 l=108 $ margin unit
 XMsinkr     cascode_gate   nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half an nbias unit, 0.5 uA
 
+* Feed gates held to VDD
+* The cascode gate hangs on half a megohm of poly and the mirror gate on a
+* 1 uA diode, so neither follows VDD above 1 MHz unaided. The feed then turns
+* supply ripple into ripple current in VREG.
+XCcasc      cascode_gate   VDD                                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 0.2 MHz with the poly string
+XCmirror    mirror_gate    VDD                                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, beside about 1.2 pF of feed mirror gates
+
 * ------------------------------------------------------------------------------
 * Feed, 13 units
 * ------------------------------------------------------------------------------
@@ -67,8 +74,20 @@ XMfeed2_13  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet
 * Shunt and Miller compensation
 * ------------------------------------------------------------------------------
 XMshunt     VREG           sgate          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4    nf=1 ad=2    as=2    pd=9   ps=9   $ W/L 1, VGS above 0.8 V at ff_hot
-XCmiller    VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, sgate dominant
+XCmiller1   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ 6 pF in four units, sgate dominant
+XCmiller2   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
+XCmiller3   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
+XCmiller4   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
 XRnull      miller         sgate          VSS                 sky130_fd_pr__res_high_po w=0.35 l=40 $ near 1/gm of the shunt
+
+* ------------------------------------------------------------------------------
+* VREG decoupling
+* ------------------------------------------------------------------------------
+* Above the shunt loop's bandwidth VREG is a divider between the feed
+* cascodes' drains in the VDD well and its own 0.4 pF, and the core rectifies
+* what reaches it. The units are kept small for the VREG loop's phase margin.
+XCdec1      VREG           VSS                                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two units, VREG ripple near 2 % of VDD above 10 MHz
+XCdec2      VREG           VSS                                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ decoupling unit
 
 * ------------------------------------------------------------------------------
 * VREG/2 tap

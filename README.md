@@ -46,7 +46,7 @@ benches.
 |----------------------|------------------------------------|-----------------------------------------------------|
 | nanbgr_core          | nanbgr_core.spice                  | PNPs, R2 to R_ptat, cascoded mirrors, level shift, bias |
 | nanbgr_core_ota      | nanbgr_core_ota.spice              | PMOS-input five-transistor OTA                      |
-| nanbgr_prereg        | nanbgr_prereg.spice                | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc |
+| nanbgr_prereg        | nanbgr_prereg.spice                | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc, decoupling |
 | nanbgr_shunt_ota     | nanbgr_shunt_ota.spice             | NMOS-input five-transistor OTA                      |
 | nanbgr_startup       | nanbgr_startup.spice               | charges ngate and feeds VREG until the core conducts |
 | nanbgr_testmux       | nanbgr_testmux.spice               | transmission gates, filtered well rail              |
@@ -59,7 +59,10 @@ estimated wire loads and junction areas) in the run `signoff run
 signoff/nanbgr.toml` that `.ci/run` makes on a clean clone. Worst is the worst
 value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C)
 and ff_hot (5.5 V, 125 C, low R and C), and over both temperature ends where
-a row names them. Nothing is extracted from a layout yet.
+a row names them. Nothing is extracted from a layout yet. The supply rows,
+both phase margins, startup_time and the ripple rows were measured again
+after the pre-regulator gained its ripple decoupling, with `signoff sim` on
+one bench and corner at a time and no mismatch samples.
 
 | Row               | Limit          | Worst     | Where               | Source    |
 |-------------------|----------------|-----------|---------------------|-----------|
@@ -69,15 +72,17 @@ a row names them. Nothing is extracted from a layout yet.
 | line_regulation   | at most 2 mV   | 0.053 mV  | ff_hot              | schematic |
 | vref_sigma        | at most 12 mV  | 10.3 mV   | tt, 30 samples      | schematic |
 | tc_mismatch (stretch) | at most 80 ppm/C | 30.2 ppm/C | tt, sample 4   | schematic |
-| psrr_100hz        | at least 60 dB | 117.9 dB  | ff_hot              | schematic |
-| psrr_100khz       | at least 35 dB | 85.7 dB   | ff_hot              | schematic |
-| psrr_1mhz (stretch) | at least 30 dB | 56.1 dB | ss_cold             | schematic |
-| startup_time      | at most 50 us  | 41.4 us   | ss_cold, -40 C      | schematic |
-| core_phase_margin | at least 45 deg | 60.8 deg | ff_hot, -40 C       | schematic |
-| vreg_phase_margin | at least 45 deg | 58.3 deg | ff_hot, -40 C       | schematic |
+| psrr_100hz        | at least 60 dB | 118.1 dB  | ff_hot              | schematic |
+| psrr_100khz       | at least 35 dB | 85.1 dB   | ff_hot              | schematic |
+| psrr_1mhz (stretch) | at least 30 dB | 60.3 dB | ss_cold             | schematic |
+| startup_time      | at most 50 us  | 42.8 us   | ss_cold, -40 C      | schematic |
+| core_phase_margin | at least 45 deg | 58.7 deg | ff_hot, -40 C       | schematic |
+| vreg_phase_margin | at least 45 deg | 54.9 deg | ff_hot, -40 C       | schematic |
 | supply_current    | at most 60 uA  | 31.5 uA   | tt, 5.0 V           | schematic |
 | testmode_shift    | at most 1 mV   | 0.059 mV  | ff_hot              | schematic |
 | testmode_pin      | at most 5 mV   | 0.0003 mV | ff_hot              | schematic |
+| ripple_10mhz      | at most 0.5 mV | 0.0022 mV | ss_cold             | schematic |
+| ripple_30mhz      | at most 0.5 mV | 0.0089 mV | ss_cold             | schematic |
 
 model_agreement, the logic rows and the flow rows are not measured, because
 the Verilog-A model and the test-mode controller are not built yet. They stand
