@@ -116,27 +116,29 @@ through its substrate current. The sink cascode's gate is now VREG.
 13. VREF mean shift under 10 to 30 MHz ripple
 ---------------------------------------------
 
-The ripple bench (100 mV peak to peak on VDD through the rail model) read a
-VREF mean shift of 1.10 mV at 10 MHz and 2.79 mV at 30 MHz at ss_cold, 0.67
+The ripple bench (100 mV peak to peak on VDD through the rail model, one
+`signoff sim` run at each corner) read a VREF mean shift of 1.10 mV at 10 MHz and 2.79 mV at 30 MHz at ss_cold, 0.67
 and 1.64 mV at tt, and 0.40 and 0.82 mV at ff_hot. VREG carried 50 mV peak
-to peak at 10 MHz and 38 mV at 30 MHz (ss_cold). An .ac run put VREG at 0.55
-of VDD at 3 MHz and 0.38 at 30 MHz.
+to peak at 10 MHz and 38 mV at 30 MHz (ss_cold). An .ac run of the top level at
+ss_cold put VREG at 0.55 of VDD at 3 MHz and 0.38 at 30 MHz.
 
 The shunt loop has no gain there, and VREG had only about 0.4 pF of its own.
 Two paths from VDD reached it. The feed cascode gate hangs on the poly string
-and the mirror gate on its diode, so at 3 MHz the cascode gate followed VDD
-by only 0.54 and the feed passed ripple current. Above 10 MHz the drain
+and the mirror gate on its diode, so at 3 MHz the cascode gate carried only 0.54
+of the VDD ripple and the feed passed ripple current. Above 10 MHz the drain
 junctions of the feed cascodes, which sit in the VDD well, formed a
-capacitive divider with VREG. In the core, the OTA's tail rides on VREG and
-its large input pair couples the ripple into nodes A and B (10.5 mV peak to
-peak at 30 MHz). Q0 on node A rectifies it in its exponential, while R2 keeps
-most of it from Q1, so the PTAT current falls and VREF with it (node A -0.46
-mV, VREF -2.79 mV).
+capacitive divider with VREG. A transient with probes in the core at
+ss_cold showed the rectification. 38 mV on VREG left 10.5 mV on
+nodes A and B and on the OTA's tail at 30 MHz, but only 3.4 mV on the emitter
+of Q1, behind R2. Q0 rectifies the ripple in its exponential, and its mean
+VBE fell 0.46 mV against 0.17 mV for Q1. The PTAT current fell with the
+difference, and 2 R3 / R2 carried that into VREF (-2.79 mV).
 
 Each feed gate now has a 1.8 pF unit to VDD, and VREG has 3.6 pF to VSS.
-VREG stays near 2 % of VDD above 10 MHz and peaks at 6 % near 1 MHz. The
+VREG stays near 2 % of VDD above 10 MHz and peaks at 6 % near 1 MHz, and the
+ripple bench reads 2.3 and 2.2 mV peak to peak on VREG at ss_cold. The
 shifts fell to 0.0022 and 0.0089 mV at ss_cold, 0.0011 and 0.0040 mV at tt,
-and 0.0006 and 0.0006 mV at ff_hot. The VREG loop's worst margin fell from
+and 0.0006 and 0.0006 mV at ff_hot. The loop_vreg bench's worst margin fell from
 58.2 to 54.9 degrees (ff_hot, -40 C), and at ss_cold from 69.7 to 65.7
 degrees.
 
