@@ -54,53 +54,75 @@ proc place {device name cx cy args} {
 # ------------------------------------------------------------------------------
 # MOS units
 # ------------------------------------------------------------------------------
-# Every unit is one finger with its own guard ring. A PMOS ring carries metal1
-# on its top side and is tied there to the left (source) strip, because every
-# PMOS body of the core sits on its own source.
+# Every unit has its own guard ring. A PMOS ring carries metal1 on its top side
+# and is tied there to the left (source) strip, because every PMOS body of the
+# core sits on its own source. A fingered unit joins its gates on metal1 along
+# the bottom contacts and its sources and drains on metal2 near the top, so
+# its drops leave from the lower ends of the strips.
 
 array set device {}
 
-proc mos {name kind w l cx cy} {
+proc strip {name k} {
     global device
+    lassign $device($name) cx cy w l nf
+    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc mos {name kind w l cx cy {nf 1}} {
+    global device
+    set w [expr {$w / double($nf)}]
     if {$kind eq "p"} {
-        place sky130_fd_pr__pfet_g5v0d10v5 $name $cx $cy w $w l $l nf 1 viagt 100
+        place sky130_fd_pr__pfet_g5v0d10v5 $name $cx $cy w $w l $l nf $nf viagt 100
         set gate 0.32
         set ring 1.01
     } else {
-        place sky130_fd_pr__nfet_g5v0d10v5 $name $cx $cy w $w l $l nf 1
+        place sky130_fd_pr__nfet_g5v0d10v5 $name $cx $cy w $w l $l nf $nf
         set gate 0.275
         set ring 0.965
     }
-    set device($name) [list $cx $cy $w $l $gate $ring]
+    set device($name) [list $cx $cy $w $l $nf $gate]
+    set top    [expr {$cy + $w / 2.0}]
+    set bottom [expr {$cy - $w / 2.0}]
 
     if {$kind eq "p"} {
-        set edge [expr {$cx - $l / 2.0}]
-        set top  [expr {$cy + $w / 2.0}]
+        set edge [expr {[strip $name 0] + 0.145}]
         rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.03}] $top
         rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.3}] [expr {$top + $ring}]
     }
-}
 
-# Terminal point: s and d strips at mid height, gate strip top or bottom
-proc pin {name term {dx 0}} {
-    global device
-    lassign $device($name) cx cy w l gate ring
-    switch $term {
-        s  { return [list [expr {$cx - $l / 2.0 - 0.145}] $cy] }
-        d  { return [list [expr {$cx + $l / 2.0 + 0.145}] $cy] }
-        gt { return [list [expr {$cx + $dx}] [expr {$cy + $w / 2.0 + $gate}]] }
-        gb { return [list [expr {$cx + $dx}] [expr {$cy - $w / 2.0 - $gate}]] }
+    if {$nf > 1} {
+        set gy [expr {$bottom - $gate}]
+        rect m1 [expr {[strip $name 0] + 0.2}] [expr {$gy - 0.115}] [expr {[strip $name $nf] - 0.2}] [expr {$gy + 0.115}]
+        foreach first {0 1} y [list [expr {$top - 0.6}] [expr {$top - 1.6}]] {
+            for {set k $first} {$k <= $nf} {incr k 2} { via1 [strip $name $k] $y }
+            hwire m2 [strip $name $first] [strip $name [expr {$nf - ($nf - $first) % 2}]] $y 0.4
+        }
     }
 }
 
-proc well_half {l} { return [expr {$l / 2.0 + 1.29}] }
+# Terminal point: s and d strips at mid height (lower end when fingered),
+# gate contact of the middle finger at top or bottom
+proc pin {name term {dx 0}} {
+    global device
+    lassign $device($name) cx cy w l nf gate
+    set y [expr {$nf == 1 ? $cy : $cy - $w / 2.0 + 0.6}]
+    set gx [expr {$cx + ($nf / 2 - ($nf - 1) / 2.0) * ($l + 0.29) + $dx}]
+    switch $term {
+        s  { return [list [strip $name 0] $y] }
+        d  { return [list [strip $name 1] $y] }
+        gt { return [list $gx [expr {$cy + $w / 2.0 + $gate}]] }
+        gb { return [list $gx [expr {$cy - $w / 2.0 - $gate}]] }
+    }
+}
+
+proc well_half {l {nf 1}} { return [expr {($nf * ($l + 0.29) + 0.29) / 2.0 + 1.0}] }
 
 # ------------------------------------------------------------------------------
 # Channels, tracks and spines
 # ------------------------------------------------------------------------------
 
 set spines {VREG VSS pgate ngate ota_out vref vbe vptat pcas nbias pbias nb_top vbg e1 e2 tail dp}
-set spine_pitch 1.5
+set spine_pitch 1.0
 set spine_left  2.0
 array set spine_x {}
 set i 0
@@ -170,6 +192,8 @@ proc link {chan track xa xb y} {
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
+# The R5 column on the right sets the height, so the rows on its left take up
+# whatever the column leaves below ch6.
 
 set short_l 13.1
 set long_l  231.7
@@ -177,24 +201,24 @@ set res_pitch 1.17
 
 set y 1.0
 set y [channel ch0 {R2L R3L RPL e2 vref VSS} $y]
-set row1 [expr {$y + 20.0}]
-set y [expr {$row1 + 20.0}]
-set y [channel ch1 {R2L R3L RPL nb_top e1 vbg vptat e2 vbe VSS} $y]
+set row1 [expr {$y + 19.5}]
+set y [expr {$row1 + 19.5}]
+set y [channel ch1 {R2L R3L RPL nb_top e1 vbg vptat e2 vbe nbias pcas pbias VREG VSS} $y]
 set rown [expr {$y + 8.0}]
-set y [expr {$rown + 8.0}]
-set y [channel ch2 {nbias pcas pbias ngate pgate ls1 ls3 dps ops dp ota_out tail nb_top vbe VREG} $y]
-set rowp2 [expr {$y + 52.5}]
-set y [expr {$rowp2 + 53.0}]
-set y [channel ch3 {VREG pbias tail dp ota_out vbe nb_top pcas} $y]
-set rowp1 [expr {$y + 52.5}]
-set y [expr {$rowp1 + 55.0}]
-set y [channel ch4 {VREG pgate vref VSS} $y]
+set y [expr {$rown + 7.5}]
+set y [channel ch2 {ls1 dps ops ngate pgate dp ota_out ls3 VSS VREG pbias tail nb_top vbe} $y]
+set rowp2 [expr {$y + 12.0}]
+set y [expr {$rowp2 + 12.0}]
+set y [channel ch3 {VREG pbias tail dp ota_out vbe nb_top} $y]
+set rowp1 [expr {$y + 12.0}]
+set y [expr {$rowp1 + 14.5}]
+set y [channel ch4 {VREG pgate} $y]
 set rowm [expr {$y + 17.5}]
 set y [expr {$rowm + 17.5}]
 set y [channel ch5 {sa sb sc1 sc2 sd nbias pgate VREG} $y]
 set rowc [expr {$y + 17.5}]
 set y [expr {$rowc + 17.5}]
-set y [channel ch6 {pcas vbe nb_top vbg vptat VREG} $y]
+set y [channel ch6 {pcas vbe nb_top vbg vptat VREG vref VSS} [expr {max($y, $long_l + 7.0)}]]
 set top $y
 
 # ------------------------------------------------------------------------------
@@ -203,8 +227,10 @@ set top $y
 # Matches: the branch units A, B, C, D, the bias copy E and the diode PD share
 # one row, A and B symmetric about PD, C1 and C2 at the two ends around them.
 # Each cascode stands above its own mirror unit. Dummies close both rows.
+# Every mirror well is on VREG, so the units stand at the pitch of their guard
+# rings and neighbours share one ring side.
 
-set mirror_pitch 26.0
+set mirror_pitch 21.63
 set mirror_names {DM1 XMC1 XMD XMA XMPD XMB XME XMC2 DM2}
 set mirror_drain {VREG sc1 sd sa pgate sb nbias sc2 VREG}
 set cascode_names {DC1 XMC1C XMDC XMAC DC2 XMBC DC3 XMC2C DC4}
@@ -212,7 +238,7 @@ set cascode_source {VREG sc1 sd sa VREG sb VREG sc2 VREG}
 set cascode_drain {VREG vbg vptat vbe VREG nb_top VREG vbg VREG}
 
 for {set i 0} {$i < 9} {incr i} {
-    set cx [expr {$x0 + 12.0 + $i * $mirror_pitch}]
+    set cx [expr {$x0 + 0.5 + [well_half 20] + $i * $mirror_pitch}]
 
     set name [lindex $mirror_names $i]
     set drain [lindex $mirror_drain $i]
@@ -240,33 +266,30 @@ for {set i 0} {$i < 9} {incr i} {
     }
 }
 
+# The shared ring sides leave 0.05 um gaps in the top ring metal, so one strip
+# runs over the whole row.
+set ring_y [expr {$rowm + 15.0 + 1.01}]
+hwire m1 [expr {$x0 + 0.5}] [expr {$x0 + 0.5 + 9 * $mirror_pitch}] $ring_y 0.23
+
 # ------------------------------------------------------------------------------
-# OTA and bias
+# OTA and level shift
 # ------------------------------------------------------------------------------
 # Matches: the input pair as a cross-quad (XM1A and XM1B on one diagonal, XM2A
-# and XM2B on the other), the tail units XMT1 and XMT2 stacked beside it, the
-# pbias diode XMPB in the same ring, and the load as XM3A XM4A XM4B XM3B in
-# one row.
+# and XM2B on the other) with a tail unit at the left of each row, the load
+# as XM3A XM4A XM4B XM3B in one row below, and the pbias diode XMPB, the same
+# device as a tail unit, closing the upper row. All of it sits in one ring.
+# The level shift stands left of the ring, its upper pair shifted 3 um so that
+# its drops into ch2 miss those of the lower pair.
 
-# bias and level shift, row N left
-set x [expr {$x0 + 6.0}]
-foreach {name w l} {XMNB 4 8 XMNC 2 8 XMNP 2 8 XMLS1 10 20 XMLS2 10 20 XMLS3 10 20 XMLS4 10 20} {
-    set half [expr {$l / 2.0 + 1.14}]
-    set x [expr {$x + $half}]
-    mos $name n $w $l $x $rown
-    set x [expr {$x + $half + 2.5}]
+set x [expr {$x0 + 1.0}]
+foreach lower {XMLS1 XMLS2} upper {XMLS3 XMLS4} {
+    set x [expr {$x + 11.14}]
+    mos $lower n 10 20 $x $rown
+    mos $upper n 10 20 [expr {$x + 3.0}] $rowp2
+    set x [expr {$x + 11.14 + 2.5}]
 }
-set ota_left [expr {$x + 3.0}]
+set ota_left [expr {$x + 6.0}]
 
-to ch1 VSS   [pin XMNB s]
-to ch2 nbias [pin XMNB gt]
-to ch2 nbias [pin XMNB d]
-to ch1 VSS   [pin XMNC s]
-to ch2 nbias [pin XMNC gt]
-to ch2 pcas  [pin XMNC d]
-to ch1 VSS   [pin XMNP s]
-to ch2 nbias [pin XMNP gt]
-to ch2 pbias [pin XMNP d]
 to ch2 ls1   [pin XMLS1 s]
 to ch2 ngate [pin XMLS1 gt]
 to ch2 pgate [pin XMLS1 d]
@@ -274,20 +297,19 @@ to ch1 VSS   [pin XMLS2 s]
 to ch2 ngate [pin XMLS2 gt]
 to ch2 ls1   [pin XMLS2 d]
 to ch2 ls3   [pin XMLS3 s]
-to ch2 ngate [pin XMLS3 gt]
+to ch2 ngate [pin XMLS3 gb]
 to ch2 pgate [pin XMLS3 d]
-to ch1 VSS   [pin XMLS4 s]
-to ch2 ngate [pin XMLS4 gt]
+to ch2 VSS   [pin XMLS4 s]
+to ch2 ngate [pin XMLS4 gb]
 to ch2 ls3   [pin XMLS4 d]
 
-# OTA load, row N right
+# load
 set x [expr {$ota_left + 4.0}]
 foreach name {XM3A XM4A XM4B XM3B} {
     set x [expr {$x + 11.14}]
     mos $name n 10 20 $x $rown
     set x [expr {$x + 11.14 + 2.5}]
 }
-set ota_right [expr {$x + 1.5}]
 
 to ch2 dps     [pin XM3A s]
 to ch2 dp      [pin XM3A gt]
@@ -302,35 +324,27 @@ to ch1 VSS     [pin XM4B s]
 to ch2 dp      [pin XM4B gt]
 to ch2 ops     [pin XM4B d]
 
-# pcas diode left of the OTA
-set xb [expr {$x0 + 6.0 + [well_half 20]}]
-mos XMPC p 4 20 $xb $rowp2
-to ch2 VREG  [pin XMPC s]
-to ch2 pcas  [pin XMPC gb]
-to ch3 pcas  [pin XMPC d]
+# tails, input quad and pbias diode, each in fingers
+set tail_half  [well_half 4 5]
+set input_half [well_half 10 4]
+set xt  [expr {$ota_left + 3.0 + $tail_half}]
+set xq1 [expr {$xt + $tail_half + 3.0 + $input_half}]
+set xq2 [expr {$xq1 + 2 * $input_half + 3.0}]
+set xpb [expr {$xq2 + $input_half + 3.0 + $tail_half}]
+set ota_right [expr {$xpb + $tail_half + 3.0}]
 
-# tails, input quad and pbias diode inside the OTA ring
+mos XMT2 p 100 4  $xt  $rowp2 5
+mos XM2B p 80  10 $xq1 $rowp2 4
+mos XM1B p 80  10 $xq2 $rowp2 4
+mos XMT1 p 100 4  $xt  $rowp1 5
+mos XM1A p 80  10 $xq1 $rowp1 4
+mos XM2A p 80  10 $xq2 $rowp1 4
+mos XMPB p 100 4  $xpb $rowp1 5
 
-set xt  [expr {$ota_left + 7.5 + [well_half 4]}]
-set xq1 [expr {$xt + [well_half 4] + 3.0 + [well_half 10]}]
-set xq2 [expr {$xq1 + 2 * [well_half 10] + 3.0}]
-mos XMT2 p 100 4  $xt  $rowp2
-mos XM2B p 80  10 $xq1 $rowp2
-mos XM1B p 80  10 $xq2 $rowp2
-mos XMT1 p 100 4  $xt  $rowp1
-mos XM1A p 80  10 $xq1 $rowp1
-mos XM2A p 80  10 $xq2 $rowp1
-
-set xpb [expr {$xq2 + [well_half 10] + 3.0 + [well_half 4]}]
-mos XMPB p 100 4 $xpb $rowp1
-to ch3 VREG  [pin XMPB s]
-to ch3 pbias [pin XMPB gb]
-to ch3 pbias [pin XMPB d]
-
-foreach name {XMT2 XMT1} chan {ch2 ch3} {
-    to $chan VREG  [pin $name s]
-    to $chan pbias [pin $name gb]
-    to $chan tail  [pin $name d]
+foreach name {XMT2 XMT1 XMPB} chan {ch2 ch3 ch3} drain {tail tail pbias} {
+    to $chan VREG   [pin $name s]
+    to $chan pbias  [pin $name gb]
+    to $chan $drain [pin $name d]
 }
 foreach name {XM2B XM1B XM1A XM2A} chan {ch2 ch2 ch3 ch3} gate {nb_top vbe vbe nb_top} drain {ota_out dp dp ota_out} {
     to $chan tail   [pin $name s]
@@ -340,7 +354,7 @@ foreach name {XM2B XM1B XM1A XM2A} chan {ch2 ch2 ch3 ch3} gate {nb_top vbe vbe n
 
 # OTA guard ring, tied to VSS in ch1
 set ring_bottom [expr {$rown - 7.5}]
-set ring_top    [expr {$rowp1 + 53.5}]
+set ring_top    [expr {$rowp1 + 13.5}]
 # The generator's ring alone gives thick-oxide marker under 0.6 um (hvi.1), so
 # its diffusion is widened first.
 foreach {xa ya xb yb} [list $ota_left $ring_bottom $ota_right $ring_bottom \
@@ -422,6 +436,28 @@ mcon [expr {$g1x - 2.0}] $g1y
 to ch1 VSS [list [expr {$g1x - 2.0}] $g1y]
 
 # ------------------------------------------------------------------------------
+# Bias, right of the PNP array
+# ------------------------------------------------------------------------------
+
+set x [expr {$g1x + 4.0 + [well_half 20]}]
+mos XMPC p 4 20 $x $row1
+set x [expr {$x + [well_half 20] + 3.0}]
+foreach {name w} {XMNB 4 XMNC 2 XMNP 2} {
+    set x [expr {$x + 5.14}]
+    mos $name n $w 8 $x $row1
+    set x [expr {$x + 5.14 + 2.5}]
+}
+
+to ch1 VREG [pin XMPC s]
+to ch1 pcas [pin XMPC gt]
+to ch1 pcas [pin XMPC d]
+foreach name {XMNB XMNC XMNP} drain {nbias pcas pbias} {
+    to ch1 VSS    [pin $name s]
+    to ch1 nbias  [pin $name gt]
+    to ch1 $drain [pin $name d]
+}
+
+# ------------------------------------------------------------------------------
 # Short resistor row
 # ------------------------------------------------------------------------------
 # Match: R2, R3, R4 and R_ptat interleaved in one row of 13.1 um units, the
@@ -475,14 +511,15 @@ set ring_x [expr {$res_cx - ($units - 1) / 2.0 * $res_pitch - 0.91}]
 to ch1 VSS [list $ring_x [expr {$row1 + 5.0}]]
 
 # ------------------------------------------------------------------------------
-# R5 row
+# R5 column
 # ------------------------------------------------------------------------------
 # 48 long units in series with a dummy at each end, linked on metal1 at their
-# ends; its two ends meet vref and VSS in ch4.
+# ends; both ends of the chain come out at the top and meet vref and VSS in
+# ch6.
 
 set long_units 50
-set long_x [expr {$ota_right + 12.0 + $long_units * $res_pitch / 2.0}]
-set long_top_pad [expr {[lindex $channel(ch4) 0] - 3.0}]
+set long_x [expr {$ota_right + 4.0 + $long_units * $res_pitch / 2.0}]
+set long_top_pad [expr {[lindex $channel(ch6) 0] - 2.0}]
 set long_cy [expr {$long_top_pad - $long_l / 2.0 - 1.0}]
 place sky130_fd_pr__res_high_po_0p69 rlong $long_x $long_cy w 0.69 l $long_l nx $long_units viagt 100 viagb 100
 set long_bot_pad [expr {$long_cy - $long_l / 2.0 - 1.0}]
@@ -497,14 +534,14 @@ for {set k 1} {$k < $long_units - 2} {incr k} {
         hwire m1 $xa $xb $long_top_pad 0.6
     }
 }
-to ch4 vref [list [unit_x $long_x $long_units 1] $long_top_pad]
-to ch4 VSS  [list [unit_x $long_x $long_units [expr {$long_units - 2}]] $long_top_pad]
+to ch6 vref [list [unit_x $long_x $long_units 1] $long_top_pad]
+to ch6 VSS  [list [unit_x $long_x $long_units [expr {$long_units - 2}]] $long_top_pad]
 foreach k [list 0 [expr {$long_units - 1}]] {
     set xd [unit_x $long_x $long_units $k]
     vwire m1 $xd $long_top_pad [expr {$long_cy + $long_ring}] 0.4
     vwire m1 $xd $long_bot_pad [expr {$long_cy - $long_ring}] 0.4
 }
-to ch4 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
+to ch6 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
 
 # ------------------------------------------------------------------------------
 # MIM capacitors over the mirror rows
@@ -513,13 +550,14 @@ to ch4 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
 # the five right columns (ngate on top, VSS below). Top plates join on metal4
 # down each column and across the top; bottom plates join on metal3.
 
-set cap_pitch 31.0
-set cap_y0 [expr {$rowm - 10.0}]
+set cap_pitch 30.0
+set cap_x [expr {$x0 + 17.0}]
+set cap_y0 [expr {$rowm + 2.0}]
 set caps {}
 set n 0
 for {set col 0} {$col < 7} {incr col} {
     for {set row 0} {$row < 2} {incr row} {
-        set cx [expr {$x0 + 20.0 + $col * $cap_pitch}]
+        set cx [expr {$cap_x + $col * $cap_pitch}]
         set cy [expr {$cap_y0 + $row * $cap_pitch}]
         if {$col < 2} {
             set size 22.5
@@ -546,13 +584,13 @@ foreach cap $caps {
 }
 
 proc cap_drop {net y layer} {
-    global spine_x x0 cap_reach
+    global spine_x cap_x cap_reach
     set sx $spine_x($net)
     if {$layer eq "m4"} {
-        hwire m4 $sx [expr {$x0 + 20.0}] $y 2.0
+        hwire m4 $sx $cap_x $y 2.0
         via3 $sx $y
     } else {
-        hwire m3 $sx [expr {$x0 + 20.0}] $y 2.0
+        hwire m3 $sx $cap_x $y 2.0
     }
     via2 $sx $y
     set cap_reach($net) $y
@@ -560,12 +598,12 @@ proc cap_drop {net y layer} {
 array set cap_reach {}
 cap_drop pgate $plate_top m4
 cap_drop ngate [expr {$plate_top + 3.0}] m4
-hwire m4 [expr {$x0 + 20.0}] [expr {$x0 + 20.0 + $cap_pitch - 0.73}] $plate_top 2.0
-hwire m4 [expr {$x0 + 20.0 + 2 * $cap_pitch - 0.73}] [expr {$x0 + 20.0 + 6 * $cap_pitch - 0.73}] [expr {$plate_top + 3.0}] 2.0
-hwire m4 [expr {$x0 + 20.0}] [expr {$x0 + 20.0 + 2 * $cap_pitch}] [expr {$plate_top + 3.0}] 2.0
+hwire m4 $cap_x [expr {$cap_x + $cap_pitch - 0.73}] $plate_top 2.0
+hwire m4 [expr {$cap_x + 2 * $cap_pitch - 0.73}] [expr {$cap_x + 6 * $cap_pitch - 0.73}] [expr {$plate_top + 3.0}] 2.0
+hwire m4 $cap_x [expr {$cap_x + 2 * $cap_pitch}] [expr {$plate_top + 3.0}] 2.0
 cap_drop VREG $cap_y0 m3
-vwire m3 [expr {$x0 + 20.0 + 2 * $cap_pitch}] $cap_bottom $cap_y0 2.0
-hwire m3 $spine_x(VSS) [expr {$x0 + 20.0 + 2 * $cap_pitch}] $cap_bottom 2.0
+vwire m3 [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom $cap_y0 2.0
+hwire m3 $spine_x(VSS) [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom 2.0
 via2 $spine_x(VSS) $cap_bottom
 set cap_reach(VSS) $cap_bottom
 
