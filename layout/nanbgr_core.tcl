@@ -62,6 +62,7 @@ proc place {device name cx cy args} {
 
 array set device {}
 
+# Centre of source or drain strip k, counted from the left
 proc strip {name k} {
     global device
     lassign $device($name) cx cy w l nf
@@ -74,24 +75,21 @@ proc mos {name kind w l cx cy {nf 1}} {
     if {$kind eq "p"} {
         place sky130_fd_pr__pfet_g5v0d10v5 $name $cx $cy w $w l $l nf $nf viagt 100
         set gate 0.32
-        set ring 1.01
     } else {
         place sky130_fd_pr__nfet_g5v0d10v5 $name $cx $cy w $w l $l nf $nf
         set gate 0.275
-        set ring 0.965
     }
     set device($name) [list $cx $cy $w $l $nf $gate]
-    set top    [expr {$cy + $w / 2.0}]
-    set bottom [expr {$cy - $w / 2.0}]
+    set top [expr {$cy + $w / 2.0}]
 
     if {$kind eq "p"} {
         set edge [expr {[strip $name 0] + 0.145}]
         rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.03}] $top
-        rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.3}] [expr {$top + $ring}]
+        rect m1 [expr {$edge - 0.6}] [expr {$top - 1.0}] [expr {$edge - 0.3}] [expr {$top + 1.01}]
     }
 
     if {$nf > 1} {
-        set gy [expr {$bottom - $gate}]
+        set gy [expr {$cy - $w / 2.0 - $gate}]
         rect m1 [expr {[strip $name 0] + 0.2}] [expr {$gy - 0.115}] [expr {[strip $name $nf] - 0.2}] [expr {$gy + 0.115}]
         foreach first {0 1} y [list [expr {$top - 0.6}] [expr {$top - 1.6}]] {
             for {set k $first} {$k <= $nf} {incr k 2} { via1 [strip $name $k] $y }
@@ -102,11 +100,11 @@ proc mos {name kind w l cx cy {nf 1}} {
 
 # Terminal point: s and d strips at mid height (lower end when fingered),
 # gate contact of the middle finger at top or bottom
-proc pin {name term {dx 0}} {
+proc pin {name term} {
     global device
     lassign $device($name) cx cy w l nf gate
     set y [expr {$nf == 1 ? $cy : $cy - $w / 2.0 + 0.6}]
-    set gx [expr {$cx + ($nf / 2 - ($nf - 1) / 2.0) * ($l + 0.29) + $dx}]
+    set gx [expr {$cx + ($nf / 2 - ($nf - 1) / 2.0) * ($l + 0.29)}]
     switch $term {
         s  { return [list [strip $name 0] $y] }
         d  { return [list [strip $name 1] $y] }
@@ -121,9 +119,9 @@ proc well_half {l {nf 1}} { return [expr {($nf * ($l + 0.29) + 0.29) / 2.0 + 1.0
 # Channels, tracks and spines
 # ------------------------------------------------------------------------------
 
-set spines {VREG VSS pgate ngate ota_out vref vbe vptat pcas nbias pbias nb_top vbg e1 e2 tail dp}
+set spines {VREG VSS pgate ngate ota_out vref vbe vptat pcas nbias pbias nb_top vbg e2 tail dp}
 set spine_pitch 1.0
-set spine_left  2.0
+set spine_left  0.5
 array set spine_x {}
 set i 0
 foreach net $spines {
@@ -150,18 +148,20 @@ proc tracky {chan net} {
     return [expr {$base + 1.0 + $index}]
 }
 
-# Drop from a terminal to a track: via, metal2 and via
+# Drop from a terminal to a track: via, metal2 and via. Drops of one net may
+# meet end to end on one line.
 proc drop {chan net point} {
     global drops
     lassign $point x y
     set ty [tracky $chan $net]
     foreach other $drops {
-        lassign $other ox oy1 oy2
-        if {abs($ox - $x) < 0.9 && min($y, $ty) < $oy2 + 0.6 && max($y, $ty) > $oy1 - 0.6} {
+        lassign $other ox oy1 oy2 onet
+        if {abs($ox - $x) < 0.9 && min($y, $ty) < $oy2 + 0.6 && max($y, $ty) > $oy1 - 0.6
+            && !($onet eq $net && $ox == $x)} {
             error "drop of $net at ($x, $y) meets the drop at x $ox"
         }
     }
-    lappend drops [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+    lappend drops [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $net]
     via1 $x $y
     via1 $x $ty
     vwire m2 $x $y $ty 0.4
@@ -182,6 +182,13 @@ proc to {chan net point} {
     }
 }
 
+# Drops of one unit: source, gate (gt or gb) and drain, each as channel and net
+proc hook {name side s g d} {
+    foreach term [list s $side d] target [list $s $g $d] {
+        to {*}$target [pin $name $term]
+    }
+}
+
 # A link joins two resistor ends on its own piece of track
 proc link {chan track xa xb y} {
     drop $chan $track [list $xa $y]
@@ -192,34 +199,38 @@ proc link {chan track xa xb y} {
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
-# The R5 column on the right sets the height, so the rows on its left take up
-# whatever the column leaves below ch6.
+# The R5 column on the right sets the cell's height, so ch6 is raised to clear
+# its top.
 
 set short_l 13.1
 set long_l  231.7
 set res_pitch 1.17
 
+# A channel lists its tracks. A row gives the height of its centre above the
+# channel below and the height of its top above the centre.
 set y 1.0
-set y [channel ch0 {R2L R3L RPL e2 vref VSS} $y]
-set row1 [expr {$y + 19.5}]
-set y [expr {$row1 + 19.5}]
-set y [channel ch1 {R2L R3L RPL nb_top e1 vbg vptat e2 vbe nbias pcas pbias VREG VSS} $y]
-set rown [expr {$y + 8.0}]
-set y [expr {$rown + 7.5}]
-set y [channel ch2 {ls1 dps ops ngate pgate dp ota_out ls3 VSS VREG pbias tail nb_top vbe} $y]
-set rowp2 [expr {$y + 12.0}]
-set y [expr {$rowp2 + 12.0}]
-set y [channel ch3 {VREG pbias tail dp ota_out vbe nb_top} $y]
-set rowp1 [expr {$y + 12.0}]
-set y [expr {$rowp1 + 14.5}]
-set y [channel ch4 {VREG pgate} $y]
-set rowm [expr {$y + 17.5}]
-set y [expr {$rowm + 17.5}]
-set y [channel ch5 {sa sb sc1 sc2 sd nbias pgate VREG} $y]
-set rowc [expr {$y + 17.5}]
-set y [expr {$rowc + 17.5}]
+foreach {name size} {
+    ch0   {R2L R3L RPL e2 vref VSS}
+    row1  {19.5 19.5}
+    ch1   {R2L R3L RPL nb_top e1 vbg vptat e2 vbe nbias pcas pbias VREG VSS}
+    rown  {8.0 7.5}
+    ch2   {ls1 dps ops ngate pgate dp ota_out ls3 VSS VREG pbias tail nb_top vbe}
+    rowp2 {12.0 12.0}
+    ch3   {VREG pbias tail dp ota_out vbe nb_top}
+    rowp1 {12.0 14.5}
+    ch4   {VREG pgate}
+    rowm  {17.5 17.5}
+    ch5   {sa sb sc1 sc2 sd nbias pgate VREG}
+    rowc  {17.5 17.5}
+} {
+    if {[string match ch* $name]} {
+        set y [channel $name $size $y]
+    } else {
+        set $name [expr {$y + [lindex $size 0]}]
+        set y [expr {$y + [lindex $size 0] + [lindex $size 1]}]
+    }
+}
 set y [channel ch6 {pcas vbe nb_top vbg vptat VREG vref VSS} [expr {max($y, $long_l + 7.0)}]]
-set top $y
 
 # ------------------------------------------------------------------------------
 # Mirror row and cascode row
@@ -242,28 +253,15 @@ for {set i 0} {$i < 9} {incr i} {
 
     set name [lindex $mirror_names $i]
     set drain [lindex $mirror_drain $i]
+    set gate [expr {$drain eq "VREG" ? "VREG" : "pgate"}]
     mos $name p 30 20 $cx $rowm
-    to ch4 VREG [pin $name s]
-    if {$drain eq "VREG"} {
-        to ch4 VREG [pin $name gb]
-        to ch4 VREG [pin $name d]
-    } else {
-        to ch4 pgate [pin $name gb]
-        to ch5 $drain [pin $name d]
-    }
+    hook $name gb {ch4 VREG} [list ch4 $gate] [list ch5 $drain]
 
     set name [lindex $cascode_names $i]
-    set source [lindex $cascode_source $i]
     set drain [lindex $cascode_drain $i]
+    set gate [expr {$drain eq "VREG" ? "VREG" : "pcas"}]
     mos $name p 30 4 $cx $rowc
-    to ch5 $source [pin $name s]
-    if {$drain eq "VREG"} {
-        to ch6 VREG [pin $name gt]
-        to ch6 VREG [pin $name d]
-    } else {
-        to ch6 pcas [pin $name gt]
-        to ch6 $drain [pin $name d]
-    }
+    hook $name gt [list ch5 [lindex $cascode_source $i]] [list ch6 $gate] [list ch6 $drain]
 }
 
 # The shared ring sides leave 0.05 um gaps in the top ring metal, so one strip
@@ -278,30 +276,19 @@ hwire m1 [expr {$x0 + 0.5}] [expr {$x0 + 0.5 + 9 * $mirror_pitch}] $ring_y 0.23
 # and XM2B on the other) with a tail unit at the left of each row, the load
 # as XM3A XM4A XM4B XM3B in one row below, and the pbias diode XMPB, the same
 # device as a tail unit, closing the upper row. All of it sits in one ring.
-# The level shift stands left of the ring, its upper pair shifted 3 um so that
-# its drops into ch2 miss those of the lower pair.
+# The level shift stands left of the ring as a 2x2.
 
-set x [expr {$x0 + 1.0}]
-foreach lower {XMLS1 XMLS2} upper {XMLS3 XMLS4} {
-    set x [expr {$x + 11.14}]
+foreach lower {XMLS1 XMLS2} upper {XMLS3 XMLS4} i {0 1} {
+    set x [expr {$x0 + 12.14 + $i * 24.78}]
     mos $lower n 10 20 $x $rown
-    mos $upper n 10 20 [expr {$x + 3.0}] $rowp2
-    set x [expr {$x + 11.14 + 2.5}]
+    mos $upper n 10 20 $x $rowp2
 }
-set ota_left [expr {$x + 6.0}]
+set ota_left [expr {$x + 11.14 + 5.5}]
 
-to ch2 ls1   [pin XMLS1 s]
-to ch2 ngate [pin XMLS1 gt]
-to ch2 pgate [pin XMLS1 d]
-to ch1 VSS   [pin XMLS2 s]
-to ch2 ngate [pin XMLS2 gt]
-to ch2 ls1   [pin XMLS2 d]
-to ch2 ls3   [pin XMLS3 s]
-to ch2 ngate [pin XMLS3 gb]
-to ch2 pgate [pin XMLS3 d]
-to ch2 VSS   [pin XMLS4 s]
-to ch2 ngate [pin XMLS4 gb]
-to ch2 ls3   [pin XMLS4 d]
+hook XMLS1 gt {ch2 ls1} {ch2 ngate} {ch2 pgate}
+hook XMLS2 gt {ch1 VSS} {ch2 ngate} {ch2 ls1}
+hook XMLS3 gb {ch2 ls3} {ch2 ngate} {ch2 pgate}
+hook XMLS4 gb {ch2 VSS} {ch2 ngate} {ch2 ls3}
 
 # load
 set x [expr {$ota_left + 4.0}]
@@ -311,27 +298,20 @@ foreach name {XM3A XM4A XM4B XM3B} {
     set x [expr {$x + 11.14 + 2.5}]
 }
 
-to ch2 dps     [pin XM3A s]
-to ch2 dp      [pin XM3A gt]
-to ch2 dp      [pin XM3A d]
-to ch1 VSS     [pin XM3B s]
-to ch2 dp      [pin XM3B gt]
-to ch2 dps     [pin XM3B d]
-to ch2 ops     [pin XM4A s]
-to ch2 dp      [pin XM4A gt]
-to ch2 ota_out [pin XM4A d]
-to ch1 VSS     [pin XM4B s]
-to ch2 dp      [pin XM4B gt]
-to ch2 ops     [pin XM4B d]
+hook XM3A gt {ch2 dps} {ch2 dp} {ch2 dp}
+hook XM4A gt {ch2 ops} {ch2 dp} {ch2 ota_out}
+hook XM4B gt {ch1 VSS} {ch2 dp} {ch2 ops}
+hook XM3B gt {ch1 VSS} {ch2 dp} {ch2 dps}
 
 # tails, input quad and pbias diode, each in fingers
 set tail_half  [well_half 4 5]
 set input_half [well_half 10 4]
-set xt  [expr {$ota_left + 3.0 + $tail_half}]
-set xq1 [expr {$xt + $tail_half + 3.0 + $input_half}]
-set xq2 [expr {$xq1 + 2 * $input_half + 3.0}]
-set xpb [expr {$xq2 + $input_half + 3.0 + $tail_half}]
-set ota_right [expr {$xpb + $tail_half + 3.0}]
+set gap 2.0
+set xt  [expr {$ota_left + $gap + $tail_half}]
+set xq1 [expr {$xt + $tail_half + $gap + $input_half}]
+set xq2 [expr {$xq1 + 2 * $input_half + $gap}]
+set xpb [expr {$xq2 + $input_half + $gap + $tail_half}]
+set ota_right [expr {$xpb + $tail_half + $gap}]
 
 mos XMT2 p 100 4  $xt  $rowp2 5
 mos XM2B p 80  10 $xq1 $rowp2 4
@@ -341,16 +321,13 @@ mos XM1A p 80  10 $xq1 $rowp1 4
 mos XM2A p 80  10 $xq2 $rowp1 4
 mos XMPB p 100 4  $xpb $rowp1 5
 
-foreach name {XMT2 XMT1 XMPB} chan {ch2 ch3 ch3} drain {tail tail pbias} {
-    to $chan VREG   [pin $name s]
-    to $chan pbias  [pin $name gb]
-    to $chan $drain [pin $name d]
-}
-foreach name {XM2B XM1B XM1A XM2A} chan {ch2 ch2 ch3 ch3} gate {nb_top vbe vbe nb_top} drain {ota_out dp dp ota_out} {
-    to $chan tail   [pin $name s]
-    to $chan $gate  [pin $name gb]
-    to $chan $drain [pin $name d]
-}
+hook XMT2 gb {ch2 VREG} {ch2 pbias}  {ch2 tail}
+hook XM2B gb {ch2 tail} {ch2 nb_top} {ch2 ota_out}
+hook XM1B gb {ch2 tail} {ch2 vbe}    {ch2 dp}
+hook XMT1 gb {ch3 VREG} {ch3 pbias}  {ch3 tail}
+hook XM1A gb {ch3 tail} {ch3 vbe}    {ch3 dp}
+hook XM2A gb {ch3 tail} {ch3 nb_top} {ch3 ota_out}
+hook XMPB gb {ch3 VREG} {ch3 pbias}  {ch3 pbias}
 
 # OTA guard ring, tied to VSS in ch1
 set ring_bottom [expr {$rown - 7.5}]
@@ -392,11 +369,8 @@ for {set i 0} {$i < 5} {incr i} {
         set ux [expr {$pnp_x + $i * $pnp_pitch}]
         set uy [expr {$pnp_y + $j * $pnp_pitch}]
         set inner [expr {$i >= 1 && $i <= 3 && $j >= 1 && $j <= 3}]
-        if {$inner || ($i == 4 && $j == 2)} {
-            rect li [expr {$ux + 3.0}] [expr {$uy + 0.3}] [expr {$ux + 3.7}] [expr {$uy + 1.2}]
-        } else {
-            rect li [expr {$ux + 3.0}] [expr {$uy + 0.3}] [expr {$ux + 3.7}] [expr {$uy + 2.0}]
-        }
+        set stub [expr {$inner || ($i == 4 && $j == 2) ? 1.2 : 2.0}]
+        rect li [expr {$ux + 3.0}] [expr {$uy + 0.3}] [expr {$ux + 3.7}] [expr {$uy + $stub}]
     }
 }
 
@@ -448,13 +422,9 @@ foreach {name w} {XMNB 4 XMNC 2 XMNP 2} {
     set x [expr {$x + 5.14 + 2.5}]
 }
 
-to ch1 VREG [pin XMPC s]
-to ch1 pcas [pin XMPC gt]
-to ch1 pcas [pin XMPC d]
+hook XMPC gt {ch1 VREG} {ch1 pcas} {ch1 pcas}
 foreach name {XMNB XMNC XMNP} drain {nbias pcas pbias} {
-    to ch1 VSS    [pin $name s]
-    to ch1 nbias  [pin $name gt]
-    to ch1 $drain [pin $name d]
+    hook $name gt {ch1 VSS} {ch1 nbias} [list ch1 $drain]
 }
 
 # ------------------------------------------------------------------------------
@@ -518,7 +488,7 @@ to ch1 VSS [list $ring_x [expr {$row1 + 5.0}]]
 # ch6.
 
 set long_units 50
-set long_x [expr {$ota_right + 4.0 + $long_units * $res_pitch / 2.0}]
+set long_x [expr {$ota_right + 2.0 + $long_units * $res_pitch / 2.0}]
 set long_top_pad [expr {[lindex $channel(ch6) 0] - 2.0}]
 set long_cy [expr {$long_top_pad - $long_l / 2.0 - 1.0}]
 place sky130_fd_pr__res_high_po_0p69 rlong $long_x $long_cy w 0.69 l $long_l nx $long_units viagt 100 viagb 100
@@ -528,11 +498,7 @@ set long_ring [expr {$long_l / 2.0 + 2.645}]
 for {set k 1} {$k < $long_units - 2} {incr k} {
     set xa [unit_x $long_x $long_units $k]
     set xb [unit_x $long_x $long_units [expr {$k + 1}]]
-    if {$k % 2 == 1} {
-        hwire m1 $xa $xb $long_bot_pad 0.6
-    } else {
-        hwire m1 $xa $xb $long_top_pad 0.6
-    }
+    hwire m1 $xa $xb [expr {$k % 2 ? $long_bot_pad : $long_top_pad}] 0.6
 }
 to ch6 vref [list [unit_x $long_x $long_units 1] $long_top_pad]
 to ch6 VSS  [list [unit_x $long_x $long_units [expr {$long_units - 2}]] $long_top_pad]
@@ -584,18 +550,13 @@ foreach cap $caps {
 }
 
 proc cap_drop {net y layer} {
-    global spine_x cap_x cap_reach
+    global spine_x cap_x reach
     set sx $spine_x($net)
-    if {$layer eq "m4"} {
-        hwire m4 $sx $cap_x $y 2.0
-        via3 $sx $y
-    } else {
-        hwire m3 $sx $cap_x $y 2.0
-    }
+    hwire $layer $sx $cap_x $y 2.0
+    if {$layer eq "m4"} { via3 $sx $y }
     via2 $sx $y
-    set cap_reach($net) $y
+    set reach($net) $y
 }
-array set cap_reach {}
 cap_drop pgate $plate_top m4
 cap_drop ngate [expr {$plate_top + 3.0}] m4
 hwire m4 $cap_x [expr {$cap_x + $cap_pitch - 0.73}] $plate_top 2.0
@@ -603,9 +564,8 @@ hwire m4 [expr {$cap_x + 2 * $cap_pitch - 0.73}] [expr {$cap_x + 6 * $cap_pitch 
 hwire m4 $cap_x [expr {$cap_x + 2 * $cap_pitch}] [expr {$plate_top + 3.0}] 2.0
 cap_drop VREG $cap_y0 m3
 vwire m3 [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom $cap_y0 2.0
-hwire m3 $spine_x(VSS) [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom 2.0
-via2 $spine_x(VSS) $cap_bottom
-set cap_reach(VSS) $cap_bottom
+hwire m3 $cap_x [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom 2.0
+cap_drop VSS $cap_bottom m3
 
 # ------------------------------------------------------------------------------
 # Tracks, spines and ports
@@ -623,9 +583,6 @@ foreach key [array names span] {
     hwire m1 $lo $hi $ty 0.4
 }
 foreach net $spines {
-    if {[info exists cap_reach($net)] && (![info exists reach($net)] || $reach($net) < $cap_reach($net))} {
-        set reach($net) $cap_reach($net)
-    }
     if {![info exists reach($net)]} { error "spine $net meets no track" }
     vwire m2 $spine_x($net) 0 [expr {$reach($net) + 0.3}] 0.4
 }
