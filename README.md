@@ -88,24 +88,28 @@ specification also binds.
 ## 4. Core layout
 
 nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl from the kit's
-Magic device generators (`make layout` writes it to build/layout). The PNPs
-form a 5 x 5 array with Q0 in the centre of the eight Q1 units, the short
-resistor units of R2, R3, R4 and R_ptat are interleaved in one mirrored row,
-R5 is a row of long units, the mirror units and their cascodes stand in two
-common-centroid rows, and the OTA input pair is a cross-quad inside its own
-guard ring. The MIM arrays lie over the mirror rows.
+Magic device generators (`make layout` writes it to build/layout). The cell is
+278 by 247 um (68,734 um2). R5, 48 long units with a dummy at each end, stands
+as a column on the right and sets the height. The short resistor units of R2,
+R3, R4 and R_ptat are interleaved in one mirrored row at the bottom, and the
+5 x 5 PNP array, with Q0 in the centre of the eight Q1 units, and the bias
+devices stand beside it. The OTA is placed above them in its own guard ring. Its
+input pair is a cross-quad of four-finger units, the tail units and the pbias
+diode are drawn in five fingers, and the NMOS load is one common-centroid row.
+The mirror units and their cascodes stand in two common-centroid rows at the
+top, with dummies at both ends, and the MIM arrays lie over them.
 
 ![nanbgr_core layout](doc/nanbgr_core_layout.png)
 
 signoff/nanbgr_core.toml judges the drawn core alone: DRC, LVS, extraction,
 and the row core_tc from benches/core.sp, which is the analog top level with
 the extracted core. Its planted fault leaves one Q1 emitter unconnected, which
-LVS must refuse. The last run of `signoff run signoff/nanbgr_core.toml` gave
-these figures.
+LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` on the
+layout script of commit 159344a ended SIGNOFF PASS with these figures.
 
 | Row     | Limit            | tt          | ss_cold     | ff_hot      | Source    |
 |---------|------------------|-------------|-------------|-------------|-----------|
-| core_tc | at most 60 ppm/C | 21.64 ppm/C | 21.60 ppm/C | 21.97 ppm/C | extracted |
+| core_tc | at most 60 ppm/C | 21.55 ppm/C | 21.52 ppm/C | 21.86 ppm/C | extracted |
 
 ## 5. Use
 
