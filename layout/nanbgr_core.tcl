@@ -483,9 +483,9 @@ to ch1 VSS [list $ring_x [expr {$row1 + 5.0}]]
 # ------------------------------------------------------------------------------
 # R5 column
 # ------------------------------------------------------------------------------
-# 48 long units in series with a dummy at each end, linked on metal1 at their
-# ends; both ends of the chain come out at the top and meet vref and VSS in
-# ch6.
+# 48 long units in series with a dummy at each end, linked on metal1 at
+# alternate ends. Both ends of the chain come out at the top and meet vref and
+# VSS in ch6.
 
 set long_units 50
 set long_x [expr {$ota_right + 2.0 + $long_units * $res_pitch / 2.0}]
@@ -514,7 +514,7 @@ to ch6 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
 # ------------------------------------------------------------------------------
 # XCPG units in the two left columns (pgate on top, VREG below), XCNG units in
 # the five right columns (ngate on top, VSS below). Top plates join on metal4
-# down each column and across the top; bottom plates join on metal3.
+# down each column and across the top, and bottom plates join on metal3.
 
 set cap_pitch 30.0
 set cap_x [expr {$x0 + 17.0}]
