@@ -517,7 +517,7 @@ to ch6 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
 # down each column and across the top, and bottom plates join on metal3.
 
 set cap_pitch 30.0
-set cap_x [expr {$x0 + 17.0}]
+set cap_x [expr {$x0 + 5.0}]
 set cap_y0 [expr {$rowm + 2.0}]
 set caps {}
 set n 0
