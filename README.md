@@ -105,7 +105,7 @@ signoff/nanbgr_core.toml judges the drawn core alone: DRC, LVS, extraction,
 and the row core_tc from benches/core.sp, which is the analog top level with
 the extracted core. Its planted fault leaves one Q1 emitter unconnected, which
 LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` on the
-layout script of commit 87adaa6 ended SIGNOFF PASS with these figures.
+layout script of commit da73372 ended SIGNOFF PASS with these figures.
 
 | Row     | Limit            | tt          | ss_cold     | ff_hot      | Source    |
 |---------|------------------|-------------|-------------|-------------|-----------|
