@@ -1,46 +1,134 @@
 * ------------------------------------------------------------------------------
-* nanbgr_startup.spice: start-up that releases once the core conducts
+* nanbgr_startup.spice: start-up with a held ngate and delayed release
 * ------------------------------------------------------------------------------
 
-.subckt nanbgr_startup VDD VSS VREG vtap pgate ngate sgate
+.subckt nanbgr_startup VDD VSS VREG vtap vref pgate ngate sgate
 
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
 * en is pulled up from VDD by a weak stack and pulled down only when a copy of
-* the core current flows and VREG/2 is above an NMOS threshold. The start-up
-* drives ngate, never pgate, so the copy is the core's own current.
+* the core current flows, VREG/2 is above an NMOS threshold and VREF is above
+* one too. The core's cascode and OTA bias lag pgate by several microseconds,
+* so the copy alone would release while VREF is still near 0 V.
 
-XMW1 en   VSS w1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, sets the threshold
-XMW2 w1   VSS w2  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of three in series
-XMW3 w2   VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of three in series
+XMW1   en     VSS    w1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, sets the threshold
+XMW2   w1     VSS    w2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of three in series
+XMW3   w2     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of three in series
 
-XMS  sn   pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ half a mirror unit, 1 uA copy
-XMNS sn   sn   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=5 ps=5 $ diode for the copy
-XMDV en   vtap dd  VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=1 ad=4 as=4 pd=17 ps=17 $ conducts once VREG passes 2 VTH
-XMD  dd   sn   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4 as=4 pd=17 ps=17 $ 4x the diode, beats the pull-up
+XMS    sn     pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=20  nf=1 ad=7.5  as=7.5  pd=31   ps=31   $ half a mirror unit, 1 uA copy
+XMNS   sn     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ diode for the copy
+XMDV   en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=1   nf=1 ad=4    as=4    pd=17   ps=17   $ conducts once VREG passes 2 VTH
+XMDR   dv     vref   dd     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, VREF clears its VTH by little at ss, -40 C
+XMD    dd     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=8   nf=1 ad=4    as=4    pd=17   ps=17   $ 4x the diode, beats the pull-up
 
 * Inverter
-XMIP enb  en   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
-XMIN enb  en   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMIP   enb    en     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMIN   enb    en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
 
 * ------------------------------------------------------------------------------
-* Actions while engaged
+* Release delay
 * ------------------------------------------------------------------------------
-* VREG is fed from VDD until the bias taken from pgate carries the feed.
+* hold is pulled low at once by en and charged by half the PTAT current once
+* en falls, so the ngate hold outlasts en by 8 to 14 us. By then the core OTA
+* has its tail current and the shunt has brought VREG down from VDD.
+* Released earlier, the OTA drove ngate 60 mV high and VREF overshot by 15 %.
 
-XMINJ ngate enb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ charges ngate, 2 to 15 uA
-XMF   VREG  enb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3 $ feeds VREG, 10 uA at 3.0 V
-XMSG  sgate en  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 $ holds the shunt off
+XMHN   hold   en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1   nf=1 ad=1    as=1    pd=5    ps=5    $ engages at once, beats XMHF
+XMHM   hold   pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=8   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ half the PTAT current sets the delay
+XCH1   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
+XCH2   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
+
+* Three inverters, the first with feedback so hold snaps once it trips
+XMJP   holdb  hold   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMJN   holdb  hold   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMHF   hold   holdb  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ snaps hold high
+XMLP   holdd  holdb  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMLN   holdd  holdb  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMMP   holdn  holdd  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMMN   holdn  holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+
+* ------------------------------------------------------------------------------
+* PTAT bias
+* ------------------------------------------------------------------------------
+* A beta multiplier, so the hold level and the delay follow the core current
+* over temperature. A VGS over a resistor fell well short of the core current
+* at 125 C and slowed the start past 50 us.
+
+XMP1   pb     pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ mirror input
+XMP2   na     pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ mirror output, 1:1
+XMN1   na     na     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ one unit, weak inversion
+XMN2A  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ eight units against one
+XMN2B  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XMN2C  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XMN2D  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XMN2E  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XMN2F  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XMN2G  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XMN2H  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
+XRB    ns     VSS    VSS           sky130_fd_pr__res_high_po     w=0.35 l=100 $ sets the PTAT current
+
+* Kick out of the zero-current state
+XMQ1   sd     holdd  q1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, under 3 uA at 5.5 V
+XMQ2   q1     holdd  q2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of four in series
+XMQ3   q2     holdd  q3     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of four in series
+XMQ4   q3     holdd  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ fourth of four in series
+XMQS   sd     na     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=32    l=2   nf=1 ad=16   as=16   pd=65   ps=65   $ eight XMN1 units, 4 uA beats the pull-up
+XMQI   pb     sd     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ pulls the mirror on
+
+* Off once released
+XMPO   pb     holdn  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ mirror off
+XMNO   na     holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ XMN units off
+XMSO   sd     holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ kick off
+
+* ------------------------------------------------------------------------------
+* ngate hold
+* ------------------------------------------------------------------------------
+* A follower and a sink hold ngate at the VGS of one level-shift finger
+* carrying the PTAT current, about 80 % of the core current. The sink opens one
+* gate ahead of the follower, so ngate is not pulled down at the release.
+
+XMRI   clamp  pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ replica bias, 1:1 with the multiplier
+XMFR   clamp  clamp  rep    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1   nf=1 ad=1    as=1    pd=5    ps=5    $ follower replica
+XMRA   rep    rep    r1     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10    l=20  nf=1 ad=5    as=5    pd=21   ps=21   $ one level-shift finger, upper half
+XMRB   r1     rep    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10    l=20  nf=1 ad=5    as=5    pd=21   ps=21   $ one level-shift finger, lower half
+XMFO   VDD    clamp  ngate  VSS    sky130_fd_pr__nfet_g5v0d10v5  w=12    l=1   nf=1 ad=6    as=6    pd=25   ps=25   $ six XMFR, carries the sink current at equal density
+XMSK   ngate  rep    ks     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=15    l=10  nf=1 ad=7.5  as=7.5  pd=31   ps=31   $ six replica fingers, 3 uA the OTA cannot outpull
+XMSW   ks     holdb  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=1   nf=1 ad=2    as=2    pd=9    ps=9    $ opens the sink one gate ahead of the follower
+XMCL   clamp  holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ turns the follower off
+XMRL   rep    holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ turns the sink off
+
+* ------------------------------------------------------------------------------
+* VREG feed and shunt hold
+* ------------------------------------------------------------------------------
+
+XMF    VREG   enb    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=4   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ feeds VREG, 10 uA at 3.0 V
+XMSG   sgate  en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=1   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ holds the shunt off
 
 * ------------------------------------------------------------------------------
 * Wire loads (estimates)
 * ------------------------------------------------------------------------------
-Cw_en  en  VSS 5f
-Cw_enb enb VSS 3f
-Cw_w1  w1  VSS 1f
-Cw_w2  w2  VSS 1f
-Cw_sn  sn  VSS 3f
-Cw_dd  dd  VSS 1f
+Cw_en    en    VSS 5f
+Cw_enb   enb   VSS 3f
+Cw_w1    w1    VSS 1f
+Cw_w2    w2    VSS 1f
+Cw_sn    sn    VSS 3f
+Cw_dv    dv    VSS 1f
+Cw_dd    dd    VSS 1f
+Cw_pb    pb    VSS 3f
+Cw_na    na    VSS 3f
+Cw_ns    ns    VSS 2f
+Cw_sd    sd    VSS 1f
+Cw_clamp clamp VSS 3f
+Cw_rep   rep   VSS 2f
+Cw_r1    r1    VSS 1f
+Cw_q1    q1    VSS 1f
+Cw_q2    q2    VSS 1f
+Cw_q3    q3    VSS 1f
+Cw_ks    ks    VSS 1f
+Cw_hold  hold  VSS 2f
+Cw_holdb holdb VSS 2f
+Cw_holdd holdd VSS 5f
+Cw_holdn holdn VSS 2f
 
 .ends nanbgr_startup
