@@ -1,14 +1,14 @@
-nanbgr startup: VREF settling after a supply ramp
+nanbgr startup: VREF settling and overshoot after supply ramps
 * ------------------------------------------------------------------------------
-* startup.sp: 10 us supply ramps to 3.0 V and to the corner supply
+* startup.sp: supply ramps of 10 us, 1 us and 1 ms
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
 .include $ROOT/benches/harness.spice
-.param vdd=5.0 vddl=1.8 ramp=1
+.param vdd=5.0 vddl=1.8 rise=10e-6 high=0
 
-* Ramp with the rail ripple on top
-Vramp   vramp   0     pwl(0 0 10u {3.0 + (ramp - 1)*(vdd - 3.0)})
+* Ramp with the rail ripple on top, to 3.0 V or, with high = 1, to the corner VDD
+Vramp   vramp   0     pwl(0 0 {rise} {3.0 + high*(vdd - 3.0)})
 Vsupply vsupply vramp dc 0 sin(0 50m 100k)
 Vvddl   vddl    0 dc {vddl}
 Vsel0   sel0    0 dc 0
@@ -22,12 +22,33 @@ Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
 set wr_singlescale
 set wr_vecnames
 
-foreach ramp 1 2
-  alterparam ramp = $ramp
-  reset
-  tran 20n 120u 0 100n
-  wrdata startup_{$ramp}.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
-end
+* 10 us to 3.0 V
+alterparam rise = 10e-6
+alterparam high = 0
+reset
+tran 20n 120u 0 100n
+wrdata startup_1.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+
+* 10 us to the corner VDD
+alterparam high = 1
+reset
+tran 20n 120u 0 100n
+wrdata startup_2.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+
+* 1 us to 3.0 V
+alterparam rise = 1e-6
+alterparam high = 0
+reset
+tran 20n 111u 0 100n
+wrdata startup_3.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+
+* 1 ms to 3.0 V
+* The step is capped at 0.5 us, a twentieth of the ripple period: the release
+* at about 800 us takes a few microseconds, and a finer cap only costs time.
+alterparam rise = 1e-3
+reset
+tran 1u 1.12m 0 0.5u
+wrdata startup_4.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
 .endc
 
 .end

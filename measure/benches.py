@@ -11,7 +11,7 @@ from .files import COMPLEX, PASSES, REAL, read_phases, read_state, read_table
 from .line import line_mv
 from .loop import loop_gain, phase_margin
 from .psrr import PSRR_POINTS, at_frequency, psrr_db
-from .settle import settle_time, within_band
+from .settle import peak_above_pct, settle_time, within_band
 from .state import state_line, state_problems
 from .supply import supply_current, window_state
 from .tc import tc_ppm, vref_error_pct
@@ -25,7 +25,11 @@ AC_PAIR       = (REAL, COMPLEX, COMPLEX)
 SWEEP         = (REAL, REAL)
 
 LOOP_SETTINGS = ("normal", "pin")
-RAMPS         = (("startup_1.txt", "ramp to 3.0 V"), ("startup_2.txt", "ramp to the corner VDD"))
+RAMPS         = (("startup_1.txt", "ramp to 3.0 V"),
+                 ("startup_2.txt", "ramp to the corner VDD"),
+                 ("startup_3.txt", "1 us ramp to 3.0 V"),
+                 ("startup_4.txt", "1 ms ramp to 3.0 V"))
+SETTLE_RAMPS  = ("startup_1.txt", "startup_2.txt")
 
 SETTLED_PERIODS = 2
 IDLE_PERIODS    = 10
@@ -114,30 +118,30 @@ def loop(folder):
 # ------------------------------------------------------------------------------
 
 def startup(folder):
-    lines, failed = [], False
+    settles, peaks, problems = [], [], []
     for name, label in RAMPS:
         path = folder / name
         time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
         with about(path):
             start, end = last_periods(time, SETTLED_PERIODS)
 
-        problems = state_problems(*window_state(time, vref, vreg, current, start, end))
-        if problems:
-            lines.append(state_line(problems, f"{label}, {name}"))
-            failed = True
+        state = state_problems(*window_state(time, vref, vreg, current, start, end))
+        if state:
+            problems.append(state_line(state, f"{label}, {name}"))
             continue
 
         final = window_mean(time, vref, start, end)
         if not within_band(time, vref, final, start, end):
-            lines.append(f"startup: VREF did not settle ({label}, {name})")
-            failed = True
+            problems.append(f"startup: VREF did not settle ({label}, {name})")
             continue
-        lines.append(figure("settle_us", settle_time(time, vref, final) * 1e6))
+        if name in SETTLE_RAMPS:
+            settles.append(figure("settle_us", settle_time(time, vref, final) * 1e6))
+        peaks.append(figure("vref_peak_pct", peak_above_pct(vref, final)))
 
-    # One ramp's figure alone would let the row pass on the other ramp
-    if failed:
-        return [line for line in lines if not line.startswith("settle_us")]
-    return lines
+    # The figures of the ramps that worked alone would let the rows pass
+    if problems:
+        return problems
+    return settles + peaks
 
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# settle.py: settling of VREF after a supply ramp
+# settle.py: settling and overshoot of VREF after a supply ramp
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -31,3 +31,12 @@ def settle_time(time, vref, final, band=SETTLE_BAND):
     edge = np.sign(error[k]) * limit
     fraction = (error[k] - edge) / (error[k] - error[k + 1])
     return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
+def peak_above_pct(vref, final):
+    """Largest excursion of VREF above its final value, in % of the final value.
+
+    A waveform that never rises above final gives 0, so the figure is a magnitude.
+    """
+    excess = max(float(np.max(vref)) - final, 0.0)
+    return 100 * excess / abs(final)
