@@ -40,8 +40,8 @@ XCH1   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ del
 XCH2   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
 
 * Three inverters, the first with feedback so hold snaps once it trips
-XMJP   holdb  hold   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
-XMJN   holdb  hold   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
+XMJP   holdb  hold   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=10  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, hold crosses its threshold slowly
+XMJN   holdb  hold   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=10  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, hold crosses its threshold slowly
 XMHF   hold   holdb  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ snaps hold high
 XMLP   holdd  holdb  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
 XMLN   holdd  holdb  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
