@@ -112,3 +112,91 @@ PSRR of VREG at 100 kHz stayed near 35 dB until the sink was cascoded. A
 cascode gate taken from a stack of diodes then left the core current copy no
 headroom at ss, -40 C, and a short cascode at 5.5 V and 125 C passed ripple
 through its substrate current. The sink cascode's gate is now VREG.
+
+13. VREF overshoot at power-up
+------------------------------
+
+The start-up charged ngate from VDD at 2 to 15 uA, held sgate at VSS and fed
+VREG from VDD until a copy of the core current flowed and VREG/2 passed an
+NMOS threshold. The core current first shows at pgate only after pgate has
+slewed about 1.3 V across some 10 pF, so ngate kept charging meanwhile and
+reached 1.5 to 1.8 V against 1.1 V settled. The core and the feed (13 copies
+of it) then ran at several times their current while VREG followed VDD. In
+the startup bench's 10 us ramp to 5.5 V at ff, -40 C, VREF peaked at 4.46 V
+and VREG at 5.21 V, with 315 uA from VDD. The ramp to 3.0 V peaked at 2.65 V
+at ss, -40 C, and a dip of VDD to 1.5 V for 10 us at ss_cold gave 1.45 V.
+
+The start-up now holds ngate at the VGS of a level-shift replica that carries
+a PTAT current, about 80 % of the core current, so the start-up itself never
+overdrives the core. It releases only when VREF is also above an NMOS threshold, and
+the hold on ngate lasts 8 to 14 us longer than the release of sgate and of
+the VREG feed. Over tt, ss_cold and ff_hot at -40 and 125 C, the largest VREF
+overshoot of the startup bench is now 0.8 % in the 10 us and 1 us ramps and
+7.4 % in the 1 ms ramp (ff, -40 C), against 274 %, 127 % and 54 % before. The
+dip at ss_cold gives 0.2 %.
+
+In the 1 ms ramp the start-up releases near VDD = 2.4 V, where VREG cannot
+yet reach 2 VREF (2.25 V at the peak). The core OTA then winds ngate up as in
+entry 20, which gives the 7.4 %.
+
+14. Release before VREF was up
+------------------------------
+
+With ngate held, the copy taken from pgate released the start-up while VREF
+was still near 0 V, because the core's cascode and OTA bias lag pgate by
+several microseconds. The shunt OTA then pulled VREG towards 2 VREF and VREG
+fell from 2.4 to 1.6 V (ss, -40 C, ramp to 3.0 V). VREF is now a third
+condition of the detector, on its own port of the start-up.
+
+15. Hold released with the core OTA still biasing
+-------------------------------------------------
+
+Releasing the ngate hold together with sgate, while VREG still came down from
+VDD and the core OTA's tail was still rising, let the OTA drive ngate 60 mV
+high. VREF overshot by 15 to 22 % at -40 C. The hold now ends 8 to 14 us
+after the rest of the start-up.
+
+16. Hold current from a VGS over a resistor
+-------------------------------------------
+
+A hold current of VGS/R falls by a quarter from -40 to 125 C, while the core
+current is PTAT and grows. At 125 C the hold kept ngate 150 mV below its
+settled value, and settle_us reached 55 us at ss (ramp to 3.0 V). A beta
+multiplier with the core's 1:8 ratio now sets the hold current.
+
+17. Beta multiplier kick left on at 5.5 V
+-----------------------------------------
+
+The multiplier's kick was held off by one copy of its unit current against a
+weak pull-up from VDD. At 5.5 V the pull-up won, the kick stayed on and
+ngate was held at 1.36 V. In the 10 us ramp to 5.5 V at ff, -40 C, the start-up
+then cycled and ended latched with VREF at 2.0 V, VREG at 5.0 V and 350 uA.
+The copy is now eight units against a pull-up of four long devices.
+
+18. Slow edge of the hold signal
+--------------------------------
+
+The delay capacitor ramps slowly through the first inverter, and a switch
+driven from that inverter began to turn the multiplier off before the hold
+ended. The hold current fell, VREF dropped, the detector engaged again, and
+the start-up cycled (tt, 125 C, ramp to 5.0 V, VREF ending at 0.88 V). The
+first inverter now has positive feedback, and every switch runs from a later
+stage.
+
+19. Sink outlasting the follower at the release
+-----------------------------------------------
+
+At the end of the hold the follower turned off before the sink, which pulled
+ngate 47 mV low. VREF fell by 13 %, VREG followed it down to 1.96 V, the
+detector engaged half way and VDD drew 134 uA to the end of the run (tt,
+-40 C, ramp to 5.0 V). The sink now opens one gate ahead of the follower.
+
+20. Overshoot after a VDD dip at 125 C (open)
+---------------------------------------------
+
+A dip of VDD from 3.0 to 1.5 V for 10 us, with 1 us edges, does not engage
+the start-up at 125 C, because VREF stays near 1.05 V. The core OTA winds
+ngate up by 90 mV while VREG has no headroom, and when VDD returns VREF
+overshoots by 21 % at ff and 14 % at ss (3.5 % at tt, 27 C). The figures are
+the same with the start-up of the first cut, so the overshoot is the core
+loop's, which the start-up does not see. It is not fixed.

@@ -16,11 +16,11 @@ puts VREF, VREG, the VBE of Q0 or the PTAT node on a tester pin.
  VDD o--+-------------------+-----------------------------------+
         |                   |                                   |
     [startup]--feeds------>[prereg: cascoded feed from pgate]  [testmux: 4 gates, 4 shifters]
-        |  charges ngate    |                                   |     ^ tsel[3:0] (VDDL)
+        |  holds ngate      |                                   |     ^ tsel[3:0] (VDDL)
         |          VREG o---+--[shunt NMOS]<-sgate-[shunt_ota]  +--o VTEST
         |                   |     Cc VREG to sgate    (+) vtap = VREG/2
         |                   |                         (-) VREF
-        +--senses pgate--> [core: Q0 | R2 + 8 x Q1 | R3 + Q2, R4, R5 | R_ptat]--o VREF
+        +-pgate, VREF----> [core: Q0 | R2 + 8 x Q1 | R3 + Q2, R4, R5 | R_ptat]--o VREF
                              OTA(A, B) -> ota_out = ngate -> level shift -> pgate
 ```
 
@@ -48,7 +48,7 @@ benches.
 | nanbgr_core_ota      | nanbgr_core_ota.spice              | PMOS-input five-transistor OTA                      |
 | nanbgr_prereg        | nanbgr_prereg.spice                | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc |
 | nanbgr_shunt_ota     | nanbgr_shunt_ota.spice             | NMOS-input five-transistor OTA                      |
-| nanbgr_startup       | nanbgr_startup.spice               | charges ngate and feeds VREG until the core conducts |
+| nanbgr_startup       | nanbgr_startup.spice               | holds ngate at a replica level and feeds VREG until VREF is up |
 | nanbgr_testmux       | nanbgr_testmux.spice               | transmission gates, filtered well rail              |
 | nanbgr_level_shifter | nanbgr_level_shifter.spice         | VDDL-gated select shifter                           |
 
@@ -72,7 +72,8 @@ a row names them. Nothing is extracted from a layout yet.
 | psrr_100hz        | at least 60 dB | 117.9 dB  | ff_hot              | schematic |
 | psrr_100khz       | at least 35 dB | 85.7 dB   | ff_hot              | schematic |
 | psrr_1mhz (stretch) | at least 30 dB | 56.1 dB | ss_cold             | schematic |
-| startup_time      | at most 50 us  | 41.4 us   | ss_cold, -40 C      | schematic |
+| startup_time      | at most 50 us  | 42.3 us   | ss_cold, -40 C      | schematic |
+| startup_overshoot | at most 10 %   | 7.45 %    | ff_hot, -40 C, 1 ms ramp | schematic |
 | core_phase_margin | at least 45 deg | 60.8 deg | ff_hot, -40 C       | schematic |
 | vreg_phase_margin | at least 45 deg | 58.3 deg | ff_hot, -40 C       | schematic |
 | supply_current    | at most 60 uA  | 31.5 uA   | tt, 5.0 V           | schematic |
