@@ -200,3 +200,16 @@ ngate up by 90 mV while VREG has no headroom, and when VDD returns VREF
 overshoots by 21 % at ff and 14 % at ss (3.5 % at tt, 27 C). The figures are
 the same with the start-up of the first cut, so the overshoot is the core
 loop's, which the start-up does not see. It is not fixed.
+
+21. Supply ripple through the VREF sense
+----------------------------------------
+
+en is held low only by the detector stack against a pull-up whose current
+follows VDD, so it carries 25 mV per volt of VDD ripple at 100 kHz. With the
+VREF device in the middle of the stack, its channel passed that ripple to VREF
+through its gate capacitance, and psrr_100khz fell from 90.5 to 80.4 dB at tt,
+85.8 to 77.0 dB at ff_hot and 97.0 to 79.4 dB at ss_cold. At the foot of the
+stack it gives 84.7, 80.8 and 81.0 dB. The rest of the gap is not a single
+path. Adding 0.3 fF from VDD to ngate alone moves VREF's ripple at 100 kHz by
+a factor of 1.7 at tt, so figures near 90 dB there rest on fF strays and will
+move again with the extracted layout.

@@ -10,7 +10,9 @@
 * en is pulled up from VDD by a weak stack and pulled down only when a copy of
 * the core current flows, VREG/2 is above an NMOS threshold and VREF is above
 * one too. The core's cascode and OTA bias lag pgate by several microseconds,
-* so the copy alone would release while VREF is still near 0 V.
+* so the copy alone would release while VREF is still near 0 V. en carries
+* 25 mV per volt of VDD ripple at 100 kHz, so the VREF device sits at the foot
+* of the stack, where its channel sees the least of it.
 
 XMW1   en     VSS    w1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, sets the threshold
 XMW2   w1     VSS    w2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of three in series
@@ -19,8 +21,8 @@ XMW3   w2     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  n
 XMS    sn     pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=20  nf=1 ad=7.5  as=7.5  pd=31   ps=31   $ half a mirror unit, 1 uA copy
 XMNS   sn     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ diode for the copy
 XMDV   en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=1   nf=1 ad=4    as=4    pd=17   ps=17   $ conducts once VREG passes 2 VTH
-XMDR   dv     vref   dd     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, VREF clears its VTH by little at ss, -40 C
-XMD    dd     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=8   nf=1 ad=4    as=4    pd=17   ps=17   $ 4x the diode, beats the pull-up
+XMD    dv     sn     dd     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=8   nf=1 ad=4    as=4    pd=17   ps=17   $ 4x the diode, beats the pull-up
+XMDR   dd     vref   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, for its small VTH margin at ss, -40 C
 
 * Inverter
 XMIP   enb    en     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
