@@ -43,8 +43,8 @@ tran 20n 111u 0 100n
 wrdata startup_3.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
 
 * 1 ms to 3.0 V
-* The step is capped at 0.5 us, a twentieth of the ripple period: the release
-* at about 800 us takes a few microseconds, and a finer cap only costs time.
+* The step is capped at 0.5 us, a twentieth of the ripple period, which keeps
+* this run between 7 and 13 s.
 alterparam rise = 1e-3
 reset
 tran 1u 1.12m 0 0.5u

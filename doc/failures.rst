@@ -132,12 +132,12 @@ overdrives the core. It releases only when VREF is also above an NMOS threshold,
 the hold on ngate lasts 8 to 14 us longer than the release of sgate and of
 the VREG feed. Over tt, ss_cold and ff_hot at -40 and 125 C, the largest VREF
 overshoot of the startup bench is now 0.8 % in the 10 us and 1 us ramps and
-7.4 % in the 1 ms ramp (ff, -40 C), against 274 %, 127 % and 54 % before. The
+7.1 % in the 1 ms ramp (ff, -40 C), against 274 %, 127 % and 54 % before. The
 dip at ss_cold gives 0.2 %.
 
 In the 1 ms ramp the start-up releases near VDD = 2.4 V, where VREG cannot
 yet reach 2 VREF (2.25 V at the peak). The core OTA then winds ngate up as in
-entry 20, which gives the 7.4 %.
+entry 20, which gives the 7.1 %.
 
 14. Release before VREF was up
 ------------------------------

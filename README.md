@@ -69,13 +69,13 @@ a row names them. Nothing is extracted from a layout yet.
 | line_regulation   | at most 2 mV   | 0.053 mV  | ff_hot              | schematic |
 | vref_sigma        | at most 12 mV  | 10.3 mV   | tt, 30 samples      | schematic |
 | tc_mismatch (stretch) | at most 80 ppm/C | 30.2 ppm/C | tt, sample 4   | schematic |
-| psrr_100hz        | at least 60 dB | 117.9 dB  | ff_hot              | schematic |
-| psrr_100khz       | at least 35 dB | 85.7 dB   | ff_hot              | schematic |
-| psrr_1mhz (stretch) | at least 30 dB | 56.1 dB | ss_cold             | schematic |
+| psrr_100hz        | at least 60 dB | 122.8 dB  | ff_hot              | schematic |
+| psrr_100khz       | at least 35 dB | 80.8 dB   | ff_hot              | schematic |
+| psrr_1mhz (stretch) | at least 30 dB | 55.8 dB | ss_cold             | schematic |
 | startup_time      | at most 50 us  | 42.3 us   | ss_cold, -40 C      | schematic |
-| startup_overshoot | at most 10 %   | 7.45 %    | ff_hot, -40 C, 1 ms ramp | schematic |
-| core_phase_margin | at least 45 deg | 60.8 deg | ff_hot, -40 C       | schematic |
-| vreg_phase_margin | at least 45 deg | 58.3 deg | ff_hot, -40 C       | schematic |
+| startup_overshoot | at most 10 %   | 7.08 %    | ff_hot, -40 C, 1 ms ramp | schematic |
+| core_phase_margin | at least 45 deg | 58.7 deg | ff_hot, -40 C       | schematic |
+| vreg_phase_margin | at least 45 deg | 58.2 deg | ff_hot, -40 C       | schematic |
 | supply_current    | at most 60 uA  | 31.5 uA   | tt, 5.0 V           | schematic |
 | testmode_shift    | at most 1 mV   | 0.059 mV  | ff_hot              | schematic |
 | testmode_pin      | at most 5 mV   | 0.0003 mV | ff_hot              | schematic |
