@@ -5,55 +5,110 @@ Core notes
 ------------------
 
 The core OTA holds the tops of branches A and B equal, so the branch current
-is I = VT ln 8 / R2. R2 is two 1/40 um units of res_high_po, about 27 kohm,
-which gives 2.03 uA at 27 C. Branch C carries 2 I through R3 into Q2, and the
-open-circuit voltage of that node, VBE2 + 2 I R3, has its flattest temperature
-curve at R3 = 8 units plus a 60 um remainder, about 124 kohm. That voltage is
-1.23 V. R5 then loads it to the output:
+is I = VT ln 8 / R2. Every resistor of the core is built from res_high_po
+units 0.69 um wide, drawn in one orientation. R2 is four 13.1 um units, about
+26.8 kohm, which gives 2.0 uA at 27 C. Branch C carries 2 I through R3 into
+Q2, and the open-circuit voltage of that node, VBE2 + 2 I R3, is flattest at
+R3 = 19 units (2 R3 / R2 = 9.5). That voltage is about 1.23 V. R5 then loads
+it to the output:
 
     VREF = VBG0 x R5 / (R3 + R4 + R5)
 
-R5 is eight 0.35/640 um units, about 5 Mohm or 40 (R3 + R4), and sets VREF to
-1.2004 V at tt. The ratio depends only on resistors of one material, so it
-adds no temperature coefficient. Branch D mirrors I into R_ptat, twenty units
-or 10 R2, for the test node (0.54 V at 27 C).
+R4 is one short unit, the place of a later trim. R5 is 48 long units of
+231.7 um, about 5.3 Mohm or 39 (R3 + R4), and sets VREF to 1.2011 V at tt.
+The ratio depends only on resistors of one material, so it adds no
+temperature coefficient. Branch D mirrors I into R_ptat, 40 short units or
+10 R2, for the test node (0.54 V at 27 C).
 
 The OTA drives the mirror through the level-shift NMOS, two series pairs of
 10/20 devices at the OTA load's current density. Its output therefore sits at
 one VGS, equal to its own diode's, which cancels the systematic offset. The
 OTA tail is two 100/4 units mirrored from a diode of the same size, so it has
-about 0.4 V of headroom at ss, -40 C.
+about 0.4 V of headroom at ss, -40 C. The input pair is a cross-quad of four
+80/10 units, 1600 um2 a side, because it leads the mismatch budget below.
 
-2. Mismatch budget
+2. Resistor array
+-----------------
+
+The kit draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The
+unit width sets the matching of R3 against R2, which carries the PTAT term
+(about 0.6 V of VREF), and the area of R5, which is by far the largest
+resistor. At a fixed resistance the poly area grows with the square of the
+width. More current in branch C shrinks R3 and R5 together, at the cost of
+more mirror units and supply current. The table below compares the options.
+The sigma column is the R2 and R3 part of the VREF sigma, taken from the
+simulated sensitivities of section 3 at 0.69 um and scaled with the width.
+Every option uses the same material, so the temperature coefficient is set
+by 2 R3 / R2 alone. Only the chosen row was simulated whole (21.6 ppm/C at
+tt, schematic).
+
+The poly areas and lengths are computed from the kit's sheet resistance of
+325 ohm per square, without the contact heads.
+
+==========  ========  ==========  ==========  ==========  =============
+Unit width  Branch C  R5 length   Core poly   R2, R3      Supply
+                                  area        sigma
+==========  ========  ==========  ==========  ==========  =============
+0.35 um     2 I       5.7 mm      2150 um2    3.6 mV      31.5 uA
+0.69 um     2 I       11.2 mm     8350 um2    1.8 mV      31.5 uA
+1.41 um     2 I       22.9 mm     34900 um2   0.9 mV      31.5 uA
+0.69 um     4 I       5.6 mm      4390 um2    1.9 mV      about 36 uA
+1.41 um     4 I       11.4 mm     18300 um2   0.9 mV      about 36 uA
+==========  ========  ==========  ==========  ==========  =============
+
+The 0.69 um unit with branch C at 2 I was chosen. At 0.35 um the resistor
+term alone would take a third of the sigma limit, and 1.41 um quadruples the
+area for a term that is already small beside the OTA and the mirror. Doubling
+branch C would halve R5 but adds two mirror units with their cascodes to the
+common-centroid row and about 5 uA from VDD, for no gain in accuracy.
+
+3. Mismatch budget
 ------------------
 
-The offset gain from the OTA input to VREF is about 8.3, set by 2 R3 / R2. The
-terms below are hand estimates from matching coefficients of 12 mV um for
-pfet_g5v0d10v5, 8.2 mV um for nfet_g5v0d10v5, 2.1 % um for res_high_po and
-0.22 % of IS for each W3p40L3p40 unit.
+The budget below comes from simulation of the whole circuit at tt
+(schematic, run `signoff sim signoff/crossings/nanbgr_crossings.toml
+mismatch --corner tt --samples 0 --schematic`, benches/block/mismatch.sp).
+Each device is stepped alone, a MOS by 1 mV of threshold and a resistor or
+PNP unit by 1 %, and the VREF change is scaled to the kit's one-sigma
+mismatch of that device: 12 mV um over sqrt(W L) for pfet_g5v0d10v5,
+8.2 mV um for nfet_g5v0d10v5, 2.06 % um for the res_high_po body and 0.216 %
+of IS for a W3p40L3p40 unit. The groups add in squares. Contact-head
+resistance and PNP beta mismatch are left out.
 
-==========================  ===================  ===========
-Term                        Size                 VREF sigma
-==========================  ===================  ===========
-OTA input pair              80/10, 800 um2 each  5.0 mV
-OTA NMOS load               2 x 10/20 a side     1.5 mV
-Mirror A against B          30/20, 600 um2       1.0 mV
-Branch C against A and B    two units            1.2 mV
-R3 against R2               1/40 units           1.3 mV
-PNP saturation currents     W3p40L3p40 units     0.5 mV
-Sum of squares                                   5.6 mV
-==========================  ===================  ===========
+========================  ========================  ===========
+Group                     Units                     VREF sigma
+========================  ========================  ===========
+OTA input pair            four 80/10                4.24 mV
+Mirror units              seven 30/20               3.20 mV
+OTA NMOS load             four 10/20                2.21 mV
+R2                        four 0.69/13.1            1.71 mV
+R3                        nineteen 0.69/13.1        0.58 mV
+Q0                        one W3p40L3p40            0.55 mV
+Q1                        eight W3p40L3p40          0.17 mV
+Bias devices              five                      0.14 mV
+Q2, R4, R5, cascodes,     each                      under 0.06 mV
+level shift, OTA tail
+Sum of squares                                      6.06 mV
+========================  ========================  ===========
 
-The 30 fixed-seed mismatch samples of the dc bench at tt give 10.3 mV, against
-the specification's 12 mV (run: signoff run signoff/nanbgr.toml, schematic).
-The kit's mismatch models give more than the hand estimate. The input pair
-dominates both, so it is the first place to spend area.
+The mirror's share is almost all XMB (2.8 mV). An error in branch B's
+current reaches VREF both through the VBE ratio and through the drop across
+R2, which the OTA sets, so B weighs three times as much as A.
 
-3. Loop compensation
+The input pair led the first cut's budget at 800 um2 a side. It is now a
+cross-quad of 1600 um2 a side, which took its term from 6.0 to 4.2 mV. The
+30 fixed samples of sign-off read 6.11 mV (run `signoff sim
+signoff/nanbgr.toml dc --corner tt`, schematic), against 10.3 mV for the
+first cut and the specification's 12 mV. A run of 300 samples (`signoff sim
+signoff/nanbgr.toml dc --corner tt --samples 300`, schematic, outside CI)
+reads SIGMA300 mV. The next place to spend area is the mirror, where four
+times the unit area would halve the 3.2 mV term.
+
+4. Loop compensation
 --------------------
 
-ngate is the dominant node, with a 13 pF MIM capacitor to VSS, and the
-crossover sits near 50 kHz. pgate is a diode node loaded by about 10 pF of
-unit gates and a 4 pF capacitor to VREG, which makes pgate follow fast VREG
-steps. Its pole is the second one and sets the margin, 60.8 to 67.8 degrees
-over the corners and both temperature ends (loop_core).
+ngate is the dominant node, with 13 pF of MIM capacitance to VSS in nine
+units, and the crossover sits near 50 kHz. pgate is a diode node loaded by
+about 10 pF of unit gates and 4 pF to VREG in four units, which makes pgate
+follow fast VREG steps. Its pole is the second one and sets the margin
+(loop_core).

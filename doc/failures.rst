@@ -176,7 +176,7 @@ dip at ss_cold gives 0.2 %.
 
 In the 1 ms ramp the start-up releases near VDD = 2.4 V, where VREG cannot
 yet reach 2 VREF (2.25 V at the peak). The core OTA then winds ngate up as in
-entry 20, which gives the 7.1 %.
+entry 22, which gives the 7.1 %.
 
 16. Release before VREF was up
 ------------------------------
