@@ -19,8 +19,8 @@ Vsel3   sel3    0 dc 0
 Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
 
 .control
-foreach temp -40 -25
-  option temp = $temp
+foreach celsius -40 -25
+  option temp = $celsius
   op
   let vref_cold = v(vref)
   let vreg_cold = v(xdut.xsplit.vreg)
