@@ -101,7 +101,7 @@ cross-quad of 1600 um2 a side, which took its term from 6.0 to 4.2 mV. The
 signoff/nanbgr.toml dc --corner tt`, schematic), against 10.3 mV for the
 first cut and the specification's 12 mV. A run of 300 samples (`signoff sim
 signoff/nanbgr.toml dc --corner tt --samples 300`, schematic, outside CI)
-reads SIGMA300 mV. The next place to spend area is the mirror, where four
+reads 5.90 mV. The next place to spend area is the mirror, where four
 times the unit area would halve the 3.2 mV term.
 
 4. Loop compensation
@@ -112,3 +112,45 @@ units, and the crossover sits near 50 kHz. pgate is a diode node loaded by
 about 10 pF of unit gates and 4 pF to VREG in four units, which makes pgate
 follow fast VREG steps. Its pole is the second one and sets the margin
 (loop_core).
+
+5. Run time
+-----------
+
+Every operating point comes from a 200 us power-up transient (the optran
+line of the sign-off configurations), because gmin stepping stopped on false
+solutions once the start-up was in place. ngspice solves every point of a
+.dc sweep from scratch in the same way, so the first cut's dc bench, with
+86 points, took about 3 minutes a run. A Newton start from the previous
+point (optran 1 0 0 after the first operating point) failed at the first
+point of both sweeps, and the transient fallback from the failed state
+failed as well (timestep too small), so the sweeps keep their transient
+points on a coarser grid: 12 temperatures in 15 C steps and 11 supplies in
+0.25 V steps. At tt on the schematic this moved TC from 21.64 to
+21.55 ppm/C and line regulation from 2.2 to 2.1 uV, and the run time from
+110 to 34 s.
+
+The table below gives each bench's runs in one `signoff run
+signoff/nanbgr.toml` and their CPU time, from the run folders of a whole run
+with the extracted core on 8 cores that were shared with other work. The
+runs of one bench are independent, so the wall time is about the total over
+the number of cores.
+
+===========  ====  ===============  ==============
+Bench        Runs  Each             Total
+===========  ====  ===============  ==============
+dc           33    61 to 183 s      43 min
+ripple       3     67 to 69 s       3.4 min
+startup      6     29 to 37 s       3.1 min
+loop_core    6     21 to 31 s       2.5 min
+loop_vreg    6     21 to 27 s       2.4 min
+testmode     3     28 s             1.4 min
+psrr         3     8 s              0.4 min
+idle         1     8 s              0.1 min
+===========  ====  ===============  ==============
+
+The whole run took 8 min 13 s (51 CPU minutes), and the planted fault 32 s
+more. The 30 mismatch samples of dc are three quarters of it. Each own-row
+bench stays under 70 s a run. On the schematic at tt, before the layout key
+went in, single runs took: dc 36 s, testmode 17 s, loop_core 15 s,
+loop_vreg 13 s, startup 8 s (before its 1 us and 1 ms ramps), psrr 5 s and
+idle 4 s.

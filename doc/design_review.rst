@@ -2,8 +2,9 @@ Design review
 =============
 
 The findings DR1 to DR13 come from the design review of the architecture,
-made before any design work. Two further cases, R1 and R2, came from
-a second reading of the architecture. Each finding is listed with its failing
+made before any design work, and DR14 to DR18 from the review of the plan for
+the drawn core and the model. The cases R1 to R8 came from later readings of
+the architecture, the netlists and the first cut's waveforms. Each finding is listed with its failing
 case, its severity, the fix built into the circuit or the reason for none, and
 the bench or run that covers it. Figures are from the
 schematic at the sign-off corners, unless the text says otherwise.
@@ -132,8 +133,113 @@ schematic at the sign-off corners, unless the text says otherwise.
        specification binds them as extracted figures.
      - high
      - The drawn core has its own configuration of kind analog, and
-       nanbgr.toml substitutes the extracted core in every whole-circuit
-       bench. Only dc at tt has run that way so far (VREF 1.2011 V,
-       21.6 ppm/C).
-     - core_tc at every corner; the other rows on the extracted core are
-       listed in signoff/pending (core_extracted_rows).
+       nanbgr.toml gives nanbgr_core its layout key, so every whole-circuit
+       bench runs on the extracted core with the other blocks as schematics.
+     - core_tc at every corner; every row of nanbgr.toml (psrr_100hz,
+       psrr_100khz, tc and the rest) at every corner on the extracted core.
+   * - R3
+     - VREF rises far above its value while VDD ramps: 4.47 V in a 10 us ramp
+       to 5.5 V (ff_hot, -40 C), 2.65 V in the ramp to 3.0 V at -40 C,
+       2.72 V in a 1 us ramp and 1.88 V in a 1 ms ramp. The start-up charged
+       ngate from VDD until the core current showed, and held sgate low
+       while VREG followed VDD.
+     - high
+     - The start-up holds ngate at the gate voltage of a replica of the
+       level-shift device fed with a PTAT current, releases only once VREF
+       is also up, and lets go of ngate 8 to 14 us after sgate and the VREG
+       feed (doc/failures.rst, entries 15 to 21).
+     - startup prints vref_peak_pct for 10 us ramps to 3.0 V and to VDD and
+       for 1 us and 1 ms ramps to 3.0 V; own row startup_overshoot (at most
+       10 %) at every corner and both temperature ends.
+   * - R4
+     - R2, R3, R4 and R_ptat were 1 um wide, a width at which the kit draws
+       no res_high_po.
+     - medium
+     - Every core resistor is made of 0.69 um units in one orientation,
+       chosen from the trade of width, branch C's current, area and sigma in
+       doc/core.rst, section 2.
+     - lvs of nanbgr_core.toml; dc at every corner.
+   * - R5
+     - vref_sigma read 10.3 mV of 12 on the fixed 30 samples, which sit on
+       the high side of the 6.8 mV that 300 samples gave. The hand budget
+       (5.6 mV) did not say where to spend area.
+     - medium
+     - A budget from simulated sensitivities (doc/core.rst, section 3) put
+       the OTA input pair first. It is now a cross-quad of 1600 um2 a side.
+       The fixed 30 samples read 6.1 mV and 300 samples 5.9 mV (schematic).
+     - dc with 30 mismatch samples (vref_sigma); `make mismatch` outside CI
+       for the 300 samples and the sensitivity table.
+   * - R6
+     - 100 mV of VDD ripple at 10 and 30 MHz reached VREG (36 to 53 mV) and
+       moved the mean of VREF by up to 1.1 and 3.2 mV (ss_cold). The rail is
+       shared with logic that switches there.
+     - medium
+     - The feed's mirror and cascode gates are held to VDD by 1.8 pF each,
+       and VREG has 3.6 pF to VSS (doc/failures.rst, entries 13 and 14).
+     - ripple bench at every corner; own rows ripple_10mhz and ripple_30mhz
+       (at most 0.5 mV).
+   * - R7
+     - A home-made corner runner repeated the corner set-up of sign-off and
+       paid the kit's slow library call on every run.
+     - low
+     - Removed. Crossings and block benches run through `signoff sim` on
+       signoff/crossings/nanbgr_crossings.toml, outside CI's glob.
+     - `make crossings`, recorded in doc/crossings.rst.
+   * - R8
+     - Over 300 mismatch samples at tt, 6 of the first cut's (VREF 1.44 V)
+       and 2 of the new start-up's (VREG 1.97 V, VREF 1.16 V) power up at
+       -40 C in a false state with the start-up half engaged. Sample 26 of
+       the fixed 30 is one of them, so tc_mismatch reads 205 ppm/C there.
+     - high
+     - FIXR8
+     - benches/block/cold_op.sp over 300 samples (`signoff sim
+       signoff/crossings/nanbgr_crossings.toml cold_op --corner tt
+       --samples 300 --schematic`); tc_mismatch (stretch) in CI.
+   * - DR14
+     - Once nanbgr_core has its layout key, a patch to its schematic changes
+       nothing that the whole-circuit benches simulate, and a patch to the
+       layout script changes nothing unless the layout is rebuilt.
+     - high
+     - The Q1 slip is now a patch to layout/nanbgr_core.tcl (one Q1
+       emitter left off its wire) with build = "make layout" in
+       nanbgr_core.toml. The circuit fault is in the pre-regulator, which
+       stays schematic: the VREG loop's nulling resistor returned to VSS.
+     - faults of both configurations: lvs refuses the layout fault, and
+       vreg_phase_margin reads 2.3 degrees under the circuit fault (tt).
+   * - DR15
+     - The kit's MIM generator stops at 30 by 30 um, and LVS holds merged
+       capacitors to their unit size, so a 45 and an 80 um square MIM
+       cannot match a drawn array.
+     - medium
+     - XCPG is four 22.5 um units and XCNG nine 26.67 um units in the
+       schematic, top plate first. The pre-regulator's Miller capacitor is
+       four 27.5 um units for the same reason.
+     - lvs of nanbgr_core.toml.
+   * - DR16
+     - A bench of the core alone has a stable zero-current state and no
+       VDD, and the start-up releases only on the pre-regulator's tap.
+     - medium
+     - benches/core.sp is the analog top level without the mux's selects:
+       start-up, pre-regulator, shunt OTA and mux as schematics around the
+       extracted core, VDD through the rail model, probes only on nets
+       labelled in the core's top cell.
+     - core_tc at every corner.
+   * - DR17
+     - A model that reads the closed core's own VBE or currents turns the
+       VREF formula into Kirchhoff's law on the same circuit, so
+       model_agreement would be empty.
+     - medium
+     - Not built yet. The model takes its parameters only from block runs of
+       devices fed by sources.
+     - Listed in signoff/pending (model, model_agreement).
+   * - DR18
+     - With the optran line in every simulation, each of the dc bench's 86
+       sweep points ran its own power-up transient, about 3 minutes a run
+       and 33 runs a CI run.
+     - medium
+     - ngspice solves every temperature point of a .dc sweep from scratch,
+       and a Newton start from the previous point failed on the first
+       point (tried, run log in doc/core.rst, section 5), so the grids are
+       15 C and 0.25 V, ends included: 24 points. The figures moved by at
+       most 0.09 ppm/C and 0.1 uV at tt.
+     - The budget per bench in doc/core.rst, section 5; CI's run time.
