@@ -13,7 +13,7 @@ XMnbias     nbias          nbias          VSS            VSS  sky130_fd_pr__nfet
 * ------------------------------------------------------------------------------
 * Feed bias in the VDD domain
 * ------------------------------------------------------------------------------
-* Any current that VDD drives into the mirror diode is copied 13 times into
+* Any current that VDD drives into the mirror diode is copied 15 times into
 * VREG. The diode's sink is cascoded from VREG, which keeps the cascode's drain
 * voltage low at 5.5 V, where its substrate current would otherwise pass
 * ripple. The feed cascode gate has its own branch for the same reason.
@@ -40,8 +40,11 @@ XCcasc      cascode_gate   VDD                                sky130_fd_pr__cap_
 XCmirror    mirror_gate    VDD                                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, beside about 1.2 pF of feed mirror gates
 
 * ------------------------------------------------------------------------------
-* Feed, 13 units
+* Feed, 15 units
 * ------------------------------------------------------------------------------
+* The feed units run at 0.75 to 0.9 of the bias unit at -40 C, and with 13
+* units some mismatch samples left the shunt with no current and VREG below
+* 2 VREF. 15 units leave the shunt at least 2 uA there.
 XMfeed1_1   feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ Vdsat 0.14 V at 125 C
 XMfeed1_2   feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
 XMfeed1_3   feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
@@ -55,6 +58,8 @@ XMfeed1_10  feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet
 XMfeed1_11  feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
 XMfeed1_12  feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
 XMfeed1_13  feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
+XMfeed1_14  feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
+XMfeed1_15  feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
 
 XMfeed2_1   VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ Vdsat 0.11 V at 125 C
 XMfeed2_2   VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ cascode unit
@@ -69,6 +74,8 @@ XMfeed2_10  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet
 XMfeed2_11  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ cascode unit
 XMfeed2_12  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ cascode unit
 XMfeed2_13  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ cascode unit
+XMfeed2_14  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ cascode unit
+XMfeed2_15  VREG           cascode_gate   feed_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ cascode unit
 
 * ------------------------------------------------------------------------------
 * Shunt and Miller compensation
