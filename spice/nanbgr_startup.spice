@@ -13,6 +13,9 @@
 * so the copy alone would release while VREF is still near 0 V. en carries
 * 25 mV per volt of VDD ripple at 100 kHz, so the VREF device sits at the foot
 * of the stack, where its channel sees the least of it.
+* While XMSG holds sgate at VSS, the shunt OTA's input XMinp draws current from
+* VREG through XMinn into XMSG, which holds vtap near XMinp's threshold. XMDV
+* is drawn as XMinp, so it turns on at a lower vtap than that clamp.
 
 XMW1   en     VSS    w1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, sets the threshold
 XMW2   w1     VSS    w2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of three in series
@@ -20,7 +23,7 @@ XMW3   w2     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  n
 
 XMS    sn     pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=20  nf=1 ad=7.5  as=7.5  pd=31   ps=31   $ half a mirror unit, 1 uA copy
 XMNS   sn     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ diode for the copy
-XMDV   en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=1   nf=1 ad=4    as=4    pd=17   ps=17   $ conducts once VREG passes 2 VTH
+XMDV   en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=20    l=2   nf=1 ad=10   as=10   pd=41   ps=41   $ drawn as XMinp, conducts before the shunt OTA clamps VREG
 XMD    dv     sn     dd     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=8   nf=1 ad=4    as=4    pd=17   ps=17   $ 4x the diode, beats the pull-up
 XMDR   dd     vref   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, for its small VTH margin at ss, -40 C
 
@@ -40,6 +43,17 @@ XMHN   hold   en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1   n
 XMHM   hold   pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=8   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ half the PTAT current sets the delay
 XCH1   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
 XCH2   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
+
+* VREG out of regulation
+* sgate falls to VSS whenever VREG is below 2 VREF, as in a VDD dip or a slow
+* ramp, while the core OTA winds ngate up for lack of headroom. The hold is
+* then taken again, and ends 8 to 14 us after VREG is back in regulation.
+XMRP1  lowreg VSS    r2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, about 1 uA at 5 V
+XMRP2  r2     VSS    r3     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of four in series
+XMRP3  r3     VSS    r4     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of four in series
+XMRP4  r4     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ fourth of four in series
+XMRN   lowreg sgate  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=32    l=4   nf=1 ad=16   as=16   pd=65   ps=65   $ shunt's L, 8 squares trip well below its VGS
+XMHR   hold   lowreg VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1   nf=1 ad=1    as=1    pd=5    ps=5    $ as XMHN, beats XMHF
 
 * Three inverters, the first with feedback so hold snaps once it trips
 XMJP   holdb  hold   VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=10  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, hold crosses its threshold slowly
@@ -129,6 +143,10 @@ Cw_q2    q2    VSS 1f
 Cw_q3    q3    VSS 1f
 Cw_ks    ks    VSS 1f
 Cw_hold  hold  VSS 2f
+Cw_lowreg lowreg VSS 2f
+Cw_r2    r2    VSS 1f
+Cw_r3    r3    VSS 1f
+Cw_r4    r4    VSS 1f
 Cw_holdb holdb VSS 2f
 Cw_holdd holdd VSS 5f
 Cw_holdn holdn VSS 2f
