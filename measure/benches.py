@@ -29,7 +29,8 @@ LOOP_SETTINGS = ("normal", "pin")
 RAMPS         = (("startup_1.txt", "ramp to 3.0 V"),
                  ("startup_2.txt", "ramp to the corner VDD"),
                  ("startup_3.txt", "1 us ramp to 3.0 V"),
-                 ("startup_4.txt", "1 ms ramp to 3.0 V"))
+                 ("startup_4.txt", "1 ms ramp to 3.0 V"),
+                 ("startup_5.txt", "dip of VDD to 1.5 V"))
 SETTLE_RAMPS  = ("startup_1.txt", "startup_2.txt")
 
 SETTLED_PERIODS = 2

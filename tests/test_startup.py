@@ -112,7 +112,8 @@ def test_peak_is_the_largest_in_either_order(points):
 # Bench files
 # ------------------------------------------------------------------------------
 
-RUN_US = {"startup_1.txt": 120, "startup_2.txt": 120, "startup_3.txt": 111, "startup_4.txt": 1120}
+RUN_US = {"startup_1.txt": 120, "startup_2.txt": 120, "startup_3.txt": 111, "startup_4.txt": 1120,
+          "startup_5.txt": 200}
 
 
 def write_ramp(path, settle_us, vref_final=1.2, vreg=2.4, current=30e-6, seed=1):
@@ -127,6 +128,7 @@ def write_ramp(path, settle_us, vref_final=1.2, vreg=2.4, current=30e-6, seed=1)
 def write_other_ramps(folder):
     write_ramp(folder / "startup_3.txt", 15.0, seed=5)
     write_ramp(folder / "startup_4.txt", 25.0, seed=6)
+    write_ramp(folder / "startup_5.txt", 20.0, seed=8)
 
 
 def test_startup_bench_known_answer():
@@ -134,10 +136,10 @@ def test_startup_bench_known_answer():
 
     # corners of the waveforms written by tests/cases/make_startup_ramps.py
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures(result)] == ["settle_us"] * 2 + ["vref_peak_pct"] * 4
+    assert [name for name, _ in figures(result)] == ["settle_us"] * 2 + ["vref_peak_pct"] * 5
     values = [value for _, value in figures(result)]
     assert values[:2] == pytest.approx([22.0, 29.0], abs=0.3)
-    assert values[2:] == pytest.approx([3.0, 10.0, 5.0, 7.5], abs=0.1)
+    assert values[2:] == pytest.approx([3.0, 10.0, 5.0, 7.5, 13.5], abs=0.1)
 
 
 @pytest.mark.parametrize("first, second", [(21.0, 34.0), (34.0, 21.0)])
@@ -149,7 +151,7 @@ def test_startup_bench_prints_each_ramp_in_order(run_folder, first, second):
     result = run_measure("startup", run_folder)
 
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in figures(result)] == ["settle_us"] * 2 + ["vref_peak_pct"] * 4
+    assert [name for name, _ in figures(result)] == ["settle_us"] * 2 + ["vref_peak_pct"] * 5
     assert [value for _, value in figures(result)][:2] == pytest.approx([first, second], abs=0.3)
 
 
@@ -189,6 +191,7 @@ def test_startup_bench_reports_unsettled_slow_ramp(run_folder):
     write_ramp(run_folder / "startup_1.txt", 21.0)
     write_ramp(run_folder / "startup_2.txt", 30.0, seed=2)
     write_ramp(run_folder / "startup_3.txt", 15.0, seed=5)
+    write_ramp(run_folder / "startup_5.txt", 20.0, seed=8)
     time = time_grid(1120 * US, 0.5 * US, 7)
     vref = pwl(time, [(0, 0), (900, 1.1), (1080, 1.1), (1120, 1.25)])
     write_transient(run_folder / "startup_4.txt", time, vref, np.full(time.shape, 2.4),
@@ -242,3 +245,67 @@ def test_startup_bench_refuses_garbled_ramp(run_folder):
     result = run_measure("startup", run_folder)
 
     assert_measure_failed(result, "startup_4.txt: line 301: not a number: '1.2O00000000e+00'")
+
+
+# ------------------------------------------------------------------------------
+# VDD dip
+# ------------------------------------------------------------------------------
+
+def write_dip(path, low, high, seed=9):
+    time = time_grid(200 * US, 0.05 * US, seed)
+    vref = pwl(time, [(0, 0.0), (10, 0.0), (20, 1.2), (80, 1.2), (84, low), (91, low), (94, high), (100, 1.2),
+                      (200, 1.2)])
+    write_transient(path, time, vref + ripple(time, 0.002), np.full(time.shape, 2.4), np.full(time.shape, -30e-6))
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    # deep dip, small overshoot
+    (1.0, 1.224, 2.0),
+    # shallow dip, large overshoot
+    (1.15, 1.38, 15.0),
+])
+def test_startup_bench_dip_overshoot(run_folder, low, high, expected):
+    write_ramp(run_folder / "startup_1.txt", 21.0)
+    write_ramp(run_folder / "startup_2.txt", 30.0, seed=2)
+    write_other_ramps(run_folder)
+    write_dip(run_folder / "startup_5.txt", low, high)
+
+    result = run_measure("startup", run_folder)
+
+    # the dip is the last figure, and only its overshoot counts, not its undershoot
+    assert result.returncode == 0, result.stderr
+    assert [name for name, _ in figures(result)][-1] == "vref_peak_pct"
+    assert [value for _, value in figures(result)][-1] == pytest.approx(expected, abs=0.2)
+
+
+def test_startup_bench_reports_unsettled_dip(run_folder):
+    write_ramp(run_folder / "startup_1.txt", 21.0)
+    write_ramp(run_folder / "startup_2.txt", 30.0, seed=2)
+    write_other_ramps(run_folder)
+    time = time_grid(200 * US, 0.05 * US, 9)
+    vref = pwl(time, [(0, 0.0), (10, 0.0), (20, 1.2), (80, 1.2), (84, 1.0), (160, 1.0), (200, 1.15)])
+    write_transient(run_folder / "startup_5.txt", time, vref, np.full(time.shape, 2.4), np.full(time.shape, -30e-6))
+
+    result = run_measure("startup", run_folder)
+
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == []
+    assert "startup: VREF did not settle (dip of VDD to 1.5 V, startup_5.txt)" in result.stdout
+
+
+def test_startup_bench_refuses_missing_dip(run_folder):
+    copy_case("startup_ramps", run_folder)
+    (run_folder / "startup_5.txt").unlink()
+
+    result = run_measure("startup", run_folder)
+
+    assert_measure_failed(result, "startup_5.txt: missing file")
+
+
+def test_startup_bench_refuses_truncated_dip(run_folder):
+    copy_case("startup_ramps", run_folder)
+    shutil.copy(CASES / "startup_garbled" / "startup_5.txt", run_folder)
+
+    result = run_measure("startup", run_folder)
+
+    assert_measure_failed(result, "startup_5.txt: line 1501: 2 columns, expected 4")

@@ -17,6 +17,8 @@ RAMPS = (
                                  (111, 1.2)]),
     ("startup_4.txt", 1120, 2.0, [(0, 0), (700, 0), (800, 1.29), (820, 1.2), (900, 1.2), (920, 1.218),
                                   (940, 1.2), (1120, 1.2)]),
+    ("startup_5.txt", 200, 0.1, [(0, 0), (10, 0), (18, 1.2), (80, 1.2), (85, 1.05), (91, 1.05), (94, 1.362),
+                                 (100, 1.2), (200, 1.2)]),
 )
 
 
@@ -50,6 +52,10 @@ def main():
     fields[1] = "1.2O00000000e+00"
     lines[300] = " ".join(fields) + " \n"
     (HERE / "startup_garbled" / "startup_4.txt").write_text("".join(lines))
+
+    # a dip file cut short in the middle of a row
+    lines = (HERE / "startup_ramps" / "startup_5.txt").read_text().splitlines(keepends=True)
+    (HERE / "startup_garbled" / "startup_5.txt").write_text("".join(lines[:1500]) + lines[1500][:20] + "\n")
 
 
 if __name__ == "__main__":
