@@ -230,15 +230,44 @@ ngate 47 mV low. VREF fell by 13 %, VREG followed it down to 1.96 V, the
 detector engaged half way and VDD drew 134 uA to the end of the run (tt,
 -40 C, ramp to 5.0 V). The sink now opens one gate ahead of the follower.
 
-22. Overshoot after a VDD dip at 125 C (open)
----------------------------------------------
+22. Overshoot after a VDD dip at 125 C
+--------------------------------------
 
 A dip of VDD from 3.0 to 1.5 V for 10 us, with 1 us edges, does not engage
 the start-up at 125 C, because VREF stays near 1.05 V. The core OTA winds
 ngate up by 90 mV while VREG has no headroom, and when VDD returns VREF
 overshoots by 21 % at ff and 14 % at ss (3.5 % at tt, 27 C). The figures are
 the same with the start-up of the first cut, so the overshoot is the core
-loop's, which the start-up does not see. It is not fixed.
+loop's, which the start-up does not see.
+
+The startup bench now runs this dip as its fifth transient, 80 us after a
+10 us ramp to 3.0 V, and startup_overshoot judges it with the ramps. In the
+dip at tt, 125 C, VREG fell to 1.38 V, sgate to 0.06 V and ngate rose from
+1.082 to 1.152 V, and on the return VREG and VREF peaked at 2.82 and 1.40 V.
+sgate falls to VSS whenever VREG is below 2 VREF, which is when the core
+lacks headroom. The start-up now senses sgate with an NMOS of the
+shunt's length and eight squares against a weak pull-up from VDD, and pulls
+the hold node low while sgate is low. The ngate hold is then taken again and
+ends 8 to 14 us after VREG is back in regulation, as at power-up. The same
+condition holds ngate through the 1 ms ramp until VREG can reach 2 VREF.
+
+The table lists the largest VREF overshoot of the startup bench (extracted
+core, `signoff sim signoff/nanbgr.toml startup --corner C --samples 0`)
+before and after the change.
+
+==========  =====  ============  ============  ============  ============
+Corner      Temp   Dip, before   Dip, after    1 ms, before  1 ms, after
+==========  =====  ============  ============  ============  ============
+tt          -40 C  0.35 %        0.34 %        0.52 %        0.63 %
+tt          125 C  19.12 %       0.50 %        1.07 %        0.98 %
+ss_cold     -40 C  0.20 %        0.20 %        0.46 %        0.26 %
+ss_cold     125 C  15.72 %       0.27 %        0.82 %        0.58 %
+ff_hot      -40 C  3.13 %        0.52 %        3.38 %        0.85 %
+ff_hot      125 C  23.25 %       0.79 %        1.12 %        1.30 %
+==========  =====  ============  ============  ============  ============
+
+The ramps of 10 us and 1 us stay at or below 0.79 %. startup_time reads
+48.9 us at ss_cold, -40 C, against 48.2 us before.
 
 23. Supply ripple through the VREF sense
 ----------------------------------------
@@ -252,3 +281,37 @@ stack it gives 84.7, 80.8 and 81.0 dB. The rest of the gap is not a single
 path. Adding 0.3 fF from VDD to ngate alone moves VREF's ripple at 100 kHz by
 a factor of 1.7 at tt, so figures near 90 dB there rest on fF strays and will
 move again with the extracted layout.
+
+24. Start-up held half way at -40 C
+-----------------------------------
+
+The cold_op bench takes the power-up operating point at -40 and -25 C. Over
+300 mismatch samples at tt (`signoff sim
+signoff/crossings/nanbgr_crossings.toml cold_op --corner tt --samples 300
+--schematic`), samples 26 and 163 settled at -40 C with VREF at 1.15 V, VREG
+at 1.97 and 1.99 V, en half way and 73 to 78 uA from VDD. In sample 26, en
+sat at 1.99 V, so XMF fed VREG and XMSG held sgate at VSS. With sgate held
+there, XMinn of the shunt OTA conducts backwards into XMSG, and XMinp draws
+7.1 uA from VREG through the OTA's diode load. That clamps vtap near XMinp's
+own threshold. The detector device on vtap was 8/1 against XMinp's 20/2, and
+at -40 C it carried only 1.6 uA there, below the pull-up's 1.7 uA, so the
+start-up never released. XMDV is now drawn as XMinp, and sample 26 then
+released with VREF at 1.203 V.
+
+25. VREG below 2 VREF at the cold end
+-------------------------------------
+
+Released, the same samples and others at -25 C still settled with VREG below
+2 VREF and no current in the shunt. Sample 26 read VREF 1.203 V with VREG
+2.045 V at -40 C, and VREF 1.205 V with VREG 2.276 V at -25 C, where the
+start-up of the first cut also left it. At -40 C each feed unit carried 0.75
+of the bias unit in sample 26 (1.20 against 1.60 uA) and 0.90 in sample 1,
+whose shunt took only 1.17 uA. The 13 units then fell short of the core, the
+two OTAs and the current copies. The feed now has 15 units, and the shunt
+takes 2.4 to 2.9 uA in the draws of samples 26 and 163 at -40 and -25 C.
+supply_current reads 36.7 uA at tt, against 31.5 uA before, with about
+1 uA of it in the pull-up of entry 22.
+
+Adding devices ahead of the core changes which random draws the core gets,
+so the fixes are judged by the count of failing samples over the whole set.
+
