@@ -313,5 +313,8 @@ supply_current reads 36.7 uA at tt, against 31.5 uA before, with about
 1 uA of it in the pull-up of entry 22.
 
 Adding devices ahead of the core changes which random draws the core gets,
-so the fixes are judged by the count of failing samples over the whole set.
+so the fixes of entries 22, 24 and 25 are judged over the whole set. With
+all three, the cold_op run over the same 300 samples reads VREF from 1.1772
+to 1.2193 V and VREG from 2.3548 to 2.4347 V at -40 and -25 C, and VREG is
+within 15 mV of 2 VREF in every sample.
 

@@ -44,7 +44,7 @@ XCmirror    mirror_gate    VDD                                sky130_fd_pr__cap_
 * ------------------------------------------------------------------------------
 * The feed units run at 0.75 to 0.9 of the bias unit at -40 C, and with 13
 * units some mismatch samples left the shunt with no current and VREG below
-* 2 VREF. 15 units leave the shunt at least 2 uA there.
+* 2 VREF. With 15 units no sample of 300 settles below 2 VREF at -40 or -25 C.
 XMfeed1_1   feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ Vdsat 0.14 V at 125 C
 XMfeed1_2   feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
 XMfeed1_3   feed_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ mirror unit
