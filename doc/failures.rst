@@ -315,6 +315,6 @@ supply_current reads 36.7 uA at tt, against 31.5 uA before, with about
 Adding devices ahead of the core changes which random draws the core gets,
 so the fixes of entries 22, 24 and 25 are judged over the whole set. With
 all three, the cold_op run over the same 300 samples reads VREF from 1.1772
-to 1.2193 V and VREG from 2.3548 to 2.4347 V at -40 and -25 C, and VREG is
+to 1.2193 V and VREG from 2.3548 to 2.4346 V at -40 and -25 C, and VREG is
 within 15 mV of 2 VREF in every sample.
 
