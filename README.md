@@ -54,38 +54,22 @@ benches.
 
 ## 3. Results
 
-The figures below come from the schematic (every block as transistors, with
-estimated wire loads and junction areas) in the run `signoff run
-signoff/nanbgr.toml` that `.ci/run` makes on a clean clone. Worst is the worst
-value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C)
-and ff_hot (5.5 V, 125 C, low R and C), and over both temperature ends where
-a row names them. The table was made before the core was drawn, and has not
-been rerun with the extracted core.
+The figures below come from the run `signoff run signoff/nanbgr.toml` that
+`.ci/run` makes on a clean clone (RUNREF). Every whole-circuit bench simulates
+the extracted core (nanbgr_core with its OTA, from layout/nanbgr_core.tcl,
+capacitance extracted) with the other blocks as schematics, which carry
+estimated wire loads and junction areas. Worst is the worst value over the
+corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
+(5.5 V, 125 C, low R and C), and over both temperature ends where a row names
+them. The mismatch rows draw the schematic's devices, which the extracted
+netlist holds with the extraction's capacitors. The rows below the line are
+the project's own.
 
-| Row               | Limit          | Worst     | Where               | Source    |
-|-------------------|----------------|-----------|---------------------|-----------|
-| vref_typical      | 1.182 to 1.218 V | 1.2004 V | tt                  | schematic |
-| vref_accuracy     | at most 3 %    | 0.34 %    | ff_hot              | schematic |
-| tc                | at most 60 ppm/C | 22.7 ppm/C | ss_cold          | schematic |
-| line_regulation   | at most 2 mV   | 0.053 mV  | ff_hot              | schematic |
-| vref_sigma        | at most 12 mV  | 10.3 mV   | tt, 30 samples      | schematic |
-| tc_mismatch (stretch) | at most 80 ppm/C | 30.2 ppm/C | tt, sample 4   | schematic |
-| psrr_100hz        | at least 60 dB | 118.1 dB  | ff_hot              | schematic |
-| psrr_100khz       | at least 35 dB | 85.1 dB   | ff_hot              | schematic |
-| psrr_1mhz (stretch) | at least 30 dB | 60.3 dB | ss_cold             | schematic |
-| startup_time      | at most 50 us  | 42.8 us   | ss_cold, -40 C      | schematic |
-| core_phase_margin | at least 45 deg | 58.7 deg | ff_hot, -40 C       | schematic |
-| vreg_phase_margin | at least 45 deg | 54.9 deg | ff_hot, -40 C       | schematic |
-| supply_current    | at most 60 uA  | 31.5 uA   | tt, 5.0 V           | schematic |
-| testmode_shift    | at most 1 mV   | 0.059 mV  | ff_hot              | schematic |
-| testmode_pin      | at most 5 mV   | 0.0003 mV | ff_hot              | schematic |
-| ripple_10mhz      | at most 0.5 mV | 0.0022 mV | ss_cold             | schematic |
-| ripple_30mhz      | at most 0.5 mV | 0.0089 mV | ss_cold             | schematic |
+RESULTS_TABLE
 
 model_agreement, the logic rows and the flow rows are not measured, because
-the Verilog-A model and the test-mode controller are not built yet. They stand
-in signoff/pending with the drawn core, whose extracted PSRR and TC the
-specification also binds.
+the Verilog-A model and the test-mode controller are not built yet. They
+stand in signoff/pending.
 
 ## 4. Core layout
 
@@ -113,30 +97,46 @@ layout script of commit da73372 ended SIGNOFF PASS with these figures.
 |---------|------------------|-------------|-------------|-------------|-----------|
 | core_tc | at most 60 ppm/C | 21.55 ppm/C | 21.52 ppm/C | 21.86 ppm/C | extracted |
 
-## 5. Use
+## 5. Crossings
 
-The project needs ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with
-numpy and pytest, and the sign-off tool `signoff`. On a fresh machine, from a
-clone:
+The crossings that the sign-off corners leave out are corners of
+signoff/crossings/nanbgr_crossings.toml, which includes nanbgr.toml and lies
+outside CI's glob: ss at 125 C and ff at -40 C at 3.0 V, sf at 125 C at 3.0 V,
+fs at -40 C at 5.5 V, the select shifter's crossing (ss, -40 C, 5.5 V, VDDL
+1.62 V), and passives against transistors (ss, -40 C with low R and C, ff,
+125 C with high R and C). `make crossings` runs every top-level bench and every
+block bench once at each of them. doc/crossings.rst records every figure with
+the command that made it, misses included.
+
+## 6. Use
+
+The project needs ngspice 45, Magic with the SKY130 kit under $PDK_ROOT,
+Python 3 with numpy and pytest, and the sign-off tool `signoff`. On a fresh
+machine, from a clone:
 
     make layout     # the drawn core, which every configuration reads
-    make results    # every sign-off bench at tt, then the results table
+    make results    # every sign-off bench once at tt, then the results table
     make test       # the measurement code's tests
 
-`make signoff` runs `signoff run signoff/nanbgr.toml`, which runs every bench
-at every corner and the mismatch samples. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending, which holds every row not yet met
-and every part not yet built.
+`make results` runs each bench once, without mismatch samples, and took
+RESULTS_TIME on 8 cores. `make signoff` runs `signoff run
+signoff/nanbgr.toml`, which runs every bench at every corner, the mismatch
+samples and the planted fault, and `signoff run signoff/nanbgr_core.toml`
+judges the drawn core. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which holds every row not yet met and every part not yet
+built.
 
-Block benches live in benches/block and run outside sign-off, one corner or
-crossing at a time:
+Block benches live in benches/block and run outside sign-off, one corner at a
+time, through the crossings configuration:
 
-    make block DECK=benches/block/prereg.sp CORNER=ss_cold
+    make block BENCH=prereg CORNER=ss_hot_3v0
     make crossings
+    make mismatch   # 300 mismatch samples of dc and the sensitivity table
 
-## 6. Documents
+## 7. Documents
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
-- doc/core.rst: operating point, mismatch budget and loop compensation of the core.
+- doc/core.rst: operating point, resistor array, mismatch budget, loop compensation and run time of the core.
+- doc/crossings.rst: the figures at the crossings.
