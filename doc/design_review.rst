@@ -3,11 +3,16 @@ Design review
 
 The findings DR1 to DR13 come from the design review of the architecture,
 made before any design work, and DR14 to DR18 from the review of the plan for
-the drawn core and the model. The cases R1 to R8 came from later readings of
+the drawn core and the model. The cases R1 to R9 came from later readings of
 the architecture, the netlists and the first cut's waveforms. Each finding is listed with its failing
 case, its severity, the fix built into the circuit or the reason for none, and
 the bench or run that covers it. Figures are from the
 schematic at the sign-off corners, unless the text says otherwise.
+
+The start-up of R3, R8 and R9 and the 15-unit feed change the architecture
+(the start-up has a VREF port, releases on VREF and takes its hold again
+while VREG is out of regulation). They have not had a review of their own by
+reviewers outside the work, and that review stands open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +196,24 @@ schematic at the sign-off corners, unless the text says otherwise.
        -40 C in a false state with the start-up half engaged. Sample 26 of
        the fixed 30 is one of them, so tc_mismatch reads 205 ppm/C there.
      - high
-     - FIXR8
+     - The start-up's VREG detector is drawn as the shunt OTA's input
+       device, so the shunt OTA cannot clamp vtap below its threshold while
+       sgate is held, and the feed has 15 units, so VREG reaches 2 VREF at
+       the cold end (doc/failures.rst, entries 24 and 25). Over the same 300
+       samples VREG reads 2.355 to 2.435 V at -40 and -25 C (schematic).
      - benches/block/cold_op.sp over 300 samples (`signoff sim
        signoff/crossings/nanbgr_crossings.toml cold_op --corner tt
        --samples 300 --schematic`); tc_mismatch (stretch) in CI.
+   * - R9
+     - A dip of VDD from 3.0 to 1.5 V for 10 us left the start-up released
+       while VREG had no headroom, the core OTA wound ngate up, and VREF
+       overshot by 21 % at ff_hot, 125 C when VDD returned.
+     - high
+     - The start-up takes its ngate hold again whenever sgate falls to VSS,
+       which happens exactly when VREG is below 2 VREF, and lets go 8 to
+       14 us after VREG is back (doc/failures.rst, entry 22).
+     - startup prints vref_peak_pct for the dip as well (startup_overshoot,
+       at most 10 %, every corner and both temperature ends).
    * - DR14
      - Once nanbgr_core has its layout key, a patch to its schematic changes
        nothing that the whole-circuit benches simulate, and a patch to the
