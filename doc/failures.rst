@@ -318,3 +318,58 @@ all three, the cold_op run over the same 300 samples reads VREF from 1.1772
 to 1.2193 V and VREG from 2.3548 to 2.4346 V at -40 and -25 C, and VREG is
 within 15 mV of 2 VREF in every sample.
 
+
+26. Start-up regulating VREG with en half way
+---------------------------------------------
+
+en had one fixed pull-up, so en, the inverter, XMF and the detector formed a
+linear loop. XMF fed VREG in proportion to enb, and the detector current rose
+with vtap, so the loop could hold VREG at the detector's threshold. In the
+testmode bench at fs, 5.5 V, -40 C, selecting VREG onto the test pin
+precharged to 0 V pulled VREG down to 0.88 V. The start-up engaged again and
+stopped with en at 2.21 V, enb at 3.84 V, sgate at 0.046 V, hold at 0 V and
+VREG at 2.14 V, with 82 uA from VDD, and it stayed there after the select
+ended. testmode_shift read 8.2 mV. The loop_core bench at ff_hot_high_rc had
+one operating point with |T| of 0.033 at 1 Hz, and entries 24 and 25 met the
+same state in mismatch samples at -40 C.
+
+The pull-up is now two stacks of six 0.42/20 PMOS in parallel, the same
+current as the three of the first cut while engaged. The gates of one stack
+are at VSS. The gates of the other are at enb, so its current follows that of
+XMF. Any enb level at which XMF feeds VREG in part then adds current to en
+that pushes it further the same way, and en settles only high or low. Once
+released, the pull-up is half, so the detector current must fall to half its
+release threshold before the start-up engages again. A loss of VREG or of the
+core current takes it to zero.
+
+The table lists the figures after the change, from `signoff sim` with
+`--samples 0` on signoff/nanbgr.toml, and on the crossings configuration for
+fs_cold_5v5 and ff_hot_high_rc.
+
+=============================  ===============  ==============================
+Row                            Corner           Result
+=============================  ===============  ==============================
+testmode_shift                 fs_cold_5v5      0.0038 mV
+core_phase_margin              ff_hot_high_rc   62.9 deg, lowest of 4
+startup_time                   tt               41.5 us
+startup_time                   ss_cold          48.97 us
+startup_time                   ff_hot           34.9 us
+startup_overshoot              tt               0.66 %
+startup_overshoot              ss_cold          0.55 %
+startup_overshoot              ff_hot           1.29 %
+testmode_shift                 ss_cold          0.0040 mV
+testmode_shift                 ff_hot           0.061 mV
+core_phase_margin              ss_cold          63.7 deg
+core_phase_margin              ff_hot           58.7 deg
+vreg_phase_margin              ss_cold          71.0 deg
+vreg_phase_margin              ff_hot           59.2 deg
+psrr_100khz                    ss_cold          73.3 dB (73.7 dB before)
+vref_typical                   tt               1.2011 V
+supply_current                 tt               36.0 uA
+=============================  ===============  ==============================
+
+In the testmode bench at fs_cold_5v5 VREG falls to 0.80 V during the select
+and is back at 2.396 V with 33 uA from VDD 140 us later. Over the first 60
+samples of the cold_op bench at tt (`signoff sim
+signoff/crossings/nanbgr_crossings.toml cold_op --corner tt --samples 60
+--schematic`), VREF reads 1.1833 to 1.2105 V and VREG 2.3636 to 2.4226 V.

@@ -17,9 +17,25 @@
 * VREG through XMinn into XMSG, which holds vtap near XMinp's threshold. XMDV
 * is drawn as XMinp, so it turns on at a lower vtap than that clamp.
 
-XMW1   en     VSS    w1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, sets the threshold
-XMW2   w1     VSS    w2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of three in series
-XMW3   w2     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of three in series
+XMW1   en     VSS    w1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, half the threshold
+XMW2   w1     VSS    w2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of six in series
+XMW3   w2     VSS    w3     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of six in series
+XMW4   w3     VSS    w4     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ fourth of six in series
+XMW5   w4     VSS    w5     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ fifth of six in series
+XMW6   w5     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ sixth of six in series
+
+* Hysteresis
+* Half the pull-up is gated by enb, so it follows XMF and leaves en once the
+* start-up releases. With one fixed pull-up, en, XMF and the detector formed a
+* linear loop that could hold VREG at the detector's threshold with en half
+* way. The fixed half still re-engages the start-up on a loss of VREG or of
+* the core current.
+XMK1   en     enb    k1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ as XMW1, same threshold when engaged
+XMK2   k1     enb    k2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of six in series
+XMK3   k2     enb    k3     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of six in series
+XMK4   k3     enb    k4     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ fourth of six in series
+XMK5   k4     enb    k5     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ fifth of six in series
+XMK6   k5     enb    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ sixth of six in series
 
 XMS    sn     pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=20  nf=1 ad=7.5  as=7.5  pd=31   ps=31   $ half a mirror unit, 1 uA copy
 XMNS   sn     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ diode for the copy
@@ -128,6 +144,14 @@ Cw_en    en    VSS 5f
 Cw_enb   enb   VSS 3f
 Cw_w1    w1    VSS 1f
 Cw_w2    w2    VSS 1f
+Cw_w3    w3    VSS 1f
+Cw_w4    w4    VSS 1f
+Cw_w5    w5    VSS 1f
+Cw_k1    k1    VSS 1f
+Cw_k2    k2    VSS 1f
+Cw_k3    k3    VSS 1f
+Cw_k4    k4    VSS 1f
+Cw_k5    k5    VSS 1f
 Cw_sn    sn    VSS 3f
 Cw_dv    dv    VSS 1f
 Cw_dd    dd    VSS 1f
