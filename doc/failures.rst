@@ -368,8 +368,9 @@ vref_typical                   tt               1.2011 V
 supply_current                 tt               36.0 uA
 =============================  ===============  ==============================
 
-In the testmode bench at fs_cold_5v5 VREG falls to 0.80 V during the select
-and is back at 2.396 V with 33 uA from VDD 140 us later. Over the first 60
+In a hand run of the first 500 us of the testmode bench at fs_cold_5v5, VREG
+fell to 0.80 V as it was selected and read 2.396 V with 33 uA from VDD 134 us
+later, before the select ended. Over the first 60
 samples of the cold_op bench at tt (`signoff sim
 signoff/crossings/nanbgr_crossings.toml cold_op --corner tt --samples 60
 --schematic`), VREF reads 1.1833 to 1.2105 V and VREG 2.3636 to 2.4226 V.
