@@ -200,7 +200,10 @@ reviewers outside the work, and that review stands open in signoff/pending.
        device, so the shunt OTA cannot clamp vtap below its threshold while
        sgate is held, and the feed has 15 units, so VREG reaches 2 VREF at
        the cold end (doc/failures.rst, entries 24 and 25). Over the same 300
-       samples VREG reads 2.355 to 2.435 V at -40 and -25 C (schematic).
+       samples VREG reads 2.355 to 2.435 V at -40 and -25 C (schematic). The
+       same half-engaged state then held VREG at 2.14 V after a VREG select
+       at the fs, 5.5 V, -40 C crossing, so en's pull-up now has hysteresis
+       and en settles only high or low (entry 26).
      - benches/block/cold_op.sp over 300 samples (`signoff sim
        signoff/crossings/nanbgr_crossings.toml cold_op --corner tt
        --samples 300 --schematic`); tc_mismatch (stretch) in CI.
