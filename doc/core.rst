@@ -49,9 +49,9 @@ The poly areas and lengths are computed from the kit's sheet resistance of
 Unit width  Branch C  R5 length   Core poly   R2, R3      Supply
                                   area        sigma
 ==========  ========  ==========  ==========  ==========  =============
-0.35 um     2 I       5.7 mm      2150 um2    3.6 mV      31.5 uA
-0.69 um     2 I       11.2 mm     8350 um2    1.8 mV      31.5 uA
-1.41 um     2 I       22.9 mm     34900 um2   0.9 mV      31.5 uA
+0.35 um     2 I       5.7 mm      2150 um2    3.6 mV      36.0 uA
+0.69 um     2 I       11.2 mm     8350 um2    1.8 mV      36.0 uA
+1.41 um     2 I       22.9 mm     34900 um2   0.9 mV      36.0 uA
 0.69 um     4 I       5.6 mm      4390 um2    1.9 mV      about 41 uA
 1.41 um     4 I       11.4 mm     18300 um2   0.9 mV      about 41 uA
 ==========  ========  ==========  ==========  ==========  =============
