@@ -32,6 +32,11 @@ sign-off configuration holds and that missed or could not be measured at a
 crossing is listed after the figures of its corner, and the misses stand in
 signoff/pending. Benches with a temperature range (loops and start-up) run at
 both temperature ends at every crossing, as in sign-off.
+
+The logic rail's order is covered in part. The testmux block bench ramps VDD
+with VDDL at 0 V and drops and restores VDDL with VDD up, and the testmode
+bench ends with VDDL absent. A ramp of VDD with VDDL already present has not
+been run, and stands in signoff/pending.
 """
 
 
