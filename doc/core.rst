@@ -97,9 +97,11 @@ R2, which the OTA sets, so B weighs three times as much as A.
 
 The input pair led the first cut's budget at 800 um2 a side. It is now a
 cross-quad of 1600 um2 a side, which took its term from 6.0 to 4.2 mV. The
-30 fixed samples of sign-off read 6.11 mV (run `signoff sim
-signoff/nanbgr.toml dc --corner tt`, schematic), against 10.3 mV for the
-first cut and the specification's 12 mV. A run of 300 samples (`signoff sim
+30 fixed samples of sign-off read 6.11 mV with the start-up and feed of that
+time (run `signoff sim signoff/nanbgr.toml dc --corner tt`, schematic), and
+6.40 mV in the final `signoff run signoff/nanbgr.toml` with the extracted
+core, whose devices draw in another order after the start-up grew. The first
+cut read 10.3 mV against the specification's 12 mV. A run of 300 samples (`signoff sim
 signoff/nanbgr.toml dc --corner tt --samples 300`, schematic, outside CI)
 reads 5.90 mV. The next place to spend area is the mirror, where four
 times the unit area would halve the 3.2 mV term.

@@ -54,18 +54,42 @@ benches.
 
 ## 3. Results
 
-The figures below come from the run `signoff run signoff/nanbgr.toml` that
-`.ci/run` makes on a clean clone (RUNREF). Every whole-circuit bench simulates
+The figures below come from `signoff run signoff/nanbgr.toml`, the run that
+`.ci/run` makes on a clean clone (11 min 31 s on 8 cores). Every whole-circuit bench simulates
 the extracted core (nanbgr_core with its OTA, from layout/nanbgr_core.tcl,
 capacitance extracted) with the other blocks as schematics, which carry
 estimated wire loads and junction areas. Worst is the worst value over the
 corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
 (5.5 V, 125 C, low R and C), and over both temperature ends where a row names
 them. The mismatch rows draw the schematic's devices, which the extracted
-netlist holds with the extraction's capacitors. The rows below the line are
-the project's own.
+netlist holds with the extraction's capacitors. The last four rows are
+the project's own (testmode_pin, ripple_10mhz, ripple_30mhz and
+startup_overshoot).
 
-RESULTS_TABLE
+| Row                  | Limit            | Worst       | Where                  | Source          |
+|----------------------|------------------|-------------|------------------------|-----------------|
+| vref_typical         | 1.182 to 1.218 V | 1.2011 V    | tt                     | extracted core  |
+| vref_accuracy        | at most 3 %      | 0.35 %      | ff_hot                 | extracted core  |
+| tc                   | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                 | extracted core  |
+| line_regulation      | at most 2 mV     | 0.039 mV    | ff_hot                 | extracted core  |
+| vref_sigma           | at most 12 mV    | 6.4 mV      | tt, 30 samples         | extracted core  |
+| tc_mismatch (stretch) | at most 80 ppm/C | 35.3 ppm/C | tt, sample 4           | extracted core  |
+| psrr_100hz           | at least 60 dB   | 123.1 dB    | ff_hot                 | extracted core  |
+| psrr_100khz          | at least 35 dB   | 73.0 dB     | ff_hot                 | extracted core  |
+| psrr_1mhz (stretch)  | at least 30 dB   | 60.0 dB     | ff_hot                 | extracted core  |
+| startup_time         | at most 50 us    | 48.97 us    | ss_cold, -40 C         | extracted core  |
+| core_phase_margin    | at least 45 deg  | 58.7 deg    | ff_hot, -40 C          | extracted core  |
+| vreg_phase_margin    | at least 45 deg  | 59.2 deg    | ff_hot, 125 C          | extracted core  |
+| supply_current       | at most 60 uA    | 36.0 uA     | tt, 5.0 V              | extracted core  |
+| testmode_shift       | at most 1 mV     | 0.061 mV    | ff_hot                 | extracted core  |
+| testmode_pin         | at most 5 mV     | 0.00024 mV  | ff_hot                 | extracted core  |
+| ripple_10mhz         | at most 0.5 mV   | 0.0011 mV   | ff_hot                 | extracted core  |
+| ripple_30mhz         | at most 0.5 mV   | 0.0022 mV   | ff_hot                 | extracted core  |
+| startup_overshoot    | at most 10 %     | 1.29 %      | ff_hot, 125 C          | extracted core  |
+
+startup_time has little margin at the cold end: 48.97 us at ss_cold, and
+49.96 us at the crossing of ff with high R and C at -40 C (doc/crossings.rst).
+The start-up's release delay of 8 to 14 us is where time can be won.
 
 model_agreement, the logic rows and the flow rows are not measured, because
 the Verilog-A model and the test-mode controller are not built yet. They
@@ -90,12 +114,12 @@ top, with dummies at both ends, and the MIM arrays lie over them.
 signoff/nanbgr_core.toml judges the drawn core alone: DRC, LVS, extraction,
 and the row core_tc from benches/core.sp, which is the analog top level with
 the extracted core. Its planted fault leaves one Q1 emitter unconnected, which
-LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` on the
-layout script of commit da73372 ended SIGNOFF PASS with these figures.
+LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` that
+`.ci/run` makes ended SIGNOFF PASS with these figures.
 
 | Row     | Limit            | tt          | ss_cold     | ff_hot      | Source    |
 |---------|------------------|-------------|-------------|-------------|-----------|
-| core_tc | at most 60 ppm/C | 21.55 ppm/C | 21.52 ppm/C | 21.86 ppm/C | extracted |
+| core_tc | at most 60 ppm/C | 21.69 ppm/C | 21.70 ppm/C | 21.88 ppm/C | extracted |
 
 ## 5. Crossings
 
@@ -119,7 +143,7 @@ machine, from a clone:
     make test       # the measurement code's tests
 
 `make results` runs each bench once, without mismatch samples, and took
-RESULTS_TIME on 8 cores. `make signoff` runs `signoff run
+about 5 minutes on 8 cores. `make signoff` runs `signoff run
 signoff/nanbgr.toml`, which runs every bench at every corner, the mismatch
 samples and the planted fault, and `signoff run signoff/nanbgr_core.toml`
 judges the drawn core. Only a run whose last line is SIGNOFF PASS is signed
