@@ -102,8 +102,8 @@ time (run `signoff sim signoff/nanbgr.toml dc --corner tt`, schematic), and
 6.40 mV in the final `signoff run signoff/nanbgr.toml` with the extracted
 core, whose devices draw in another order after the start-up grew. The first
 cut read 10.3 mV against the specification's 12 mV. A run of 300 samples (`signoff sim
-signoff/nanbgr.toml dc --corner tt --samples 300`, schematic, outside CI)
-reads 5.90 mV. The next place to spend area is the mirror, where four
+signoff/nanbgr.toml dc --corner tt --samples 300`, schematic, outside CI,
+with the start-up and feed of that time) reads 5.90 mV. The next place to spend area is the mirror, where four
 times the unit area would halve the 3.2 mV term.
 
 4. Loop compensation

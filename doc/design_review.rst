@@ -171,7 +171,8 @@ reviewers outside the work, and that review stands open in signoff/pending.
      - medium
      - A budget from simulated sensitivities (doc/core.rst, section 3) put
        the OTA input pair first. It is now a cross-quad of 1600 um2 a side.
-       The fixed 30 samples read 6.1 mV and 300 samples 5.9 mV (schematic).
+       The fixed 30 samples read 6.1 mV and 300 samples 5.9 mV (schematic),
+       and the final run 6.4 mV on the extracted core.
      - dc with 30 mismatch samples (vref_sigma); `make mismatch` outside CI
        for the 300 samples and the sensitivity table.
    * - R6

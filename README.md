@@ -55,10 +55,10 @@ benches.
 ## 3. Results
 
 The figures below come from `signoff run signoff/nanbgr.toml`, the run that
-`.ci/run` makes on a clean clone (11 min 31 s on 8 cores). Every whole-circuit bench simulates
-the extracted core (nanbgr_core with its OTA, from layout/nanbgr_core.tcl,
-capacitance extracted) with the other blocks as schematics, which carry
-estimated wire loads and junction areas. Worst is the worst value over the
+`.ci/run` makes on a clean clone (11 min 31 s on 8 cores). Every
+whole-circuit bench simulates the extracted core (nanbgr_core with its OTA,
+from layout/nanbgr_core.tcl, capacitance extracted) with the other blocks as
+schematics, which carry estimated wire loads and junction areas. Worst is the worst value over the
 corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
 (5.5 V, 125 C, low R and C), and over both temperature ends where a row names
 them. The mismatch rows draw the schematic's devices, which the extracted
