@@ -55,7 +55,8 @@ benches.
 ## 3. Results
 
 The figures below come from `signoff run signoff/nanbgr.toml`, the run that
-`.ci/run` makes on a clean clone (11 min 31 s on 8 cores). Every
+`.ci/run` makes on a clean clone. The whole of `.ci/run` took 8 min 34 s on
+8 cores. Every
 whole-circuit bench simulates the extracted core (nanbgr_core with its OTA,
 from layout/nanbgr_core.tcl, capacitance extracted) with the other blocks as
 schematics, which carry estimated wire loads and junction areas. Worst is the worst value over the
