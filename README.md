@@ -92,6 +92,18 @@ startup_time has little margin at the cold end: 48.97 us at ss_cold, and
 49.96 us at the crossing of ff with high R and C at -40 C (doc/crossings.rst).
 The start-up's release delay of 8 to 14 us is where time can be won.
 
+The waveforms of that run show two excursions that no row holds. While the
+start-up is engaged it holds the shunt off and feeds VREG from VDD, so VREG
+follows VDD until the release: it peaks at 2.9 to 3.0 V in the ramps to
+3.0 V and at 5.28 V in the 10 us ramp to 5.5 V (ff_hot, -40 C), within the
+rating of the g5v0d10v5 devices that it feeds, while VREF stays within 1.3 %
+of its final value. In the testmode bench a select shares the pin's 20 pF
+with the selected node: from a pin at 5.5 V, VREF rises to 4.02 V and VREG
+to 4.27 V (ff_hot), and from a pin at 0 V, VREF falls to 0.16 V and VREG to
+0.80 V (ss_cold), each recovering within the 150 us phase. A tester must
+therefore precharge the pin near the node it selects, or wait out the
+recovery.
+
 model_agreement, the logic rows and the flow rows are not measured, because
 the Verilog-A model and the test-mode controller are not built yet. They
 stand in signoff/pending.
