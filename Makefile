@@ -10,7 +10,7 @@ CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_l
 PYTHON    ?= python3
 CORNER    ?= tt
 
-.PHONY: setup results test signoff layout block crossings mismatch clean
+.PHONY: setup results test signoff layout block crossings mismatch logic flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -63,6 +63,13 @@ crossings: layout
 mismatch: layout
 	signoff sim $(CONFIG) dc --corner tt --samples 300 --out build/mismatch/dc300
 	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --schematic --out build/mismatch/table
+
+# Test-mode controller: Icarus testbenches, then the OpenROAD flow
+logic:
+	signoff sim $(CONFIG) logic --corner tt --samples 0 --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --samples 0 --out build/flow
 
 clean:
 	rm -rf build spec
