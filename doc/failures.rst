@@ -374,3 +374,47 @@ later, before the select ended. Over the first 60
 samples of the cold_op bench at tt (`signoff sim
 signoff/crossings/nanbgr_crossings.toml cold_op --corner tt --samples 60
 --schematic`), VREF reads 1.1833 to 1.2105 V and VREG 2.3636 to 2.4226 V.
+
+27. Controller time in seconds under d_cosim
+--------------------------------------------
+
+The RTL has no timescale, so Icarus ran the controller in units of 1 s when
+d_cosim loaded it. Every event from ngspice then fell at time zero and the
+selects never rose. The testbench wrapper benches/testmode_controller.sv
+sets 1 ns / 1 ps and is compiled ahead of the RTL, so the RTL takes the same
+scale.
+
+28. Reset at time zero not seen by the controller
+-------------------------------------------------
+
+With rst_n low from the operating point on, the flip-flops stayed unknown and
+tsel never left x. d_cosim applies the first input values before the Icarus
+processes wait on their edges, so the low level at time zero is no falling
+edge. The tester now releases rst_n at 0.2 us and asserts it again at 0.3 us
+before the real release at 2 us.
+
+29. Icarus under d_cosim not restarted after reset
+--------------------------------------------------
+
+The first testmode deck ran its two passes as two transients with a reset
+between them, as the deck before the controller did. ngspice stopped at the
+second transient and used no CPU until it was killed. The Icarus engine of
+d_cosim cannot be started twice in one process. The two passes now run as one
+transient of 2100 us, with the precharge level stepping from 0 V to VDD at
+1050 us, and the .control block splits the vectors into testmode_low.txt and
+testmode_high.txt with the times of each pass counted from its start.
+
+30. d_source unknown after a transient operating point
+------------------------------------------------------
+
+The tester was first a d_source table behind DAC bridges. Under the optran
+line of the sign-off configuration, every tester pin sat at 0.9 V, the
+bridges' unknown level, for the whole run, so the controller never saw a
+frame and testmode_pin read 4456 mV at tt. The same deck without optran
+worked. The tester pins are now PWL sources with 2 ns edges, written by
+benches/testmode_tester.py into benches/testmode_tester.spice and repeated
+for the second pass.
+
+A missing compiled controller gives no ngspice error either: d_cosim then
+leaves its outputs low. The select phases catch that case, because the pin
+stays at its precharge level and testmode_pin fails.

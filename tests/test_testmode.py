@@ -2,10 +2,12 @@
 # test_testmode.py: VREF shift and mux check over the test phases
 # ------------------------------------------------------------------------------
 
+import importlib.util
+
 import numpy as np
 import pytest
 
-from conftest import assert_measure_failed, figures, ripple, run_measure, time_grid, write_transient
+from conftest import ROOT, assert_measure_failed, figures, ripple, run_measure, time_grid, write_transient
 from measure import MeasureError
 from measure.files import Phase
 from measure.testmode import mux_error, pin_error_mv, vref_shift_mv
@@ -205,3 +207,122 @@ def test_wrong_column_count_fails(run_folder):
     result = run_measure("testmode", run_folder)
 
     assert_measure_failed(result, "testmode_high.txt: header has 6 columns, expected 7")
+
+
+def test_phases_with_gaps_between_them(run_folder):
+    """Selects are dropped between phases, so a phase can end before the next one starts."""
+    write_pass(run_folder, "low")
+    write_pass(run_folder, "high")
+    lines = []
+    for pass_name in ("low", "high"):
+        for number, (name, node) in enumerate(PHASES):
+            start, end = number * PHASE_US, (number + 1) * PHASE_US - 4
+            lines.append(f"{pass_name} {name} {start} {end} {node} {PRECHARGE[pass_name]}")
+    (run_folder / "phases.txt").write_text("\n".join(lines) + "\n")
+
+    result = run_measure("testmode", run_folder)
+
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == [("pin_error_mv", pytest.approx(0.0, abs=0.01)),
+                               ("vref_shift_mv", pytest.approx(0.0, abs=0.01))]
+
+
+# ------------------------------------------------------------------------------
+# Tester pins of the bench
+# ------------------------------------------------------------------------------
+
+TESTER  = ROOT / "benches" / "testmode_tester.spice"
+KEY     = 0xA53C
+SOURCES = ("tck", "tdi", "ten", "rst_n")
+
+
+def load_tester():
+    spec = importlib.util.spec_from_file_location("testmode_tester", ROOT / "benches" / "testmode_tester.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_tester(text):
+    """Corners of each PWL source, (time_ns, level 0 or 1)."""
+    sources, name = {}, None
+    for line in text.splitlines():
+        if line.startswith("V"):
+            name = line.split()[1]
+            sources[name] = []
+        elif line.startswith("+ )"):
+            assert line.split() == ["+", ")", "r=0"]
+            name = None
+        elif line.startswith("+") and name:
+            tokens = line[1:].split()
+            for time, level in zip(tokens[::2], tokens[1::2]):
+                assert time.endswith("u") and level in ("0", "{vddl}")
+                sources[name].append((round(float(time[:-1]) * 1000, 3), int(level != "0")))
+    return sources
+
+
+def level_at(corners, time):
+    level = corners[0][1]
+    for corner_time, corner_level in corners:
+        if corner_time > time:
+            break
+        level = corner_level
+    return level
+
+
+def frames(sources):
+    """Frames as the controller sees them: bits sampled on rising tck while ten is high."""
+    tck = sources["tck"]
+    rises = [time for (time, level), (_, before) in zip(tck[1:], tck) if level == 1 and before == 0]
+    found, bits, start, reset_seen = [], [], None, False
+    for rise in rises:
+        sample = rise + 1
+        if not level_at(sources["rst_n"], sample):
+            reset_seen = True
+            bits = []
+            continue
+        if level_at(sources["ten"], sample):
+            start = start if bits else rise
+            bits.append(level_at(sources["tdi"], sample))
+        elif bits:
+            found.append((start, bits, reset_seen))
+            bits, reset_seen = [], False
+    return found
+
+
+def test_tester_file_is_current():
+    assert TESTER.read_text() == load_tester().deck()
+
+
+def test_tester_sources_repeat_each_pass():
+    sources = read_tester(TESTER.read_text())
+
+    assert sorted(sources) == sorted(SOURCES)
+    for corners in sources.values():
+        assert corners[0][0] == 0 and corners[-1][0] == 1_050_000
+        assert corners[0][1] == corners[-1][1]
+        assert [time for time, _ in corners] == sorted(time for time, _ in corners)
+
+
+def test_tester_frames():
+    found = frames(read_tester(TESTER.read_text()))
+
+    def word(bits):
+        return int("".join(map(str, bits)), 2)
+
+    lengths = [len(bits) for _, bits, _ in found]
+    assert lengths == [24, 24, 1, 24, 1, 24, 1, 24, 1, 12, 32]
+    assert word(found[0][1]) >> 8 == KEY ^ 0x8000
+    assert [word(found[index][1]) for index in (1, 3, 5, 7)] == [(KEY << 8) | node for node in (1, 2, 3, 4)]
+    assert [start for start, _, _ in found[1:9:2]] == [156_052, 306_052, 456_052, 606_052]
+    assert found[9][2] and word(found[10][1]) & 0xFFFFFF == (KEY << 8) | 1
+
+
+def test_tester_changes_data_away_from_rising_tck():
+    sources = read_tester(TESTER.read_text())
+    rises = [time for (time, level), (_, before) in zip(sources["tck"][1:], sources["tck"])
+             if level == 1 and before == 0]
+    for name in ("tdi", "ten"):
+        changes = [time for (time, level), (_, before) in zip(sources[name][1:], sources[name])
+                   if level != before]
+        assert min(abs(change - rise) for change in changes for rise in rises) >= 40
