@@ -2,13 +2,14 @@
 # Makefile: benches, tests and sign-off of nanbgr
 # ------------------------------------------------------------------------------
 
-CONFIG    := signoff/nanbgr.toml
-CROSSING  := signoff/crossings/nanbgr_crossings.toml
-BENCHES   := dc psrr loop_core loop_vreg startup idle ripple testmode
-BLOCKS    := prereg prereg_loop prereg_psrr prereg_tran testmux
-CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc
-PYTHON    ?= python3
-CORNER    ?= tt
+CONFIG          := signoff/nanbgr.toml
+CROSSING        := signoff/crossings/nanbgr_crossings.toml
+BENCHES         := dc psrr loop_core loop_vreg startup idle ripple testmode
+BLOCKS          := prereg prereg_loop prereg_psrr prereg_tran testmux vddl_first
+SIGNOFF_CORNERS := tt ss_cold ff_hot
+CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc
+PYTHON          ?= python3
+CORNER          ?= tt
 
 .PHONY: setup results test signoff layout block crossings mismatch clean
 
@@ -56,6 +57,11 @@ crossings: layout
 	    signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 \
 	      --out build/crossings/$$bench.$$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 	  done; \
+	done
+	@for corner in $(SIGNOFF_CORNERS); do \
+	  echo "== signoff sim $(CROSSING) vddl_first --corner $$corner --samples 0"; \
+	  signoff sim $(CROSSING) vddl_first --corner $$corner --samples 0 \
+	    --out build/crossings/vddl_first.$$corner 2>&1 | tee build/crossings/vddl_first.$$corner.log; \
 	done
 
 # VREF sigma over 300 mismatch samples and its sensitivity table, at tt

@@ -11,10 +11,13 @@ crossing is listed after the figures of its corner, and the misses stand in
 signoff/pending. Benches with a temperature range (loops and start-up) run at
 both temperature ends at every crossing, as in sign-off.
 
-The logic rail's order is covered in part. The testmux block bench ramps VDD
-with VDDL at 0 V and drops and restores VDDL with VDD up, and the testmode
-bench ends with VDDL absent. A ramp of VDD with VDDL already present has not
-been run, and stands in signoff/pending.
+The logic rail may come up before VDD. The startup bench ramps VDD with
+VDDL already at its corner value and every select low, at every sign-off
+corner. The vddl_first block bench adds the case of a select held high while
+VDD is absent and then ramps, and section 8 lists it at the sign-off corners
+and at every crossing.
+The testmux block bench ramps VDD with VDDL at 0 V and drops and restores
+VDDL with VDD up, and the testmode bench ends with VDDL absent.
 
 1. ss_hot_3v0: ss, 3.0 V, 125 C
 -------------------------------
@@ -197,3 +200,55 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     testmux ff_hot_high_rc: coupling_100khz_db=-113.4, coupling_1mhz_db=-114.3, coupling_vbe_100khz_db=-132.05, coupling_vptat_100khz_db=-105.76, filter_corner_khz=11.062, filter_drop_mv=10.896, mux_off_current_na=19.339, select_error_vref_mv=0.001, vref_shift_vref_mv=0.039, off_drift_vref_mv=0.74562, leak_vref_na=0.36122, select_error_vreg_mv=0, vref_shift_vreg_mv=0.04, off_drift_vreg_mv=0.74572, leak_vreg_na=0.62522, select_error_vbe_mv=0.0001, vref_shift_vbe_mv=0.04, off_drift_vbe_mv=0.74576, leak_vbe_na=0.25755, select_error_vptat_mv=0.0009, vref_shift_vptat_mv=0.04, off_drift_vptat_mv=0.74576, leak_vptat_na=0.2249, vref_shift_off_mv=0.04, vref_shift_logic_off_mv=0.002, select_error_mv=0.001, off_drift_mv=0.74576, logic_off_drift_mv=2.9322, logic_off_gate_max_v=2.9499e-05, ramp_pin_max_mv=3.715 and 7 more
 
 Every sign-off row was met at this crossing.
+
+8. Logic rail before VDD
+------------------------
+
+VDDL stands at its corner value for 20 us with VDD at 0 V, then VDD ramps to
+3.0 V in 10 us. The table gives, for each select held through the ramp, the
+current drawn from VDDL before the ramp, VREF's settling time into 1 % of
+its final value from the start of the ramp, and the peaks of VREF and VREG.
+The figures are read from the log (run.log) of
+`signoff sim signoff/crossings/nanbgr_crossings.toml vddl_first --corner CORNER --samples 0`,
+whole circuit with the extracted core.
+
+A select held through the ramp shares the 20 pF pin with VREF, which slows
+the start-up. startup_time is specified with every select low, so these
+figures are for the tester, which should make a select only after VDD is up.
+
+The figures at the sign-off corners and at every crossing are these.
+
+============== ============= =========== ============ ============== =============
+Corner         Select        IVDDL (uA)  Settle (us)  VREF peak (V)  VREG peak (V)
+============== ============= =========== ============ ============== =============
+tt             no select     4.2e-11     35.85        1.2059         2.959
+tt             VREF selected -7.5e-11    44.63        1.2011         2.994
+tt             VREG selected -7.5e-11    36.42        1.2060         2.841
+ss_cold        no select     1.2e-11     48.93        1.2004         2.933
+ss_cold        VREF selected -2.1e-10    58.98        1.1981         2.986
+ss_cold        VREG selected -1.8e-10    49.12        1.2004         2.906
+ff_hot         no select     1.8e-10     26.36        1.2053         2.727
+ff_hot         VREF selected -5.6e-12    33.10        1.1960         2.922
+ff_hot         VREG selected -4e-11      27.16        1.2057         2.418
+ss_hot_3v0     no select     6.6e-11     31.88        1.2024         2.733
+ss_hot_3v0     VREF selected -1.5e-10    38.79        1.1976         2.913
+ss_hot_3v0     VREG selected -1.8e-10    33.22        1.2025         2.464
+ff_cold_3v0    no select     6.3e-11     41.90        1.2014         2.947
+ff_cold_3v0    VREF selected -3.6e-11    52.60        1.1962         2.976
+ff_cold_3v0    VREG selected -4.6e-11    42.07        1.2015         2.867
+sf_hot_3v0     no select     3.5e-10     36.32        1.2019         2.492
+sf_hot_3v0     VREF selected 1e-10       38.34        1.1950         2.923
+sf_hot_3v0     VREG selected -3.5e-12    37.59        1.2023         2.411
+fs_cold_5v5    no select     2.1e-12     40.40        1.2009         3.011
+fs_cold_5v5    VREF selected -1.2e-10    51.12        1.1978         3.017
+fs_cold_5v5    VREG selected -1.2e-10    40.59        1.2010         2.967
+ss_cold_5v5    no select     8.9e-12     41.16        1.2007         2.968
+ss_cold_5v5    VREF selected -1.5e-10    50.50        1.1975         2.972
+ss_cold_5v5    VREG selected -1.5e-10    41.33        1.2008         2.929
+ss_cold_low_rc no select     1.6e-11     34.54        1.2007         3.012
+ss_cold_low_rc VREF selected -8.8e-11    42.81        1.1971         3.021
+ss_cold_low_rc VREG selected -1.2e-10    34.51        1.2008         2.973
+ff_hot_high_rc no select     1.7e-10     37.06        1.2016         2.601
+ff_hot_high_rc VREF selected -1.4e-11    44.98        1.1966         2.938
+ff_hot_high_rc VREG selected -4.3e-11    36.88        1.2018         2.423
+============== ============= =========== ============ ============== =============

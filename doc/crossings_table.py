@@ -9,6 +9,22 @@ from pathlib import Path
 CONFIG  = "signoff/crossings/nanbgr_crossings.toml"
 BENCHES = ["dc", "psrr", "loop_core", "loop_vreg", "startup", "idle", "ripple", "testmode",
            "prereg", "prereg_loop", "prereg_psrr", "prereg_tran", "testmux"]
+SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
+RULE = "============== ============= =========== ============ ============== ============="
+SETTINGS = [("none", "no select"), ("vref", "VREF selected"), ("vreg", "VREG selected")]
+
+VDDL_FIRST = """\
+VDDL stands at its corner value for 20 us with VDD at 0 V, then VDD ramps to
+3.0 V in 10 us. The table gives, for each select held through the ramp, the
+current drawn from VDDL before the ramp, VREF's settling time into 1 % of
+its final value from the start of the ramp, and the peaks of VREF and VREG.
+The figures are read from the log (run.log) of
+`signoff sim {config} vddl_first --corner CORNER --samples 0`,
+whole circuit with the extracted core.
+
+A select held through the ramp shares the 20 pF pin with VREF, which slows
+the start-up. startup_time is specified with every select low, so these
+figures are for the tester, which should make a select only after VDD is up."""
 CORNERS = [
     ("ss_hot_3v0",     "ss, 3.0 V, 125 C"),
     ("ff_cold_3v0",    "ff, 3.0 V, -40 C"),
@@ -33,10 +49,13 @@ crossing is listed after the figures of its corner, and the misses stand in
 signoff/pending. Benches with a temperature range (loops and start-up) run at
 both temperature ends at every crossing, as in sign-off.
 
-The logic rail's order is covered in part. The testmux block bench ramps VDD
-with VDDL at 0 V and drops and restores VDDL with VDD up, and the testmode
-bench ends with VDDL absent. A ramp of VDD with VDDL already present has not
-been run, and stands in signoff/pending.
+The logic rail may come up before VDD. The startup bench ramps VDD with
+VDDL already at its corner value and every select low, at every sign-off
+corner. The vddl_first block bench adds the case of a select held high while
+VDD is absent and then ramps, and section 8 lists it at the sign-off corners
+and at every crossing.
+The testmux block bench ramps VDD with VDDL at 0 V and drops and restores
+VDDL with VDD up, and the testmode bench ends with VDDL absent.
 """
 
 
@@ -75,7 +94,40 @@ def main(folder):
             out += [f"- {row}" for row in misses] + [""]
         else:
             out += ["Every sign-off row was met at this crossing.", ""]
+    out += vddl_first(folder, number + 1)
     sys.stdout.write("\n".join(out))
+
+
+def echoed(log):
+    values = {}
+    for line in log.read_text().splitlines():
+        match = re.match(r"^(\w+_(?:none|vref|vreg)) = (\S+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def vddl_first(folder, number):
+    heading = f"{number}. Logic rail before VDD"
+    out = [heading, "-" * len(heading), "", VDDL_FIRST.format(config=CONFIG), "",
+           "The figures at the sign-off corners and at every crossing are these.", "",
+           RULE, "Corner         Select        IVDDL (uA)  Settle (us)  VREF peak (V)  VREG peak (V)", RULE]
+    for corner in SIGNOFF_CORNERS + [name for name, _ in CORNERS]:
+        log = folder / f"vddl_first.{corner}" / "spec" / "vddl_first" / corner / "run.log"
+        if not log.is_file():
+            raise SystemExit(f"crossings_table: missing {log}")
+        values = echoed(log)
+        for setting, title in SETTINGS:
+            names = [f"{name}_{setting}" for name in
+                     ("ivddl_before_ua", "settle_us", "vref_peak_v", "vreg_peak_v")]
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise SystemExit(f"crossings_table: {log} lacks {', '.join(missing)}")
+            ivddl, settle, vref_peak, vreg_peak = (values[name] for name in names)
+            out.append(f"{corner:<14} {title:<13} {ivddl:<11.2g} {settle:<12.2f} "
+                       f"{vref_peak:<14.4f} {vreg_peak:.3f}")
+    out += [RULE, ""]
+    return out
 
 
 if __name__ == "__main__":
