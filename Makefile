@@ -10,7 +10,7 @@ CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_l
 PYTHON    ?= python3
 CORNER    ?= tt
 
-.PHONY: setup results test signoff layout block crossings mismatch clean
+.PHONY: setup results test signoff layout block crossings mismatch datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -63,6 +63,27 @@ crossings: layout
 mismatch: layout
 	signoff sim $(CONFIG) dc --corner tt --samples 300 --out build/mismatch/dc300
 	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --schematic --out build/mismatch/table
+
+# Datasheet: noise and supply current against temperature at the sign-off
+# corners, then the curves and tables from a sign-off run (RUN) and these runs.
+# Each run is one signoff sim, one ngspice at a time.
+RUN           ?= build/signoff/nanbgr
+SHEET         := build/datasheet
+SHEET_CORNERS := tt ss_cold ff_hot
+SHEET_TEMPS   := -40 27 125
+
+datasheet: setup layout
+	rm -rf $(SHEET)
+	@for corner in $(SHEET_CORNERS); do \
+	  echo "== signoff sim $(CONFIG) noise --corner $$corner --samples 0"; \
+	  signoff sim $(CONFIG) noise --corner $$corner --samples 0 --out $(SHEET)/noise_$$corner || exit 1; \
+	  for temp in $(SHEET_TEMPS); do \
+	    echo "== signoff sim $(CONFIG) idle --corner $$corner --samples 0 --at temp=$$temp"; \
+	    signoff sim $(CONFIG) idle --corner $$corner --samples 0 --at temp=$$temp \
+	      --out $(SHEET)/idle_$${corner}_$$temp || exit 1; \
+	  done; \
+	done
+	$(PYTHON) doc/datasheet.py $(RUN) --extra $(SHEET)
 
 clean:
 	rm -rf build spec

@@ -7,8 +7,9 @@ from contextlib import contextmanager
 import numpy as np
 
 from . import MeasureError, figure
-from .files import COMPLEX, PASSES, REAL, read_phases, read_segments, read_state, read_table
+from .files import COMPLEX, PASSES, REAL, read_noise, read_phases, read_segments, read_state, read_table
 from .line import line_mv
+from .noise import BAND_HZ, NEGATIVE_SHARE_LIMIT, SPOT_HZ, band_power, negative_share, spot_density
 from .loop import loop_gain, phase_margin
 from .psrr import PSRR_POINTS, at_frequency, psrr_db
 from .ripple import SETTLE_BAND, segment_windows, shift_mv, unsettled
@@ -249,6 +250,37 @@ def testmode(folder):
         return lines + [figure("vref_shift_mv", vref_shift_mv(passes))]
 
 
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+
+def noise_figures(path):
+    freq, total, devices, names = read_noise(path)
+    with about(path):
+        if not names:
+            raise MeasureError("no device terms, so a negative one cannot be ruled out")
+        if np.any(total <= 0):
+            raise MeasureError(f"total density is not positive at {freq[total <= 0][0]:.6g} Hz")
+
+        # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
+        # lowers the total wherever such a switch reaches the output.
+        share, row, column = negative_share(total, devices)
+        if share > NEGATIVE_SHARE_LIMIT:
+            raise MeasureError(f"negative noise terms take {share * 100:.3g} % off the total at"
+                               f" {freq[row]:.6g} Hz, most of it {names[column]}")
+
+        return {"noise_uvrms":        np.sqrt(band_power(freq, total, *BAND_HZ)) * 1e6,
+                "noise_1khz_nv":      np.sqrt(spot_density(freq, total, SPOT_HZ)) * 1e9,
+                "negative_share_ppm": share * 1e6}
+
+
+def noise(folder):
+    _, problems = operating_point(folder)
+    if problems:
+        return [state_line(problems)]
+    return [figure(name, value) for name, value in noise_figures(folder / "noise.txt").items()]
+
+
 BENCHES = {
     "dc":        dc,
     "core":      core,
@@ -259,4 +291,5 @@ BENCHES = {
     "idle":      idle,
     "ripple":    ripple,
     "testmode":  testmode,
+    "noise":     noise,
 }

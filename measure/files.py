@@ -228,3 +228,42 @@ def read_segments(path):
     if len(segments) < 2:
         raise MeasureError(f"{path}: no ripple segment after {QUIET}")
     return segments
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+NOISE_TOTAL = "onoise_spectrum"
+
+
+def read_noise(path):
+    """Every vector of a noise1 plot written in squared units: the frequency, the
+    total output density and each device term, by name.
+
+    ngspice lists the frequency again among the vectors, and that copy is dropped.
+    """
+    lines = _lines(path)
+    header_number, header = lines[0]
+    if all(_is_number(token) for token in header):
+        raise MeasureError(f"{path}: line {header_number}: no header line of vector names")
+    if header[0] != "frequency":
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not frequency")
+    if NOISE_TOTAL not in header:
+        raise MeasureError(f"{path}: no {NOISE_TOTAL} column")
+
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, expected at least 2")
+    data = np.empty((len(rows), len(header)))
+    for index, (number, tokens) in enumerate(rows):
+        if len(tokens) != len(header):
+            raise MeasureError(f"{path}: line {number}: {len(tokens)} columns, expected {len(header)}"
+                               " (truncated or wrong column count)")
+        data[index] = [_number(path, number, token) for token in tokens]
+    _check_order(path, data[:, 0], "increasing")
+
+    keep = [column for column, name in enumerate(header)
+            if column > 0 and name not in ("frequency", NOISE_TOTAL) and not name.startswith("inoise")]
+    total = data[:, header.index(NOISE_TOTAL)]
+    return data[:, 0].copy(), total.copy(), data[:, keep], [header[column] for column in keep]

@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py: run folders, sources and failures of doc/datasheet.py
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, write_wrdata
+from measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+
+def make_folder(base, *parts):
+    folder = base.joinpath(*parts)
+    folder.mkdir(parents=True)
+    return folder
+
+
+# ------------------------------------------------------------------------------
+# Run folders and sources
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["tt_temp_-40", "tt_temp_-40.0"])
+def test_folder_at_temperature(tmp_path, name):
+    make_folder(tmp_path, "spec", "startup", "tt_temp_125")
+    wanted = make_folder(tmp_path, "spec", "startup", name)
+    assert datasheet.bench_folder(tmp_path, "startup", "tt", -40) == wanted
+
+
+def test_folder_at_missing_temperature_fails(tmp_path):
+    make_folder(tmp_path, "spec", "startup", "tt_temp_125")
+    with pytest.raises(MeasureError, match="0 run folders"):
+        datasheet.bench_folder(tmp_path, "startup", "tt", -40)
+
+
+def test_extra_folder_takes_the_one_run(tmp_path):
+    wanted = make_folder(tmp_path, "idle_tt_27", "spec", "idle", "tt_temp_27.0")
+    make_folder(tmp_path, "idle_tt_125", "spec", "idle", "tt_temp_125.0")
+    assert datasheet.extra_folder(tmp_path, "idle", "tt", 27) == wanted
+    with pytest.raises(MeasureError, match="0 idle runs"):
+        datasheet.extra_folder(tmp_path, "idle", "ss_cold", 27)
+
+
+@pytest.mark.parametrize("heading, source", [("* nanbgr_core, extracted by Magic", "extracted core"),
+                                             ("* nanbgr_core", "schematic")])
+def test_source_from_core_heading(tmp_path, heading, source):
+    (tmp_path / "cells.spice").write_text(f"* The cells of bench dc\n{heading}\n.subckt nanbgr_core a b\n.ends\n")
+    assert datasheet.netlist_source(tmp_path) == source
+
+
+def test_source_without_core_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("* nanbgr_prereg\n.subckt nanbgr_prereg a b\n.ends\n")
+    with pytest.raises(MeasureError, match="no nanbgr_core heading"):
+        datasheet.netlist_source(tmp_path)
+
+
+def test_rows_of_the_configuration_in_order():
+    rows = [row["name"] for row in datasheet.spec_rows(datasheet.CONFIG)]
+    assert rows[0] == "vref_typical" and rows[-1] == "startup_overshoot"
+    assert "model_agreement" in rows and len(rows) == len(set(rows))
+
+
+@pytest.mark.parametrize("row, text", [({"min": 1.182, "max": 1.218, "unit": "V"}, "1.182 to 1.218 V"),
+                                       ({"max": 3.0, "unit": "%"}, "at most 3 %"),
+                                       ({"min": 60, "unit": "dB"}, "at least 60 dB"),
+                                       ({"max": 0}, "at most 0")])
+def test_limit_text(row, text):
+    assert datasheet.limit_text(row) == text
+
+
+# ------------------------------------------------------------------------------
+# PSRR curve and its model
+# ------------------------------------------------------------------------------
+
+def psrr_run(base):
+    freq = np.logspace(0, 7, 141)
+    for corner in datasheet.CORNERS:
+        folder = make_folder(base, "spec", "psrr", corner)
+        vref = 1e-4 / (1 + 1j * freq / 1e4)
+        write_wrdata(folder / "psrr_ac.txt", ["frequency", "v(vref)", "v(vsupply)"],
+                     [freq, vref, np.ones(freq.shape, dtype=complex)])
+    return base
+
+
+def test_psrr_plot_needs_the_model(tmp_path):
+    sheet = datasheet.Sheet(psrr_run(tmp_path / "run"), tmp_path / "extra", tmp_path / "out")
+    with pytest.raises(MeasureError, match="model"):
+        datasheet.psrr_plot(sheet)
+    assert not (tmp_path / "out" / "psrr.png").exists()
+
+
+def test_psrr_plot_with_the_model(tmp_path):
+    run = psrr_run(tmp_path / "run")
+    shutil.copytree(CASES / "model_psrr", run / "spec" / "model" / "tt")
+    datasheet.psrr_plot(datasheet.Sheet(run, tmp_path / "extra", tmp_path / "out"))
+    assert (tmp_path / "out" / "psrr.png").stat().st_size > 1000
+
+
+# ------------------------------------------------------------------------------
+# Whole script
+# ------------------------------------------------------------------------------
+
+def test_not_a_run_folder_fails(tmp_path):
+    assert datasheet.main([str(tmp_path), "--table", str(tmp_path / "table.rst")]) == 1
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_partial_run_writes_no_table(tmp_path, capsys):
+    run = make_folder(tmp_path, "run", "spec")
+    shutil.copy(CASES / "datasheet_values" / "values.csv", run / "values.csv")
+    result = datasheet.main([str(tmp_path / "run"), "--extra", str(tmp_path / "extra"),
+                             "--out", str(tmp_path / "out"), "--table", str(tmp_path / "table.rst")])
+
+    assert result == 1
+    assert not (tmp_path / "table.rst").exists()
+    errors = capsys.readouterr().err
+    for part in ("supply current", "noise", "start-up", "test mode", "VREF curve", "PSRR curve"):
+        assert f"datasheet: {part}:" in errors
