@@ -1,0 +1,207 @@
+nanbgr datasheet
+================
+
+nanbgr is a 1.200 V bandgap reference hard macro for SKY130. It runs from a
+3.0 to 5.5 V rail shared with switching logic, over -40 to 125 C, and is built
+only from g5v0d10v5 MOS devices, pnp_05v5 bipolars and res_high_po resistors.
+
+The core never sees VDD. A cascoded PMOS feed supplies an internal rail
+VREG = 2 x VREF = 2.4 V, and a shunt loop holds it there. The PTAT core, its
+OTA and the shunt OTA run from VREG, so supply ripple reaches the core only
+through the feed's output impedance and is rejected a second time by the core.
+A test mux puts VREF, VREG, the VBE of the single PNP or the PTAT node on a
+tester pin.
+
+1. Features
+-----------
+
+- 1.200 V output, 0.35 % worst error over -40 to 125 C and every corner
+- 123 dB PSRR at 100 Hz and 73 dB at 100 kHz, worst corner, through a real
+  supply impedance
+- 3.0 to 5.5 V supply, 36 uA at 5.0 V and 27 C
+- start-up within 50 us of a 10 us supply ramp, at every corner and both
+  temperature ends
+- test mux for VREF, VREG, VBE and VPTAT, driven from 1.8 V logic and off
+  while the logic rail is absent
+- drawn core of 278 by 247 um (68,734 um2)
+
+The figures above are the worst of the sign-off run over the corners tt,
+ss_cold and ff_hot. Section 5 gives every figure with its corner, source and
+run.
+
+2. Pinout and block diagram
+---------------------------
+
+The macro has these pins.
+
+==========  =============  =================  ==================================================
+Pin         Type           Range              Use
+==========  =============  =================  ==================================================
+VDD         supply         3.0 to 5.5 V       main rail
+VSS         ground         0 V                PNP collectors (substrate) and every return
+VDDL        supply         0, 1.62 to 1.98 V  logic rail of the select inputs, may be absent
+VREF        analog output  1.200 V            reference output, 2 pF load, no DC current
+VTEST       analog output  0 to VDD           test pin, 20 pF tester load
+tsel0       digital input  VDDL levels        selects VREF onto VTEST
+tsel1       digital input  VDDL levels        selects VREG onto VTEST
+tsel2       digital input  VDDL levels        selects the VBE of Q0 onto VTEST
+tsel3       digital input  VDDL levels        selects VPTAT onto VTEST
+==========  =============  =================  ==================================================
+
+The selects are one-hot, and all low is off. The blocks are connected as
+below.
+
+::
+
+   VDD o--+-------------------+-----------------------------------+
+          |                   |                                   |
+      [startup]--feeds------>[prereg: cascoded feed from pgate]  [testmux: 4 gates, 4 shifters]
+          |  holds ngate      |                                   |     ^ tsel[3:0] (VDDL)
+          |          VREG o---+--[shunt NMOS]<-sgate-[shunt_ota]  +--o VTEST
+          |                   |     Cc VREG to sgate    (+) vtap = VREG/2
+          |                   |                         (-) VREF
+          +-pgate, VREF----> [core: Q0 | R2 + 8 x Q1 | R3 + Q2, R4, R5 | R_ptat]--o VREF
+                               OTA(A, B) -> ota_out = ngate -> level shift -> pgate
+
+The core with its OTA is drawn and measures 278 by 247 um (68,734 um2). The
+feed, shunt OTA, start-up and test mux are not drawn yet, so the macro's area
+is not known.
+
+3. Operating conditions
+-----------------------
+
+Every figure of this datasheet holds under these conditions.
+
+=====================  ===================================================
+Condition              Range
+=====================  ===================================================
+VDD                    3.0 to 5.5 V, through 10 ohm and 10 nH
+VDD ripple             50 mV amplitude at 100 kHz in every transient
+VDDL                   0 V, or 1.62 to 1.98 V
+Temperature            -40 to 125 C
+VREF load              2 pF, no DC current
+VTEST load             20 pF
+Select drive           through 1 kohm from the VDDL logic
+=====================  ===================================================
+
+The corners of the sign-off runs are tt (5.0 V, 27 C), ss_cold (3.0 V,
+-40 C, high R and C) and ff_hot (5.5 V, 125 C, low R and C). Rows that name
+both temperature ends are run at -40 and 125 C at each corner.
+
+4. Function
+-----------
+
+VREF rises with the supply ramp once the start-up has brought the core and
+VREG up, then the start-up lets go. The output is unbuffered and must see no
+DC load. The test mux is off in normal operation and its selects must be held
+low, or VDDL left at 0 V, which keeps every select off.
+
+5. Electrical characteristics
+-----------------------------
+
+The tables below are written by doc/datasheet.py from a sign-off run and from
+the noise and supply-current runs of ``make datasheet``. Each row gives its
+source. The whole-circuit benches simulate the extracted core (capacitance
+only) with the feed, shunt OTA, start-up and test mux as schematics, which
+carry estimated wire loads and junction areas.
+
+.. include:: datasheet_figures.rst
+
+6. Typical curves
+-----------------
+
+VREF against temperature comes from the dc bench of the sign-off run, at each
+corner's own supply.
+
+.. image:: datasheet/vref_temperature.png
+
+PSRR is VREF against an AC source in series with the rail model (psrr
+bench), transistors at each corner, with the Verilog-A model's curve at tt
+(model bench).
+
+.. image:: datasheet/psrr.png
+
+The start-up curve is the 10 us ramp to 3.0 V of the startup bench at each
+corner and both temperature ends. While the start-up is engaged it holds the
+shunt off and feeds VREG from VDD, so VREG follows VDD until the release.
+
+.. image:: datasheet/startup.png
+
+Supply current rises with temperature at every corner. The row
+supply_current holds only at tt and 5.0 V.
+
+.. image:: datasheet/supply_current.png
+
+The noise density at VREF is given at each corner.
+
+.. image:: datasheet/noise.png
+
+7. Noise
+--------
+
+The noise figures come from a .noise analysis of the whole macro at its
+operating point (noise bench), from 0.1 Hz to 1 MHz, on the Sparse solver,
+because KLU gives wrong .noise results. Below 1 kHz the flicker noise of the
+PNPs dominates, so the 0.1 to 10 Hz figure is set by the PNP array and not by
+the resistors. No row of the specification bounds noise.
+
+The res_high_po resistors contribute their thermal noise, sqrt(4kTR), and no
+flicker noise. The res_noise bench of the crossings configuration checks this
+on one short unit of the core (0.69 by 13.1 um): it read 10.535 nV/rtHz on
+6.6955 kohm at tt, equal to sqrt(4kTR) at 27 C, flat from 1 Hz to 1 MHz, and
+the same ratio of 1 at ss_cold (7.2978 kohm) and ff_hot (6.1422 kohm).
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. The start-up
+and the select shifters hold such switches, so the noise bench writes every
+device's term in squared units, and its measurement fails a run in which the
+negative terms take more than 100 ppm of the total at any frequency. In the
+runs of section 5 they take less than 0.02 ppm. The 10 to 30 MHz switching of
+the logic that shares VDD is not noise in this sense. It is covered by the
+PSRR curve and the rows ripple_10mhz and ripple_30mhz.
+
+8. Test mode
+------------
+
+8.1 Selects and settling
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A select joins its node to VTEST through a transmission gate, so the node
+shares its charge with the pin's 20 pF at the select edge. The node is pulled
+far from its value and recovers through the core and the shunt loop, and
+VTEST follows it. In the sign-off runs a select from a pin precharged to
+5.5 V carries VREF to about 4.0 V and VREG to about 4.3 V (ff_hot). From a
+pin at 0 V, VREF falls to about 0.16 V and VREG to 0.8 V, and while VREF is
+held low VREG rises towards VDD, to 5.36 V at ff_hot. Every node recovers
+within the 150 us for which the testmode bench holds each select. The
+test-mode settling table of section 5 gives the settling time of each select
+from each precharge, at each corner, with the range of VREF and VREG until
+VTEST has settled.
+
+The tester must therefore do one of these before it measures VTEST:
+
+- precharge the pin near the node it selects (1.2 V for VREF, 2.4 V for
+  VREG, 0.5 to 0.85 V for VBE, 0.4 to 0.75 V for VPTAT), which keeps the
+  excursion small, or
+- wait longer than the settling time of its select and corner after the
+  select edge (at most 40 us in the sign-off runs).
+
+The pin must never be joined to a low impedance, because the node would then
+follow the pin and not the reverse. VREF, VREG and the start-up are disturbed
+for as long as such a load is connected. Circuits that use VREF see the same
+excursions, so they must not rely on VREF until VTEST has settled.
+
+.. image:: datasheet/testmode.png
+
+8.2 Controller protocol and key
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The selects are driven by the test-mode controller, which is unlocked by a
+serial key on the tester's clock. Its protocol, timing, key handling and reset
+are given in the document *Test-mode controller*.
+
+8.3 Model
+~~~~~~~~~
+
+A Verilog-A model of the macro carries VREF over temperature and PSRR against
+frequency and ripple. Its equations, parameters and agreement with the
+transistors are given in the document *Verilog-A model*.

@@ -148,7 +148,7 @@ the command that made it, misses included.
 ## 6. Use
 
 The project needs ngspice 45, Magic with the SKY130 kit under $PDK_ROOT,
-Python 3 with numpy and pytest, and the sign-off tool `signoff`. On a fresh
+Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. On a fresh
 machine, from a clone:
 
     make layout     # the drawn core, which every configuration reads
@@ -164,6 +164,14 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row not yet met and every part not yet
 built.
 
+`make datasheet RUN=<sign-off run folder>` runs the noise bench at tt,
+ss_cold and ff_hot and the idle bench at each of them at -40, 27 and 125 C
+into build/datasheet, then doc/datasheet.py writes the datasheet's curves
+(doc/datasheet/) and its figure tables (doc/datasheet_figures.rst) from the
+sign-off run and those runs. RUN defaults to build/signoff/nanbgr, which
+`make signoff` writes. The script needs the model bench's PSRR curve in the
+sign-off run.
+
 Block benches live in benches/block and run outside sign-off, one corner at a
 time, through the crossings configuration:
 
@@ -176,4 +184,5 @@ time, through the crossings configuration:
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
 - doc/core.rst: operating point, resistor array, mismatch budget, loop compensation and run time of the core.
+- doc/datasheet.rst: the datasheet, for the integrator.
 - doc/crossings.rst: the figures at the crossings.
