@@ -143,7 +143,9 @@ The noise figures come from a .noise analysis of the whole macro at its
 operating point (noise bench), from 0.1 Hz to 1 MHz, on the Sparse solver,
 because KLU gives wrong .noise results. Below 1 kHz the flicker noise of the
 PNPs dominates, so the 0.1 to 10 Hz figure is set by the PNP array and not by
-the resistors. No row of the specification bounds noise.
+the resistors. In the device terms of the tt noise run the PNPs make 98 % of
+the noise power at 0.1 Hz and 80 % at 1 kHz, the MOS devices 17 % and the
+poly resistors 3 % at 1 kHz. No row of the specification bounds noise.
 
 The res_high_po resistors contribute their thermal noise, sqrt(4kTR), and no
 flicker noise. The res_noise bench of the crossings configuration checks this

@@ -15,11 +15,11 @@ from .files import REAL, read_table
 from .settle import peak_above_pct, settle_time, within_band
 from .window import last_periods, periods_ending, window_mean
 
-VALUE_COLUMNS  = ["row", "where", "value", "unit", "netlist"]
-TYPICAL        = "tt"
-PRECHARGE_BAND = 10e-3
-DEPART_BAND    = 50e-3
-PIN_BAND       = 5e-3
+VALUE_COLUMNS   = ["row", "where", "value", "unit", "netlist"]
+TYPICAL         = "tt"
+PRECHARGE_BAND  = 10e-3
+DEPART_BAND     = 50e-3
+PIN_BAND        = 5e-3
 SETTLED_PERIODS = 2
 
 
