@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -236,7 +237,7 @@ def startup_table(sheet):
                           f"{max(result[1] for result in results):.2f}",
                           f"{max(result[2] for result in results):.2f}",
                           bench_source(sheet.run, "startup"), "sign-off"])
-    header = ["Corner", "Temp (C)", "To 3.0 V (us)", "To VDD (us)", "VREF over (%)", "VREG peak (V)",
+    header = ["Corner", "Temp (C)", "To 3.0 V (us)", "To VDD (us)", "VREF overshoot (%)", "VREG peak (V)",
               "Source", "Run"]
     sheet.tables.append(("startup", header, lines))
 
@@ -383,10 +384,12 @@ def write_tables(sheet, path):
             ""]
     for key, header, lines in sheet.tables:
         title, intro = INTROS[key]
-        text += [title, "~" * len(title), "", intro, ""]
+        text += [title, "~" * len(title), "", textwrap.fill(intro, 78), ""]
         text += rst_table(header, lines)
         text.append("")
-    text += ["Runs: sign-off is the run above, and datasheet is the runs of make datasheet.", ""]
+    closing = (f"In the Run columns, sign-off is the sign-off run in {sheet.run}, and datasheet is the"
+               f" runs of make datasheet in {sheet.extra}.")
+    text += [textwrap.fill(closing, 78), ""]
     path.write_text("\n".join(text))
     print(f"wrote {path}")
 
