@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
 from measure.benches import (AC_PAIR, IDLE_PERIODS, SWEEP, TESTMODE, TESTMODE_NAME,
-                             TRANSIENT, noise_figures)
+                             TRANSIENT, noise_figures, operating_point)
 from measure.files import read_noise, read_phases, read_table
 from measure.psrr import psrr_db
 from measure.sheet import read_model_psrr, read_values, settling, startup_figures, summary
@@ -197,6 +197,9 @@ def noise_table(sheet):
     lines, spectra = [], {}
     for corner in CORNERS:
         folder = extra_folder(sheet.extra, "noise", corner)
+        _, problems = operating_point(folder)
+        if problems:
+            raise MeasureError(f"{folder}: not working ({', '.join(problems)})")
         figures = noise_figures(folder / "noise.txt")
         spectra[corner] = density_nv(folder / "noise.txt")
         lines.append([LABELS[corner], f"{figures['noise_uvrms']:.1f}", f"{figures['noise_1khz_nv']:.0f}",
