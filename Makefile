@@ -10,7 +10,7 @@ CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_l
 PYTHON    ?= python3
 CORNER    ?= tt
 
-.PHONY: setup results test signoff layout block crossings mismatch clean
+.PHONY: setup results test signoff layout block crossings mismatch spectrum clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -63,6 +63,12 @@ crossings: layout
 mismatch: layout
 	signoff sim $(CONFIG) dc --corner tt --samples 300 --out build/mismatch/dc300
 	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --schematic --out build/mismatch/table
+
+# VREF spectrum of the Verilog-A model under logic ripple on VDD, outside CI
+spectrum: layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	$(PYTHON) doc/model_spectrum.py build/model_tt/spec/model/tt
 
 clean:
 	rm -rf build spec

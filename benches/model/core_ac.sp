@@ -13,9 +13,8 @@ Vreg VREG 0 dc 2.4 ac 1
 * alone settled near VREF = 0.67 V with a tenth of its branch current.
 Bkick pgate 0 I = 0.5u*(1 - tanh((v(vref) - 0.9)/0.03))
 
-* VREF load of the macro's other blocks and the harness
-Cvref vref 0 2p
-
+* VREF is left unloaded: the model puts the divider's own resistance behind
+* this transfer, and the load is the user's.
 Xcore VREG 0 pgate ngate ngate vref vbe vptat nanbgr_core
 
 .control
