@@ -86,7 +86,7 @@ def levenberg(residual, start, iterations=300):
             trial_error = residual(trial).ravel()
             trial_cost = trial_error @ trial_error
             if np.isfinite(trial_cost) and trial_cost < cost:
-                converged = cost - trial_cost < 1e-12 * cost
+                converged = cost - trial_cost < 1e-15 * cost
                 params, error, cost = trial, trial_error, trial_cost
                 damping = max(damping / 3, 1e-12)
                 break
@@ -102,8 +102,8 @@ def levenberg(residual, start, iterations=300):
 # PNP
 # ------------------------------------------------------------------------------
 
-PNP_VBE_NAMES  = ("pnp_lnis", "pnp_xti", "pnp_eg", "pnp_n", "pnp_tn1", "pnp_tn2", "pnp_va", "pnp_kf", "pnp_tkf")
-PNP_VBE_START  = (-40.0, 3.0, 1.12, 1.0, 0.0, 0.0, 10.0, 1.0, 0.0)
+PNP_VBE_NAMES  = ("pnp_lnis", "pnp_xti", "pnp_eg", "pnp_n", "pnp_tn1", "pnp_tn2", "pnp_iva", "pnp_kf", "pnp_tkf")
+PNP_VBE_START  = (-40.0, 3.0, 1.12, 1.0, 0.0, 0.0, 0.0, 1.0, 0.0)
 PNP_BASE_NAMES = ("pnp_lnbf", "pnp_xtb", "pnp_lnise", "pnp_ne", "pnp_xtise", "pnp_egise")
 PNP_BASE_START = (3.0, 1.5, -35.0, 1.6, 3.0, 1.1)
 
@@ -121,7 +121,7 @@ def pnp_vbe(params, collector, kelvin):
     knee = params["pnp_kf"] * 1e3 * (1 + params["pnp_tkf"] * delta * 1e-3)
     vbe = np.full(np.broadcast(collector, kelvin).shape, 0.7)
     for _ in range(8):
-        vbe = n * vt * (np.log(collector) - lnis - np.log(1 - vbe / params["pnp_va"]) + np.log(1 + knee * collector))
+        vbe = n * vt * (np.log(collector) - lnis - np.log(1 - vbe * params["pnp_iva"]) + np.log(1 + knee * collector))
     return vbe
 
 

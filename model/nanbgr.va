@@ -36,7 +36,7 @@ parameter real pnp_eg      = 1.12;
 parameter real pnp_n       = 1.0;
 parameter real pnp_tn1     = 0.0;
 parameter real pnp_tn2     = 0.0;
-parameter real pnp_va      = 100.0;
+parameter real pnp_iva     = 0.0;
 parameter real pnp_kf      = 0.0;
 parameter real pnp_tkf     = 0.0;
 parameter real pnp_lnbf    = 3.0;
@@ -121,7 +121,7 @@ analog function real pnp_vbe;
         lnis = pnp_lnis + pnp_xti*ln(temp/pnp_tref) + pnp_eg/(n*vt)*(temp/pnp_tref - 1);
         vbe  = 0.7;
         for (k = 0; k < 8; k = k + 1)
-            vbe = n*vt*(ln(ic) - lnis - ln(1 - vbe/pnp_va) + ln(1 + pnp_kf*1e3*(1 + pnp_tkf*dt*1e-3)*ic));
+            vbe = n*vt*(ln(ic) - lnis - ln(1 - vbe*pnp_iva) + ln(1 + pnp_kf*1e3*(1 + pnp_tkf*dt*1e-3)*ic));
         pnp_vbe = vbe;
     end
 endfunction
