@@ -54,10 +54,8 @@ option numdgt=9
 * Working state
 op
 let vreg_op    = v(VREG)
-let ivdd_op    = i(Vdd1)
 echo "vreg $&vreg_op" > prereg_state.txt
 echo "vref 1.2" >> prereg_state.txt
-echo "ivdd $&ivdd_op" >> prereg_state.txt
 
 * Feed admittance from VDD, then VREG output impedance
 ac dec 10 1 1g
@@ -67,6 +65,14 @@ alter Vsupply acmag = 0
 alter Iprobe acmag = 1
 ac dec 10 1 1g
 wrdata prereg_zout.txt v(VREG)
+
+* Supply current, settled
+* The operating point comes from a power-up transient whose source currents
+* still hold capacitor charging, so the current is averaged over a transient.
+save i(Vdd1)
+tran 1u 400u
+meas tran ivdd_mean avg i(Vdd1) from=300u to=400u
+echo "ivdd $&ivdd_mean" >> prereg_state.txt
 .endc
 
 .end
