@@ -374,3 +374,76 @@ later, before the select ended. Over the first 60
 samples of the cold_op bench at tt (`signoff sim
 signoff/crossings/nanbgr_crossings.toml cold_op --corner tt --samples 60
 --schematic`), VREF reads 1.1833 to 1.2105 V and VREG 2.3636 to 2.4226 V.
+
+27. Core OTA offset loop that did not settle
+--------------------------------------------
+
+The first offset run of the core OTA closed the loop in the bench with a
+B source that set the negative input 1000 times the output error above the
+positive one, with 1 pF on the output. Every transient operating point
+failed with "timestep too small" and the run took 5 minutes. A loop gain of
+10 with 1 nF failed as well, on a singular matrix at the PNP that set the
+input level. The run now holds two open-loop copies of the OTA 1 uV apart
+and reads offset and gain from their outputs against their load diodes
+(5 s).
+
+28. Core alone settled at VREF = 0.67 V
+---------------------------------------
+
+The core's AC run on a held VREG first released its start-up stand-in at
+VREF = 0.6 V. The core then settled at VREF = 0.668 V with VPTAT at 48 mV, a
+tenth of its branch current. The stand-in now pulls until VREF is above
+about 1 V, and the run fails unless the core settles between 1.1 and 1.3 V.
+
+29. PNP law without high injection
+----------------------------------
+
+An ideal exponential with an emitter and a base resistance left 184 uV of
+VBE residual, and 60 uV of delta-VBE, which is about 0.6 mV at VREF. A term
+ln(1 + k IC), with k linear in temperature, brought the residual to 15 uV.
+
+30. Early voltage stuck in the fit
+----------------------------------
+
+With the Early voltage VA itself as a fit parameter, the fit of a
+synthetic device of known parameters stopped at 5 uV of residual and 3 uV
+of delta-VBE, on a VA of the wrong sign. The fit now takes 1/VA, which
+passes through 0, and recovers the synthetic device to 1 nV.
+
+31. VREF load counted twice
+---------------------------
+
+The core's AC run first loaded VREF with the harness's 2 pF. The model puts
+the divider's own 130 kohm behind that transfer and the bench adds the
+same 2 pF, so the model gained a second pole near 610 kHz and read 118 dB
+at 100 MHz against 74 dB from the product of its three fits. The core's run
+now leaves VREF unloaded.
+
+32. Supply current from the operating point
+-------------------------------------------
+
+The VDD current of the pre-regulator at its operating point read 47.7 uA
+with two copies in the deck and 18.7 uA with one, while its VDD devices
+carried 33.2 uA in both. The operating point is the end of a power-up
+transient, whose source currents still hold capacitor charging. The current
+is now the mean over the last 100 us of a 400 us transient (33.2 uA at tt,
+as the prereg block bench reads).
+
+33. Model rejection above the transistors' at 100 Hz
+----------------------------------------------------
+
+The model reads 167.3 dB at 100 Hz at tt, the psrr bench 131.3 dB. The VREG
+ripple of the whole circuit (-99.5 dB) agrees with the model's feed and
+shunt loop (-100.7 dB), and with the test mux fed from a quiet supply the
+whole circuit reads 165.5 dB. The gap is VDD reaching the core's nodes
+through the idle mux, which the model leaves out. It is not fixed: the
+model's rows judge 100 kHz, where the model is within 3.2 dB of the psrr
+bench.
+
+34. Feed cascode fault inside the limits
+----------------------------------------
+
+A planted fault with the gates of the fifteen feed cascodes on VSS lowered
+the model's rejection at tt from 167.3 to 143.6 dB at 100 Hz and from 78.3
+to 62.0 dB at 100 kHz, inside both of the specification's limits. The
+planted fault wires the Miller units from VDD instead (miller_on_vdd.patch).

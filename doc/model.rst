@@ -1,0 +1,197 @@
+Verilog-A model
+===============
+
+model/nanbgr.va is a continuous-time model of the nanbgr macro for OpenVAF.
+It computes the core's branch current and VREF from the PNP, resistor and OTA
+laws that the block runs give, carries the supply rejection of the feed, the
+shunt loop and the core as poles and residues on internal nodes, and connects
+VTEST to the selected node through the mux's on-resistance. Every parameter
+comes from a block run at the corner of the run, never from the closed core.
+
+1. Ports
+--------
+
+The model has the macro's ports, in the macro's order.
+
+=======================  =========  ==============================================
+Port                     Direction  Use
+=======================  =========  ==============================================
+VDD                      supply     feeds the rejection path and draws the supply current
+VSS                      supply     reference of every voltage
+VDDL                     supply     logic rail, sets the select threshold at VDDL/2
+tsel0, tsel1, tsel2,     input      select VREF, VREG, VBE of Q0 and VPTAT onto VTEST
+tsel3
+VREF                     output     reference, behind the divider's own resistance
+VTEST                    output     test pin
+=======================  =========  ==============================================
+
+2. Core equations
+-----------------
+
+The core OTA holds the top of branch B, above R2 and the eight Q1 units, at
+the emitter of Q0. Both branches carry the mirror current I, so
+
+::
+
+    I R2 = VBE(I) - VBE(I/8) + Vos(T)
+
+where VBE(IE) is the base-emitter voltage of one W3p40L3p40 unit fed with
+emitter current IE, and Vos is the OTA's input offset at the level-shift
+output level. The model solves this by fixed-point iteration. Branch C
+carries 2 I into the node above R3. Q2 takes IE2 of it through R3 and the rest
+flows in R4 + R5, so
+
+::
+
+    IE2 (1 + R3/(R4 + R5)) = 2 I - VBE(IE2)/(R4 + R5)
+    VREF = (VBE(IE2) + IE2 R3) R5/(R4 + R5) = R5/(R3 + R4 + R5) (VBE(IE2) + 2 I R3)
+
+R2, R3, R4 and R_ptat are 4, 19, 1 and 40 short units (0.69/13.1) and R5 is
+48 long units (0.69/231.7). Each unit follows R0 (1 + tc1 dT + tc2 dT^2) with
+dT from 27 C, because the short unit holds a larger share of contact head,
+which the kit gives no temperature coefficient, than the long one. VPTAT is
+I R_ptat. VREG is 2 VREF plus the offset of the shunt loop, and the supply
+current is a fixed multiple of I.
+
+The PNP law is solved at the collector current. With the base and collector
+at VSS,
+
+::
+
+    VBE = n(T) VT (ln(IC/IS(T)) - ln(1 - VBE/VA) + ln(1 + k(T) IC))
+    IS(T) = IS exp(Eg/(n VT) (T/T0 - 1)) (T/T0)^XTI
+    IB = IC/(BF (T/T0)^XTB) + ISE (T/T0)^XTISE exp(EgISE/(NE VT) (T/T0 - 1) + VBE/(NE VT))
+
+and IC = IE - IB is iterated. The k term stands for high injection and the
+emitter resistance. The model carries the base current because beta of this
+device is only 9 to 24 at tt (9.0 for Q0 and 8.5 for a Q1 unit at -40 C,
+24.3 and 23.4 at 125 C). The difference of alpha between Q0 and a Q1 unit adds
+0.12, 0.08 and 0.04 mV to I R2 at -40, 27 and 125 C, and the base current of
+Q2 lowers VBE(IE2). Together they lower VREF by 0.92 to 0.97 mV at tt, from
+the model's own parameters of `signoff sim signoff/nanbgr.toml model --corner
+tt --samples 0`.
+
+3. Supply rejection
+-------------------
+
+A ripple on VDD passes three transfers in turn, each fitted to a block run
+and realised by the model as up to eight sections of two internal nodes:
+
+1. the feed admittance, VDD to the short-circuit current into VREG (uS),
+2. the VREG impedance of the shunt loop, that current to VREG (Mohm),
+3. the core transfer, VREG to the open-circuit VREF.
+
+A section holds one real pole or one complex pair, with its residue. Its
+nodes obey dx/dt = p x + u, and it adds 2 Re(r x) to the transfer's output
+node, so a ripple of any shape (a square wave with real edges, a step, a
+modulated carrier) passes through the fitted rational transfer. The fit is a
+vector fit over 1 Hz to 1 GHz in relative error, at the lowest order that
+comes within 0.5 dB, and the bench fails a fit worse than 1 dB. VREF then
+sees the user's load through R5 || (R3 + R4), about 130 kohm.
+
+4. Parameters and the runs that set them
+----------------------------------------
+
+Every block run uses the bench's corner (process, resistor and capacitor
+models, VDD and temperature) through $SIGNOFF_HEADER. The decks are in
+benches/model and the fits in measure/model.py.
+
+================================  ======================================  ============================================
+Parameters                        Block run                               Fit
+================================  ======================================  ============================================
+pnp_lnis, pnp_xti, pnp_eg,        pnp.sp: one unit at seven emitter       Levenberg-Marquardt on VBE of both sets,
+pnp_n, pnp_tn1, pnp_tn2,          currents (0.125 to 8 uA) and eight      the eight units at their current per unit
+pnp_iva, pnp_kf, pnp_tkf          units at 2 uA, -40 to 125 C in 5 C
+pnp_lnbf, pnp_xtb, pnp_lnise,     the same run, base and collector        on ln IB
+pnp_ne, pnp_xtise, pnp_egise      currents through their own 0 V sources
+short_r, short_tc1, short_tc2,    resistor.sp: one short unit at 2 uA,    quadratic in temperature
+long_r, long_tc1, long_tc2        one long unit at 0.23 uA
+ota_vos, ota_vos1, ota_vos2       core_ota.sp: nanbgr_core_ota alone,     quadratic in temperature; the gain is
+                                  two copies 1 uV apart, tail and input   printed, the level-shift output sits at
+                                  level from the core's currents          the load diode's level
+vreg_offset, ivdd_ratio           prereg.sp: nanbgr_prereg and            VREG - 2 VREF, and the settled mean VDD
+                                  nanbgr_shunt_ota on the block benches'  current over the stand-in's core current
+                                  core stand-in
+feed_*                            prereg.sp: a second copy with VREG      AC current into the holding source
+                                  held at 2.4 V
+zout_*                            prereg.sp: current probe into VREG,     AC VREG per ampere
+                                  VDD quiet
+core_*                            core_ac.sp: the extracted core alone    AC VREF per volt of VREG, VREF unloaded
+                                  on a held VREG, start-up stand-in
+ron_vref, ron_vreg, ron_vbe,      mux.sp: one nanbgr_testmux per          pin stepped from 1 to 2 mV above the node
+ron_vptat                         select, nodes held at their levels
+================================  ======================================  ============================================
+
+The core OTA's offset at the load diode's level is under 20 nV at every
+corner and temperature, because the pair is symmetric there. Its gain is 205
+to 273 V/V over the corners and temperatures, so an output 10 mV away from
+that level would add about 0.4 mV to VREF. The core
+alone does not start on a held VREG, so core_ac.sp pulls 1 uA from pgate
+until VREF is above about 1 V. Only the AC transfer of that run is used.
+
+5. Agreement
+------------
+
+The model bench (`signoff sim signoff/nanbgr.toml model --corner CORNER
+--samples 0`) compiles the model with openvaf in its run folder, runs it
+over -40 to 125 C in 15 C steps, and simulates the whole transistor circuit
+over the same temperatures at the same corner: the extracted core with its
+OTA, and the other blocks as schematics. vref_error_mv is the largest VREF
+difference, model against transistors, and the rejection figures are the
+model's own, from its VDD pin. The table below gives the three corners of the
+final runs. Each run took 35 to 37 s of wall time with two ngspice processes.
+
+======================  ============  ============  ============  ==========
+Figure                  tt            ss_cold       ff_hot        Limit
+======================  ============  ============  ============  ==========
+vref_error_mv           0.655 mV      0.831 mV      0.521 mV      2 mV
+psrr_100hz_db           167.3 dB      166.1 dB      149.4 dB
+psrr_100khz_db          78.3 dB       76.4 dB       74.4 dB       35 dB
+======================  ============  ============  ============  ==========
+
+The model reads higher than the transistors at every temperature of every
+corner, by 0.37 to 0.66 mV at tt, 0.54 to 0.83 mV at ss_cold and 0.16 to
+0.52 mV at ff_hot. The PNP fit leaves at most 15 uV of VBE. The run folder holds
+model_vref.txt (temperature, model VREF, transistor VREF) and model_psrr.txt
+(1 Hz to 100 MHz, 10 points a decade).
+
+The psrr bench reads 76.4, 73.3 and 73.0 dB at 100 kHz on the transistor
+circuit at tt, ss_cold and ff_hot, within 3.2 dB of the model. At 100 Hz it
+reads 131.3, 130.5 and 123.1 dB, far below the model. With the test mux fed
+from a quiet supply in a hand run at tt, the transistor circuit reads
+165.5 dB at 100 Hz, so the gap is VDD reaching the core's nodes through the
+idle mux, which the model leaves out.
+
+6. Planted fault
+----------------
+
+tests/faults/miller_on_vdd.patch wires the four Miller units of the shunt
+loop from VDD instead of VREG. The model then reads 31.3 dB at 100 kHz at tt
+and 27.6 dB at ss_cold, against the row model_psrr_100khz (at least 35 dB),
+while vref_error_mv stays 0.66 mV. A feed cascode with its gate on VSS was
+tried first and left 62.0 dB at 100 kHz and 143.6 dB at 100 Hz at tt, inside
+both limits.
+
+7. Spectrum under logic ripple
+------------------------------
+
+.. image:: model_spectrum.png
+
+The curve above comes from the model alone, with the parameters of the run
+`signoff sim signoff/nanbgr.toml model --corner tt --samples 0 --out
+build/model_tt`, written by `make spectrum` (doc/model_spectrum.py). VDD is
+5.0 V with 100 mV of 10 MHz square wave, edges of about 1.6 ns, whose
+amplitude follows a 100 Hz raised cosine. It shows VREF over 20 ms with a
+Hann window. The model is linear around its operating point, so it gives no
+shift of the VREF mean from rectification, which the ripple bench measures on
+the transistors.
+
+8. Limits
+---------
+
+The model holds the working state only. It has no start-up, no behaviour
+below the lowest supply, no noise and no mismatch. Its supply current covers
+the feed and its bias branches (33.7 uA at tt) and leaves out the start-up and
+the level shifters, which the idle bench includes (36.0 uA). The rejection
+transfers are fitted at the corner's VDD and temperature and applied at
+every temperature of a sweep.
