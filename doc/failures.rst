@@ -445,5 +445,5 @@ bench.
 
 A planted fault with the gates of the fifteen feed cascodes on VSS lowered
 the model's rejection at tt from 167.3 to 143.6 dB at 100 Hz and from 78.3
-to 62.0 dB at 100 kHz, inside both of the specification's limits. The
+to 61.8 dB at 100 kHz, inside both of the specification's limits. The
 planted fault wires the Miller units from VDD instead (miller_on_vdd.patch).

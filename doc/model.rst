@@ -166,11 +166,11 @@ idle mux, which the model leaves out.
 ----------------
 
 tests/faults/miller_on_vdd.patch wires the four Miller units of the shunt
-loop from VDD instead of VREG. The model then reads 31.3 dB at 100 kHz at tt
-and 27.6 dB at ss_cold, against the row model_psrr_100khz (at least 35 dB),
-while vref_error_mv stays 0.66 mV. A feed cascode with its gate on VSS was
-tried first and left 62.0 dB at 100 kHz and 143.6 dB at 100 Hz at tt, inside
-both limits.
+loop from VDD instead of VREG. The model then reads 31.1, 27.5 and 35.0 dB
+(34.95 dB) at 100 kHz at tt, ss_cold and ff_hot, against the row
+model_psrr_100khz (at least 35 dB), while vref_error_mv stays 0.65, 0.83
+and 0.52 mV. The feed cascodes with their gates on VSS were tried first and
+left 61.8 dB at 100 kHz and 143.6 dB at 100 Hz at tt, inside both limits.
 
 7. Spectrum under logic ripple
 ------------------------------
