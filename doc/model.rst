@@ -182,7 +182,9 @@ The curve above comes from the model alone, with the parameters of the run
 build/model_tt`, written by `make spectrum` (doc/model_spectrum.py). VDD is
 5.0 V with 100 mV of 10 MHz square wave, edges of about 1.6 ns, whose
 amplitude follows a 100 Hz raised cosine. It shows VREF over 20 ms with a
-Hann window. The model is linear around its operating point, so it gives no
+Hann window. The largest line is 3.1 uV at 10 MHz, which is the carrier's
+31.8 mV through the model's 80.2 dB at 10 MHz. The floor between the clock's
+lines lies 80 dB and more below it and comes from the run's time step. The model is linear around its operating point, so it gives no
 shift of the VREF mean from rectification, which the ripple bench measures on
 the transistors.
 
