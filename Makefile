@@ -11,7 +11,7 @@ CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_
 PYTHON          ?= python3
 CORNER          ?= tt
 
-.PHONY: setup results test signoff layout block crossings mismatch datasheet clean
+.PHONY: setup results test signoff layout block crossings mismatch datasheet spectrum clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -90,6 +90,11 @@ datasheet: setup layout
 	  done; \
 	done
 	$(PYTHON) doc/datasheet.py $(RUN) --extra $(SHEET)
+
+# VREF spectrum of the Verilog-A model under logic ripple on VDD, outside CI
+spectrum: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	$(PYTHON) doc/model_spectrum.py build/model_tt/spec/model/tt
 
 clean:
 	rm -rf build spec
