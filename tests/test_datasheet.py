@@ -62,7 +62,8 @@ def test_source_without_core_fails(tmp_path):
 
 def test_rows_of_the_configuration_in_order():
     rows = [row["name"] for row in datasheet.spec_rows(datasheet.CONFIG)]
-    assert rows[0] == "vref_typical" and rows[-1] == "startup_overshoot"
+    assert rows[0] == "vref_typical"
+    assert rows.index("flow_route_violations") < rows.index("testmode_pin") < rows.index("startup_overshoot")
     assert "model_agreement" in rows and len(rows) == len(set(rows))
 
 
