@@ -2,15 +2,16 @@
 # Makefile: benches, tests and sign-off of nanbgr
 # ------------------------------------------------------------------------------
 
-CONFIG    := signoff/nanbgr.toml
-CROSSING  := signoff/crossings/nanbgr_crossings.toml
-BENCHES   := dc psrr loop_core loop_vreg startup idle ripple testmode
-BLOCKS    := prereg prereg_loop prereg_psrr prereg_tran testmux
-CORNERS   := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc
-PYTHON    ?= python3
-CORNER    ?= tt
+CONFIG          := signoff/nanbgr.toml
+CROSSING        := signoff/crossings/nanbgr_crossings.toml
+BENCHES         := dc psrr loop_core loop_vreg startup idle ripple testmode
+BLOCKS          := prereg prereg_loop prereg_psrr prereg_tran testmux vddl_first
+SIGNOFF_CORNERS := tt ss_cold ff_hot
+CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc
+PYTHON          ?= python3
+CORNER          ?= tt
 
-.PHONY: setup results test signoff layout block crossings mismatch logic flow clean
+.PHONY: setup results test signoff layout block crossings mismatch datasheet spectrum logic flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -57,12 +58,43 @@ crossings: layout
 	      --out build/crossings/$$bench.$$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
+	@for corner in $(SIGNOFF_CORNERS); do \
+	  echo "== signoff sim $(CROSSING) vddl_first --corner $$corner --samples 0"; \
+	  signoff sim $(CROSSING) vddl_first --corner $$corner --samples 0 \
+	    --out build/crossings/vddl_first.$$corner 2>&1 | tee build/crossings/vddl_first.$$corner.log; \
+	done
 
 # VREF sigma over 300 mismatch samples and its sensitivity table, at tt
 # The table steps devices by name, so it runs on the schematic.
 mismatch: layout
 	signoff sim $(CONFIG) dc --corner tt --samples 300 --out build/mismatch/dc300
 	signoff sim $(CROSSING) mismatch --corner tt --samples 0 --schematic --out build/mismatch/table
+
+# Datasheet: noise and supply current against temperature at the sign-off
+# corners, then the curves and tables from a sign-off run (RUN) and these runs.
+# Each run is one signoff sim, one ngspice at a time.
+RUN           ?= build/signoff/nanbgr
+SHEET         := build/datasheet
+SHEET_CORNERS := tt ss_cold ff_hot
+SHEET_TEMPS   := -40 27 125
+
+datasheet: setup layout
+	rm -rf $(SHEET)
+	@for corner in $(SHEET_CORNERS); do \
+	  echo "== signoff sim $(CROSSING) noise --corner $$corner --samples 0"; \
+	  signoff sim $(CROSSING) noise --corner $$corner --samples 0 --out $(SHEET)/noise_$$corner || exit 1; \
+	  for temp in $(SHEET_TEMPS); do \
+	    echo "== signoff sim $(CONFIG) idle --corner $$corner --samples 0 --at temp=$$temp"; \
+	    signoff sim $(CONFIG) idle --corner $$corner --samples 0 --at temp=$$temp \
+	      --out $(SHEET)/idle_$${corner}_$$temp || exit 1; \
+	  done; \
+	done
+	$(PYTHON) doc/datasheet.py $(RUN) --extra $(SHEET)
+
+# VREF spectrum of the Verilog-A model under logic ripple on VDD, outside CI
+spectrum: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	$(PYTHON) doc/model_spectrum.py build/model_tt/spec/model/tt
 
 # Test-mode controller: Icarus testbenches, then the OpenROAD flow
 logic:
