@@ -104,9 +104,10 @@ to 4.27 V (ff_hot), and from a pin at 0 V, VREF falls to 0.16 V and VREG to
 therefore precharge the pin near the node it selects, or wait out the
 recovery.
 
-model_agreement, the logic rows and the flow rows are not measured, because
-the Verilog-A model and the test-mode controller are not built yet. They
-stand in signoff/pending.
+model_agreement, the logic rows and the flow rows are not measured in that
+run, because the Verilog-A model and the test-mode controller were not built
+yet. The logic and flow rows have since been met in their own benches, with
+the figures given in doc/testctl.rst.
 
 ## 4. Core layout
 
@@ -147,7 +148,9 @@ the command that made it, misses included.
 
 ## 6. Use
 
-The project needs ngspice 45, Magic with the SKY130 kit under $PDK_ROOT,
+The project needs ngspice 45 with its d_cosim libraries for Icarus (the
+testmode bench runs the controller's RTL), Icarus Verilog, Magic with the
+SKY130 kit under $PDK_ROOT,
 Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. On a fresh
 machine, from a clone:
 
@@ -172,6 +175,12 @@ sign-off run and those runs. RUN defaults to build/signoff/nanbgr, which
 `make signoff` writes. The script needs the model bench's PSRR curve in the
 sign-off run.
 
+The test-mode controller (rtl/nanbgr_testctl.sv) has two benches of its own,
+and the flow needs Yosys and the OpenROAD flow under $FLOW_HOME:
+
+    make logic      # the self-checking testbench and the reset test
+    make flow       # the flow for sky130hd, timed at the slow and fast corners
+
 Block benches live in benches/block and run outside sign-off, one corner at a
 time, through the crossings configuration:
 
@@ -186,3 +195,4 @@ time, through the crossings configuration:
 - doc/core.rst: operating point, resistor array, mismatch budget, loop compensation and run time of the core.
 - doc/datasheet.rst: the datasheet, for the integrator.
 - doc/crossings.rst: the figures at the crossings.
+- doc/testctl.rst: the test-mode controller's protocol, timing, reset and flow figures.
