@@ -36,7 +36,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup ss_hot_3v0 temp=125: settle_us=31.874, vref_peak_pct=0.39003..0.97306
     idle ss_hot_3v0: ivdd_ua=43.613
     ripple ss_hot_3v0: shift_10mhz_mv=0.00054165, shift_30mhz_mv=0.001078
-    testmode ss_hot_3v0: pin_error_mv=0.0010231, vref_shift_mv=0.010863
+    testmode ss_hot_3v0: pin_error_mv=0.0010235, vref_shift_mv=0.010968
     prereg ss_hot_3v0: vreg=2.4011, vreg_err_mv=1.1018, ivdd_ua=43.763, ifeed_ua=34.997, ishunt_ua=11.905, vgs_shunt=1.3175, vtail=0.37414, vds_mirror=0.31246, vds_cascode=0.23601, vdsat_mirror=0.14219, vdsat_cascode=0.11047, vreg_low=2.4011, vreg_max=2.4012, vreg_min=2.4011, sat_mirror_mv=170.26, sat_cascode_mv=125.54, line_mv=0.051
     prereg_loop ss_hot_3v0: f_unity=1.9338e+05, ph_unity=-95.362, gain_10hz_db=84.905, f_unity_khz=193.38, pm_deg=84.638, f_unity_pin=1.6341e+05, ph_unity_pin=-116.17, f_unity_pin_khz=163.41, pm_pin_deg=63.831
     prereg_psrr ss_hot_3v0: gain_100hz=-93.553, gain_100khz=-48.425, gain_1mhz=-27.234, psrr_100hz_db=93.553, psrr_100khz_db=48.425, psrr_1mhz_db=27.234, zout_100hz=108.5, zout_100khz=10315, zout_100hz_ohm=108.5, zout_100khz_kohm=10.315
@@ -62,7 +62,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup ff_cold_3v0 temp=125: settle_us=31.417, vref_peak_pct=0.60313..0.92111
     idle ff_cold_3v0: ivdd_ua=27.728
     ripple ff_cold_3v0: shift_10mhz_mv=0.0002921, shift_30mhz_mv=0.00031203
-    testmode ff_cold_3v0: pin_error_mv=0.00025328, vref_shift_mv=0.0089386
+    testmode ff_cold_3v0: pin_error_mv=0.00026639, vref_shift_mv=0.011533
     prereg ff_cold_3v0: vreg=2.4003, vreg_err_mv=0.27256, ivdd_ua=25.659, ifeed_ua=20.52, ishunt_ua=6.1671, vgs_shunt=1.144, vtail=0.26924, vds_mirror=0.21796, vds_cascode=0.33152, vdsat_mirror=0.078617, vdsat_cascode=0.056792, vreg_low=2.4003, vreg_max=2.4003, vreg_min=2.4003, sat_mirror_mv=139.34, sat_cascode_mv=274.72, line_mv=0.028
     prereg_loop ff_cold_3v0: f_unity=2.0011e+05, ph_unity=-92.877, gain_10hz_db=85.56, f_unity_khz=200.11, pm_deg=87.123, f_unity_pin=1.7166e+05, ph_unity_pin=-113.11, f_unity_pin_khz=171.66, pm_pin_deg=66.889
     prereg_psrr ff_cold_3v0: gain_100hz=-99.41, gain_100khz=-50.744, gain_1mhz=-28.558, psrr_100hz_db=99.41, psrr_100khz_db=50.744, psrr_1mhz_db=28.558, zout_100hz=81.192, zout_100khz=8902.6, zout_100hz_ohm=81.192, zout_100khz_kohm=8.9026
@@ -88,7 +88,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup sf_hot_3v0 temp=125: settle_us=36.331, vref_peak_pct=0.58723..0.75853
     idle sf_hot_3v0: ivdd_ua=43.225
     ripple sf_hot_3v0: shift_10mhz_mv=0.0052781, shift_30mhz_mv=0.010026
-    testmode sf_hot_3v0: pin_error_mv=0.00099584, vref_shift_mv=0.14573
+    testmode sf_hot_3v0: pin_error_mv=0.00099564, vref_shift_mv=0.1649
     prereg sf_hot_3v0: vreg=2.4011, vreg_err_mv=1.0735, ivdd_ua=43.993, ifeed_ua=35.182, ishunt_ua=12.157, vgs_shunt=1.2418, vtail=0.43512, vds_mirror=0.32886, vds_cascode=0.21963, vdsat_mirror=0.14261, vdsat_cascode=0.1102, vreg_low=2.4011, vreg_max=2.4011, vreg_min=2.4011, sat_mirror_mv=186.25, sat_cascode_mv=109.44, line_mv=0.046
     prereg_loop sf_hot_3v0: f_unity=1.9703e+05, ph_unity=-94.329, gain_10hz_db=85.052, f_unity_khz=197.03, pm_deg=85.671, f_unity_pin=1.6639e+05, ph_unity_pin=-115.19, f_unity_pin_khz=166.39, pm_pin_deg=64.806
     prereg_psrr sf_hot_3v0: gain_100hz=-92.945, gain_100khz=-48.678, gain_1mhz=-27.379, psrr_100hz_db=92.945, psrr_100khz_db=48.678, psrr_1mhz_db=27.379, zout_100hz=114.89, zout_100khz=9911.9, zout_100hz_ohm=114.89, zout_100khz_kohm=9.9119
@@ -114,7 +114,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup fs_cold_5v5 temp=125: settle_us=29.319..30.849, vref_peak_pct=0.23031..2.2712
     idle fs_cold_5v5: ivdd_ua=30.357
     ripple fs_cold_5v5: shift_10mhz_mv=5.739e-05, shift_30mhz_mv=8.243e-05
-    testmode fs_cold_5v5: pin_error_mv=6.896e-05, vref_shift_mv=0.0038042
+    testmode fs_cold_5v5: pin_error_mv=6.8869e-05, vref_shift_mv=0.0035308
     prereg fs_cold_5v5: vreg=2.4004, vreg_err_mv=0.37734, ivdd_ua=25.803, ifeed_ua=20.616, ishunt_ua=6.2337, vgs_shunt=1.222, vtail=0.20956, vds_mirror=0.20535, vds_cascode=0.34404, vdsat_mirror=0.078336, vdsat_cascode=0.056902, vreg_low=2.4004, vreg_max=2.4004, vreg_min=2.4003, sat_mirror_mv=127.01, sat_cascode_mv=287.14, line_mv=0.043
     prereg_loop fs_cold_5v5: f_unity=1.96e+05, ph_unity=-93.319, gain_10hz_db=84.787, f_unity_khz=196, pm_deg=86.681, f_unity_pin=1.6866e+05, ph_unity_pin=-113.4, f_unity_pin_khz=168.66, pm_pin_deg=66.6
     prereg_psrr fs_cold_5v5: gain_100hz=-93.954, gain_100khz=-49.669, gain_1mhz=-29.537, psrr_100hz_db=93.954, psrr_100khz_db=49.669, psrr_1mhz_db=29.537, zout_100hz=77.975, zout_100khz=9125.3, zout_100hz_ohm=77.975, zout_100khz_kohm=9.1252
@@ -140,7 +140,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup ss_cold_5v5 temp=125: settle_us=30.165..31.874, vref_peak_pct=0.25191..0.97306
     idle ss_cold_5v5: ivdd_ua=30.418
     ripple ss_cold_5v5: shift_10mhz_mv=0.00016552, shift_30mhz_mv=0.00038403
-    testmode ss_cold_5v5: pin_error_mv=7.8511e-05, vref_shift_mv=0.0033289
+    testmode ss_cold_5v5: pin_error_mv=7.1651e-05, vref_shift_mv=0.0026678
     prereg ss_cold_5v5: vreg=2.4007, vreg_err_mv=0.71372, ivdd_ua=25.721, ifeed_ua=20.589, ishunt_ua=6.1277, vgs_shunt=1.193, vtail=0.23215, vds_mirror=0.1809, vds_cascode=0.36815, vdsat_mirror=0.080038, vdsat_cascode=0.058061, vreg_low=2.4007, vreg_max=2.4007, vreg_min=2.4007, sat_mirror_mv=100.87, sat_cascode_mv=310.09, line_mv=0.042
     prereg_loop ss_cold_5v5: f_unity=1.9595e+05, ph_unity=-94.304, gain_10hz_db=84.907, f_unity_khz=195.95, pm_deg=85.696, f_unity_pin=1.6829e+05, ph_unity_pin=-114.37, f_unity_pin_khz=168.29, pm_pin_deg=65.629
     prereg_psrr ss_cold_5v5: gain_100hz=-96.532, gain_100khz=-50.765, gain_1mhz=-29.428, psrr_100hz_db=96.532, psrr_100khz_db=50.765, psrr_1mhz_db=29.428, zout_100hz=79.552, zout_100khz=9251.6, zout_100hz_ohm=79.552, zout_100khz_kohm=9.2516
@@ -166,7 +166,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup ss_cold_low_rc temp=125: settle_us=27.138, vref_peak_pct=0.49245..2.4636
     idle ss_cold_low_rc: ivdd_ua=32.883
     ripple ss_cold_low_rc: shift_10mhz_mv=0.0002726, shift_30mhz_mv=8.9685e-05
-    testmode ss_cold_low_rc: pin_error_mv=0.00036297, vref_shift_mv=0.01018
+    testmode ss_cold_low_rc: pin_error_mv=0.00039342, vref_shift_mv=0.013592
     prereg ss_cold_low_rc: vreg=2.4007, vreg_err_mv=0.66262, ivdd_ua=25.452, ifeed_ua=20.361, ishunt_ua=5.4986, vgs_shunt=1.177, vtail=0.23214, vds_mirror=0.15815, vds_cascode=0.39094, vdsat_mirror=0.080222, vdsat_cascode=0.057647, vreg_low=2.4007, vreg_max=2.4007, vreg_min=2.4007, sat_mirror_mv=77.927, sat_cascode_mv=333.29, line_mv=0.033
     prereg_loop ss_cold_low_rc: f_unity=2.1656e+05, ph_unity=-98.988, gain_10hz_db=84.125, f_unity_khz=216.56, pm_deg=81.012, f_unity_pin=1.8138e+05, ph_unity_pin=-120.06, f_unity_pin_khz=181.38, pm_pin_deg=59.941
     prereg_psrr ss_cold_low_rc: gain_100hz=-95.548, gain_100khz=-49.553, gain_1mhz=-26.836, psrr_100hz_db=95.547, psrr_100khz_db=49.553, psrr_1mhz_db=26.836, zout_100hz=84.292, zout_100khz=8940.6, zout_100hz_ohm=84.292, zout_100khz_kohm=8.9406
@@ -192,7 +192,7 @@ Each figure line comes from `signoff sim signoff/crossings/nanbgr_crossings.toml
     startup ff_hot_high_rc temp=125: settle_us=35.184..37.044, vref_peak_pct=0.33711..0.69385
     idle ff_hot_high_rc: ivdd_ua=39.286
     ripple ff_hot_high_rc: shift_10mhz_mv=0.0015861, shift_30mhz_mv=0.0031559
-    testmode ff_hot_high_rc: pin_error_mv=0.00031158, vref_shift_mv=0.08081
+    testmode ff_hot_high_rc: pin_error_mv=0.00030972, vref_shift_mv=0.085718
     prereg ff_hot_high_rc: vreg=2.4006, vreg_err_mv=0.5912, ivdd_ua=44.377, ifeed_ua=35.483, ishunt_ua=12.788, vgs_shunt=1.2837, vtail=0.41197, vds_mirror=0.40131, vds_cascode=0.1477, vdsat_mirror=0.13947, vdsat_cascode=0.10997, vreg_low=2.4006, vreg_max=2.4006, vreg_min=2.4005, sat_mirror_mv=261.84, sat_cascode_mv=37.729, line_mv=0.087
     prereg_loop ff_hot_high_rc: f_unity=1.7919e+05, ph_unity=-88.925, gain_10hz_db=84.41, f_unity_khz=179.19, pm_deg=91.075, f_unity_pin=1.5432e+05, ph_unity_pin=-109.03, f_unity_pin_khz=154.32, pm_pin_deg=70.973
     prereg_psrr ff_hot_high_rc: gain_100hz=-87.933, gain_100khz=-46.476, gain_1mhz=-30.007, psrr_100hz_db=87.933, psrr_100khz_db=46.476, psrr_1mhz_db=30.007, zout_100hz=107.42, zout_100khz=10301, zout_100hz_ohm=107.42, zout_100khz_kohm=10.301

@@ -97,8 +97,17 @@ reviewers outside the work, and that review stands open in signoff/pending.
      - Sources in place of the controller let a controller that joins two
        nodes, or mishandles a frame, pass every analog row.
      - medium
-     - Not built yet. The controller comes in the third step.
-     - Listed in signoff/pending (testmode_controller).
+     - The testmode bench runs the controller's RTL in Icarus through
+       d_cosim, with bridges at the VDDL levels and the harness's 1 kohm
+       select resistors. The tester (PWL sources, tck at 10 MHz, 2 ns edges)
+       sends a valid frame to each node, a wrong key, rst_n in mid-frame, a
+       32-bit frame and a frame while rst_n is low. The controller drops tsel
+       at every frame end and applies the new select four tck later.
+     - testmode at every corner (testmode_shift, testmode_pin); no select
+       came on in the wrong-key, reset, long-frame or reset-held phases, and
+       no two selects were high together in a run at tt that recorded them.
+       logic bench (logic_bench, logic_reset) with its planted fault
+       testctl_key_15_bits.
    * - DR11
      - The OTA's output ceiling caps pgate, so above VREG of 2.8 V the core
        loses regulation and VREG latches near VDD.
@@ -252,9 +261,17 @@ reviewers outside the work, and that review stands open in signoff/pending.
        VREF formula into Kirchhoff's law on the same circuit, so
        model_agreement would be empty.
      - medium
-     - Not built yet. The model takes its parameters only from block runs of
-       devices fed by sources.
-     - Listed in signoff/pending (model, model_agreement).
+     - The model bench fits every parameter from block runs at the bench's
+       corner: one PNP unit and eight in parallel fed by current sources
+       over temperature (saturation current, ideality, beta against current
+       and temperature, so the base current of Q0 and of the Q1 units is
+       carried), the short and long resistor units over temperature, the
+       core OTA alone for its offset, the pre-regulator alone for the feed
+       admittance and VREG impedance, the core alone for its AC transfer,
+       and the mux alone. The model solves the branch currents itself and
+       reads no node of the closed core.
+     - model at every corner (model_agreement); doc/model.rst gives the
+       block decks and the figures.
    * - DR18
      - With the optran line in every simulation, each of the dc bench's 86
        sweep points ran its own power-up transient, about 3 minutes a run
