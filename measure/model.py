@@ -28,6 +28,7 @@ SECTIONS        = 8
 FIT_LIMIT_DB    = 1.0
 PNP_LIMIT_V     = 50e-6
 MUX_NAMES       = ("vref", "vreg", "vbe", "vptat")
+CORE_INJECTED   = ("vbe", "vptat")
 PSRR_FIGURES    = (("psrr_100hz_db", 100.0), ("psrr_100khz_db", 100e3))
 
 
@@ -60,6 +61,15 @@ def read_sweep(path, count):
 
 def read_response(path):
     return read_table(path, (REAL, COMPLEX), order="increasing")
+
+
+def read_mux_currents(path):
+    """Current that the idle mux injects into each held node, per volt of its VDD pin."""
+    freq, *columns = read_table(path, (REAL,) + (COMPLEX,) * (len(MUX_NAMES) + 1), order="increasing")
+    supply = columns[-1]
+    if np.any(supply == 0):
+        raise MeasureError(f"{path}: no AC voltage at the mux's VDD pin")
+    return freq, {name: current / supply for name, current in zip(MUX_NAMES, columns)}
 
 
 # ------------------------------------------------------------------------------
@@ -234,12 +244,29 @@ def core(params, celsius):
     for _ in range(6):
         current = (emitter_vbe(params, current, kelvin) - emitter_vbe(params, current / 8, kelvin) + offset) / r["r2"]
 
+    emitter = branch_c(params, current, kelvin, r)
+    vref = (emitter_vbe(params, emitter, kelvin) + emitter * r["r3"]) * r["r5"] / (r["r4"] + r["r5"])
+    return current, emitter_vbe(params, current, kelvin), vref
+
+
+def branch_c(params, current, kelvin, r):
+    """Emitter current of Q2, the rest of 2 I flowing in R4 + R5."""
     tail = r["r4"] + r["r5"]
     emitter = 2 * current
     for _ in range(6):
         emitter = (2 * current - emitter_vbe(params, emitter, kelvin) / tail) / (1 + r["r3"] / tail)
-    vref = (emitter_vbe(params, emitter, kelvin) + emitter * r["r3"]) * r["r5"] / tail
-    return current, emitter_vbe(params, current, kelvin), vref
+    return emitter
+
+
+def output_resistance(params, celsius):
+    """R5 against R3 + R4 and the emitter resistance of Q2, as the model has it."""
+    kelvin = np.asarray(celsius, float) + KELVIN
+    r = resistors(params, kelvin)
+    current, _, _ = core(params, celsius)
+    emitter = branch_c(params, current, kelvin, r)
+    emitter_r = (emitter_vbe(params, 1.001 * emitter, kelvin) - emitter_vbe(params, emitter, kelvin)) / (1e-3 * emitter)
+    upper = r["r3"] + r["r4"] + emitter_r
+    return upper * r["r5"] / (upper + r["r5"])
 
 
 # ------------------------------------------------------------------------------
@@ -265,6 +292,13 @@ def section_params(prefix, direct, poles, residues):
             params |= {f"{prefix}_w{number}": 1.0, f"{prefix}_sr{number}": -1.0, f"{prefix}_si{number}": 0.0,
                        f"{prefix}_ar{number}": 0.0, f"{prefix}_ai{number}": 0.0}
     return params
+
+
+def through_core(freq, currents, freq_core, impedances):
+    """VREF per volt of VDD from the mux's current into the core's own nodes."""
+    if len(freq) != len(freq_core) or np.any(np.abs(np.asarray(freq) / np.asarray(freq_core) - 1) > 1e-6):
+        raise MeasureError("the mux and core runs were not swept over the same frequencies")
+    return sum(currents[name] * impedances[name] for name in CORE_INJECTED)
 
 
 def fit_response(prefix, freq, response, top_hz):

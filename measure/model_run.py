@@ -19,7 +19,7 @@ from .state import state_line, state_problems
 ROOT    = Path(__file__).resolve().parents[1]
 DECKS   = ROOT / "benches" / "model"
 SOURCE  = ROOT / "model" / "nanbgr.va"
-BLOCKS  = ("pnp.sp", "resistor.sp", "core_ota.sp", "prereg.sp", "core_ac.sp", "mux.sp")
+BLOCKS  = ("pnp.sp", "resistor.sp", "core_ota.sp", "prereg.sp", "core_ac.sp", "mux_ac.sp", "mux.sp")
 CIRCUIT = "top.sp"
 MINUTES = 10
 
@@ -100,13 +100,37 @@ def fit(folder, celsius, vdd):
 
     freq, feed = model.read_response(folder / "prereg_feed.txt")
     zout_freq, zout = model.read_response(folder / "prereg_zout.txt")
+    reference_freq, reference = model.read_response(folder / "prereg_reference.txt")
     core_freq, core_ac = model.read_response(folder / "core_ac.txt")
     for prefix, grid, response, scale in (("feed", freq, feed, 1e6), ("zout", zout_freq, zout, 1e-6),
+                                          ("reference", reference_freq, reference, 1.0),
                                           ("core", core_freq, core_ac, 1.0)):
         section, _, error = model.fit_response(prefix, grid, response * scale, 1e9)
         params |= section
         notes.append(f"{prefix} fit: {sum(1 for key, value in section.items() if key.startswith(prefix + '_ar') and value)} "
                      f"sections, {error:.3g} dB")
+
+    # Idle mux: its current into VREF meets the model's output resistance, and
+    # its current into the core's nodes reaches VREF through the core.
+    mux_freq, currents = model.read_mux_currents(folder / "mux_ac.txt")
+    inject_freq, inject_vref = model.read_response(folder / "core_inject_vref.txt")
+    impedances = {name: model.read_response(folder / f"core_inject_{name}.txt")[1] for name in model.CORE_INJECTED}
+    through_core = model.through_core(mux_freq, currents, inject_freq, impedances)
+    for prefix, response, scale in (("mux_vref", currents["vref"], 1e12), ("mux_core", through_core, 1e6)):
+        section, _, error = model.fit_response(prefix, mux_freq, response * scale, 1e9)
+        params |= section
+        notes.append(f"{prefix} fit: {sum(1 for key, value in section.items() if key.startswith(prefix + '_ar') and value)} "
+                     f"sections, {error:.3g} dB")
+
+    rout = float(model.output_resistance(params, celsius))
+    notes.append(f"VREF output resistance: {inject_vref[0].real / 1e3:.4g} kohm in core_ac.sp, "
+                 f"{rout / 1e3:.4g} kohm in the model")
+    def hum(grid):
+        return np.argmin(np.abs(np.log(grid / 100.0)))
+
+    through_vreg = currents["vreg"][hum(mux_freq)] * zout[hum(zout_freq)] * core_ac[hum(core_freq)]
+    notes.append(f"mux into VREG: {20 * np.log10(abs(through_vreg) / abs(through_core[hum(mux_freq)])):.1f} dB "
+                 "against its path through the core at 100 Hz, left out")
 
     ron = model.read_values(folder / "mux_ron.txt", model.MUX_NAMES)
     for name, value in ron.items():
@@ -158,8 +182,11 @@ def main():
     try:
         for name, outputs in (("pnp.sp", ["pnp_temp.txt"]), ("resistor.sp", ["resistor_temp.txt"]),
                               ("core_ota.sp", ["ota_temp.txt"]),
-                              ("prereg.sp", ["prereg_state.txt", "prereg_feed.txt", "prereg_zout.txt"]),
-                              ("core_ac.sp", ["core_state.txt", "core_ac.txt"]), ("mux.sp", ["mux_ron.txt"])):
+                              ("prereg.sp", ["prereg_state.txt", "prereg_feed.txt", "prereg_zout.txt",
+                                             "prereg_reference.txt"]),
+                              ("core_ac.sp", ["core_state.txt", "core_levels.spice", "core_ac.txt", "core_inject_vref.txt",
+                                              "core_inject_vbe.txt", "core_inject_vptat.txt"]),
+                              ("mux_ac.sp", ["mux_ac.txt"]), ("mux.sp", ["mux_ron.txt"])):
             run(name, folder, outputs)
         params, notes = fit(folder, celsius, vdd)
         write_card(folder, params)

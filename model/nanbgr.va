@@ -18,11 +18,14 @@ module nanbgr(VDD, VSS, VDDL, tsel0, tsel1, tsel2, tsel3, VREF, VTEST);
 inout VDD, VSS, VDDL, tsel0, tsel1, tsel2, tsel3, VREF, VTEST;
 electrical VDD, VSS, VDDL, tsel0, tsel1, tsel2, tsel3, VREF, VTEST;
 
-// Rejection path states: feed admittance, VREG impedance, core
+// Rejection path states: feed admittance, VREG impedance, reference gain, core, idle mux
 electrical fr1, fi1, fr2, fi2, fr3, fi3, fr4, fi4, fr5, fi5, fr6, fi6, fr7, fi7, fr8, fi8;
 electrical zr1, zi1, zr2, zi2, zr3, zi3, zr4, zi4, zr5, zi5, zr6, zi6, zr7, zi7, zr8, zi8;
 electrical cr1, ci1, cr2, ci2, cr3, ci3, cr4, ci4, cr5, ci5, cr6, ci6, cr7, ci7, cr8, ci8;
-electrical feed, vreg_ripple, vref_ripple;
+electrical mr1, mi1, mr2, mi2, mr3, mi3, mr4, mi4, mr5, mi5, mr6, mi6, mr7, mi7, mr8, mi8;
+electrical nr1, ni1, nr2, ni2, nr3, ni3, nr4, ni4, nr5, ni5, nr6, ni6, nr7, ni7, nr8, ni8;
+electrical gr1, gi1, gr2, gi2, gr3, gi3, gr4, gi4, gr5, gi5, gr6, gi6, gr7, gi7, gr8, gi8;
+electrical feed, vreg_ripple, reference_ripple, vref_ripple, mux_current, mux_ripple;
 
 // ------------------------------------------------------------------------------
 // Parameters
@@ -95,6 +98,17 @@ parameter real zout_w6 = 1.0, zout_sr6 = -1.0, zout_si6 = 0.0, zout_ar6 = 0.0, z
 parameter real zout_w7 = 1.0, zout_sr7 = -1.0, zout_si7 = 0.0, zout_ar7 = 0.0, zout_ai7 = 0.0;
 parameter real zout_w8 = 1.0, zout_sr8 = -1.0, zout_si8 = 0.0, zout_ar8 = 0.0, zout_ai8 = 0.0;
 
+// Shunt loop: VREF at the OTA's reference input to VREG
+parameter real reference_d = 0.0;
+parameter real reference_w1 = 1.0, reference_sr1 = -1.0, reference_si1 = 0.0, reference_ar1 = 0.0, reference_ai1 = 0.0;
+parameter real reference_w2 = 1.0, reference_sr2 = -1.0, reference_si2 = 0.0, reference_ar2 = 0.0, reference_ai2 = 0.0;
+parameter real reference_w3 = 1.0, reference_sr3 = -1.0, reference_si3 = 0.0, reference_ar3 = 0.0, reference_ai3 = 0.0;
+parameter real reference_w4 = 1.0, reference_sr4 = -1.0, reference_si4 = 0.0, reference_ar4 = 0.0, reference_ai4 = 0.0;
+parameter real reference_w5 = 1.0, reference_sr5 = -1.0, reference_si5 = 0.0, reference_ar5 = 0.0, reference_ai5 = 0.0;
+parameter real reference_w6 = 1.0, reference_sr6 = -1.0, reference_si6 = 0.0, reference_ar6 = 0.0, reference_ai6 = 0.0;
+parameter real reference_w7 = 1.0, reference_sr7 = -1.0, reference_si7 = 0.0, reference_ar7 = 0.0, reference_ai7 = 0.0;
+parameter real reference_w8 = 1.0, reference_sr8 = -1.0, reference_si8 = 0.0, reference_ar8 = 0.0, reference_ai8 = 0.0;
+
 // Core transfer from VREG to VREF
 parameter real core_d = 0.0;
 parameter real core_w1 = 1.0, core_sr1 = -1.0, core_si1 = 0.0, core_ar1 = 0.0, core_ai1 = 0.0;
@@ -105,6 +119,29 @@ parameter real core_w5 = 1.0, core_sr5 = -1.0, core_si5 = 0.0, core_ar5 = 0.0, c
 parameter real core_w6 = 1.0, core_sr6 = -1.0, core_si6 = 0.0, core_ar6 = 0.0, core_ai6 = 0.0;
 parameter real core_w7 = 1.0, core_sr7 = -1.0, core_si7 = 0.0, core_ar7 = 0.0, core_ai7 = 0.0;
 parameter real core_w8 = 1.0, core_sr8 = -1.0, core_si8 = 0.0, core_ar8 = 0.0, core_ai8 = 0.0;
+
+
+// Idle test mux: VDD to its current into VREF, in pA
+parameter real mux_vref_d = 0.0;
+parameter real mux_vref_w1 = 1.0, mux_vref_sr1 = -1.0, mux_vref_si1 = 0.0, mux_vref_ar1 = 0.0, mux_vref_ai1 = 0.0;
+parameter real mux_vref_w2 = 1.0, mux_vref_sr2 = -1.0, mux_vref_si2 = 0.0, mux_vref_ar2 = 0.0, mux_vref_ai2 = 0.0;
+parameter real mux_vref_w3 = 1.0, mux_vref_sr3 = -1.0, mux_vref_si3 = 0.0, mux_vref_ar3 = 0.0, mux_vref_ai3 = 0.0;
+parameter real mux_vref_w4 = 1.0, mux_vref_sr4 = -1.0, mux_vref_si4 = 0.0, mux_vref_ar4 = 0.0, mux_vref_ai4 = 0.0;
+parameter real mux_vref_w5 = 1.0, mux_vref_sr5 = -1.0, mux_vref_si5 = 0.0, mux_vref_ar5 = 0.0, mux_vref_ai5 = 0.0;
+parameter real mux_vref_w6 = 1.0, mux_vref_sr6 = -1.0, mux_vref_si6 = 0.0, mux_vref_ar6 = 0.0, mux_vref_ai6 = 0.0;
+parameter real mux_vref_w7 = 1.0, mux_vref_sr7 = -1.0, mux_vref_si7 = 0.0, mux_vref_ar7 = 0.0, mux_vref_ai7 = 0.0;
+parameter real mux_vref_w8 = 1.0, mux_vref_sr8 = -1.0, mux_vref_si8 = 0.0, mux_vref_ar8 = 0.0, mux_vref_ai8 = 0.0;
+
+// Idle test mux: VDD to VREF through its current into VBE and VPTAT, in uV
+parameter real mux_core_d = 0.0;
+parameter real mux_core_w1 = 1.0, mux_core_sr1 = -1.0, mux_core_si1 = 0.0, mux_core_ar1 = 0.0, mux_core_ai1 = 0.0;
+parameter real mux_core_w2 = 1.0, mux_core_sr2 = -1.0, mux_core_si2 = 0.0, mux_core_ar2 = 0.0, mux_core_ai2 = 0.0;
+parameter real mux_core_w3 = 1.0, mux_core_sr3 = -1.0, mux_core_si3 = 0.0, mux_core_ar3 = 0.0, mux_core_ai3 = 0.0;
+parameter real mux_core_w4 = 1.0, mux_core_sr4 = -1.0, mux_core_si4 = 0.0, mux_core_ar4 = 0.0, mux_core_ai4 = 0.0;
+parameter real mux_core_w5 = 1.0, mux_core_sr5 = -1.0, mux_core_si5 = 0.0, mux_core_ar5 = 0.0, mux_core_ai5 = 0.0;
+parameter real mux_core_w6 = 1.0, mux_core_sr6 = -1.0, mux_core_si6 = 0.0, mux_core_ar6 = 0.0, mux_core_ai6 = 0.0;
+parameter real mux_core_w7 = 1.0, mux_core_sr7 = -1.0, mux_core_si7 = 0.0, mux_core_ar7 = 0.0, mux_core_ai7 = 0.0;
+parameter real mux_core_w8 = 1.0, mux_core_sr8 = -1.0, mux_core_si8 = 0.0, mux_core_ar8 = 0.0, mux_core_ai8 = 0.0;
 
 // ------------------------------------------------------------------------------
 // PNP unit: VBE and base current at a collector current
@@ -157,8 +194,8 @@ endfunction
 // ------------------------------------------------------------------------------
 
 real temp, dt, vt, r_short, r_long, r2, r3, r4, r5, r_ptat, vos;
-real current, vbe0, vbe1, ie2, vbe2, vref_dc, vreg_dc, vptat_dc, rout;
-real u, select0, select1, select2, select3, threshold;
+real current, vbe0, vbe1, ie2, vbe2, re2, vref_dc, vreg_dc, vptat_dc, rout;
+real u, swing, select0, select1, select2, select3, threshold;
 integer k;
 
 analog begin
@@ -195,7 +232,8 @@ analog begin
     vref_dc  = (vbe2 + ie2*r3)*r5/(r4 + r5);
     vptat_dc = current*r_ptat;
     vreg_dc  = 2*vref_dc + vreg_offset;
-    rout     = r5*(r3 + r4)/(r3 + r4 + r5);
+    re2      = (emitter_vbe(1.001*ie2, temp) - vbe2)/(1e-3*ie2);
+    rout     = r5*(r3 + r4 + re2)/(r3 + r4 + re2 + r5);
 
     // Feed admittance: VDD to the feed's current into VREG, in uA
     u = V(VDD, VSS) - vdd_fit;
@@ -222,11 +260,27 @@ analog begin
     `SECTION(zr6, zi6, V(feed), zout_w6, zout_sr6, zout_si6)
     `SECTION(zr7, zi7, V(feed), zout_w7, zout_sr7, zout_si7)
     `SECTION(zr8, zi8, V(feed), zout_w8, zout_sr8, zout_si8)
-    V(vreg_ripple) <+ zout_d*V(feed)
+    V(vreg_ripple) <+ zout_d*V(feed) + V(reference_ripple)
                       + `OUTPUT(zr1, zi1, zout_ar1, zout_ai1) + `OUTPUT(zr2, zi2, zout_ar2, zout_ai2)
                       + `OUTPUT(zr3, zi3, zout_ar3, zout_ai3) + `OUTPUT(zr4, zi4, zout_ar4, zout_ai4)
                       + `OUTPUT(zr5, zi5, zout_ar5, zout_ai5) + `OUTPUT(zr6, zi6, zout_ar6, zout_ai6)
                       + `OUTPUT(zr7, zi7, zout_ar7, zout_ai7) + `OUTPUT(zr8, zi8, zout_ar8, zout_ai8);
+
+    // Shunt loop: VREF ripple at the pin, as the OTA sees it, to VREG
+    swing = V(VREF, VSS) - vref_dc;
+    `SECTION(gr1, gi1, swing, reference_w1, reference_sr1, reference_si1)
+    `SECTION(gr2, gi2, swing, reference_w2, reference_sr2, reference_si2)
+    `SECTION(gr3, gi3, swing, reference_w3, reference_sr3, reference_si3)
+    `SECTION(gr4, gi4, swing, reference_w4, reference_sr4, reference_si4)
+    `SECTION(gr5, gi5, swing, reference_w5, reference_sr5, reference_si5)
+    `SECTION(gr6, gi6, swing, reference_w6, reference_sr6, reference_si6)
+    `SECTION(gr7, gi7, swing, reference_w7, reference_sr7, reference_si7)
+    `SECTION(gr8, gi8, swing, reference_w8, reference_sr8, reference_si8)
+    V(reference_ripple) <+ reference_d*swing
+                           + `OUTPUT(gr1, gi1, reference_ar1, reference_ai1) + `OUTPUT(gr2, gi2, reference_ar2, reference_ai2)
+                           + `OUTPUT(gr3, gi3, reference_ar3, reference_ai3) + `OUTPUT(gr4, gi4, reference_ar4, reference_ai4)
+                           + `OUTPUT(gr5, gi5, reference_ar5, reference_ai5) + `OUTPUT(gr6, gi6, reference_ar6, reference_ai6)
+                           + `OUTPUT(gr7, gi7, reference_ar7, reference_ai7) + `OUTPUT(gr8, gi8, reference_ar8, reference_ai8);
 
     // Core: VREG to VREF
     `SECTION(cr1, ci1, V(vreg_ripple), core_w1, core_sr1, core_si1)
@@ -243,8 +297,39 @@ analog begin
                       + `OUTPUT(cr5, ci5, core_ar5, core_ai5) + `OUTPUT(cr6, ci6, core_ar6, core_ai6)
                       + `OUTPUT(cr7, ci7, core_ar7, core_ai7) + `OUTPUT(cr8, ci8, core_ar8, core_ai8);
 
-    // Output through the divider's own resistance
-    I(VREF, VSS) <+ (V(VREF, VSS) - vref_dc - V(vref_ripple))/rout;
+    // Idle test mux
+    // Below a few kHz ngspice's gmin across the off switches' junctions to
+    // their filtered well carries this path, and the transistor benches read it.
+    `SECTION(mr1, mi1, u, mux_vref_w1, mux_vref_sr1, mux_vref_si1)
+    `SECTION(mr2, mi2, u, mux_vref_w2, mux_vref_sr2, mux_vref_si2)
+    `SECTION(mr3, mi3, u, mux_vref_w3, mux_vref_sr3, mux_vref_si3)
+    `SECTION(mr4, mi4, u, mux_vref_w4, mux_vref_sr4, mux_vref_si4)
+    `SECTION(mr5, mi5, u, mux_vref_w5, mux_vref_sr5, mux_vref_si5)
+    `SECTION(mr6, mi6, u, mux_vref_w6, mux_vref_sr6, mux_vref_si6)
+    `SECTION(mr7, mi7, u, mux_vref_w7, mux_vref_sr7, mux_vref_si7)
+    `SECTION(mr8, mi8, u, mux_vref_w8, mux_vref_sr8, mux_vref_si8)
+    V(mux_current) <+ mux_vref_d*u
+                      + `OUTPUT(mr1, mi1, mux_vref_ar1, mux_vref_ai1) + `OUTPUT(mr2, mi2, mux_vref_ar2, mux_vref_ai2)
+                      + `OUTPUT(mr3, mi3, mux_vref_ar3, mux_vref_ai3) + `OUTPUT(mr4, mi4, mux_vref_ar4, mux_vref_ai4)
+                      + `OUTPUT(mr5, mi5, mux_vref_ar5, mux_vref_ai5) + `OUTPUT(mr6, mi6, mux_vref_ar6, mux_vref_ai6)
+                      + `OUTPUT(mr7, mi7, mux_vref_ar7, mux_vref_ai7) + `OUTPUT(mr8, mi8, mux_vref_ar8, mux_vref_ai8);
+
+    `SECTION(nr1, ni1, u, mux_core_w1, mux_core_sr1, mux_core_si1)
+    `SECTION(nr2, ni2, u, mux_core_w2, mux_core_sr2, mux_core_si2)
+    `SECTION(nr3, ni3, u, mux_core_w3, mux_core_sr3, mux_core_si3)
+    `SECTION(nr4, ni4, u, mux_core_w4, mux_core_sr4, mux_core_si4)
+    `SECTION(nr5, ni5, u, mux_core_w5, mux_core_sr5, mux_core_si5)
+    `SECTION(nr6, ni6, u, mux_core_w6, mux_core_sr6, mux_core_si6)
+    `SECTION(nr7, ni7, u, mux_core_w7, mux_core_sr7, mux_core_si7)
+    `SECTION(nr8, ni8, u, mux_core_w8, mux_core_sr8, mux_core_si8)
+    V(mux_ripple) <+ mux_core_d*u
+                     + `OUTPUT(nr1, ni1, mux_core_ar1, mux_core_ai1) + `OUTPUT(nr2, ni2, mux_core_ar2, mux_core_ai2)
+                     + `OUTPUT(nr3, ni3, mux_core_ar3, mux_core_ai3) + `OUTPUT(nr4, ni4, mux_core_ar4, mux_core_ai4)
+                     + `OUTPUT(nr5, ni5, mux_core_ar5, mux_core_ai5) + `OUTPUT(nr6, ni6, mux_core_ar6, mux_core_ai6)
+                     + `OUTPUT(nr7, ni7, mux_core_ar7, mux_core_ai7) + `OUTPUT(nr8, ni8, mux_core_ar8, mux_core_ai8);
+
+    // Output through the divider's own resistance, fed by the mux's current
+    I(VREF, VSS) <+ (V(VREF, VSS) - vref_dc - V(vref_ripple) - 1e-6*V(mux_ripple))/rout - 1e-12*V(mux_current);
 
     // Supply current of the feed and its bias branches
     I(VDD, VSS) <+ ivdd_ratio*current;

@@ -197,6 +197,76 @@ def test_core_vref_is_the_loaded_branch_c_voltage():
     assert vref == pytest.approx((vbe2 + emitter * r3) * r5 / (r4 + r5), abs=1e-9)
 
 
+def test_output_resistance_adds_the_emitter_resistance_of_q2():
+    current, _, _ = model.core(IDEAL, 27.0)
+    r3, r4, r5 = 19 * 6700, 6700, 48 * 1.1e5
+    emitter = 2 * current
+    for _ in range(50):
+        vbe2 = model.pnp_vbe(IDEAL, emitter, 300.15)
+        emitter = 2 * current - (vbe2 + emitter * r3) / (r4 + r5)
+    upper = r3 + r4 + model.thermal_voltage(300.15) / emitter
+
+    assert model.output_resistance(IDEAL, 27.0) == pytest.approx(upper * r5 / (upper + r5), rel=1e-4)
+    assert model.output_resistance(IDEAL, 27.0) > (r3 + r4) * r5 / (r3 + r4 + r5) * 1.03
+
+
+# ------------------------------------------------------------------------------
+# Idle test mux
+# ------------------------------------------------------------------------------
+
+MUX_COLUMNS = ["frequency", "i(vhold_vref)", "i(vhold_vreg)", "i(vhold_vbe)", "i(vhold_vptat)", "v(vdd)"]
+
+
+def write_mux(path, currents, supply):
+    freq = np.logspace(0, 9, 91)
+    columns = [np.full(freq.shape, value, dtype=complex) for value in currents]
+    write_wrdata(path, MUX_COLUMNS, [freq] + columns + [np.full(freq.shape, supply, dtype=complex)])
+    return freq
+
+
+def test_mux_currents_are_per_volt_of_the_pin(tmp_path):
+    write_mux(tmp_path / "mux_ac.txt", (1e-12, 2e-12, -3e-12 + 1e-12j, 4e-12), 0.5)
+
+    freq, currents = model.read_mux_currents(tmp_path / "mux_ac.txt")
+
+    assert currents["vref"][0] == pytest.approx(2e-12, rel=1e-6)
+    assert currents["vreg"][0] == pytest.approx(4e-12, rel=1e-6)
+    assert currents["vbe"][0] == pytest.approx(-6e-12 + 2e-12j, rel=1e-6)
+    assert currents["vptat"][0] == pytest.approx(8e-12, rel=1e-6)
+
+
+def test_mux_without_supply_fails(tmp_path):
+    write_mux(tmp_path / "mux_ac.txt", (1e-12, 1e-12, 1e-12, 1e-12), 0.0)
+
+    with pytest.raises(MeasureError, match="no AC voltage"):
+        model.read_mux_currents(tmp_path / "mux_ac.txt")
+
+
+def test_garbled_mux_table_fails():
+    with pytest.raises(MeasureError, match="mux_ac.txt: line 3: not a number"):
+        model.read_mux_currents(CASES / "model_mux_garbled" / "mux_ac.txt")
+
+
+def test_path_through_the_core_sums_each_node_with_its_sign():
+    freq = np.logspace(0, 9, 91)
+    currents = {"vref": np.full(91, 5e-12), "vreg": np.full(91, 7e-12), "vbe": np.full(91, 1e-12),
+                "vptat": np.full(91, 2e-12 + 0j)}
+    impedances = {"vbe": np.full(91, 1.25e5 + 0j), "vptat": np.full(91, -2e4 + 1e4j)}
+
+    response = model.through_core(freq, currents, freq, impedances)
+
+    assert response[0] == pytest.approx(1.25e-7 - 4e-8 + 2e-8j, rel=1e-9)
+
+
+def test_path_through_the_core_needs_one_frequency_grid():
+    freq = np.logspace(0, 9, 91)
+    currents = {name: np.ones(91) for name in model.MUX_NAMES}
+    impedances = {name: np.ones(91) for name in model.CORE_INJECTED}
+
+    with pytest.raises(MeasureError, match="same frequencies"):
+        model.through_core(freq, currents, np.logspace(0, 9, 90).tolist() + [2e9], impedances)
+
+
 # ------------------------------------------------------------------------------
 # Figures and inputs
 # ------------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-nanbgr model block: VREG feed admittance, output impedance and supply current
+nanbgr model block: VREG feed admittance, output impedance, reference gain and supply current
 * ------------------------------------------------------------------------------
 * prereg.sp: pre-regulator and shunt OTA alone, two copies
 * ------------------------------------------------------------------------------
@@ -18,7 +18,7 @@ Vdd1    VDD vdd1 0
 * ------------------------------------------------------------------------------
 * The core stand-in is that of the pre-regulator block benches: a PTAT
 * current, 2 uA at 27 C, copied 7.5 times as the core's own load.
-Vref    vref  0 dc 1.2
+Vref    vref  0 dc 1.2 ac 0
 Cref    vref  0 2p
 Vsense  VREG  core_source 0
 XMcore  pgate pgate core_source VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61
@@ -57,7 +57,7 @@ let vreg_op    = v(VREG)
 echo "vreg $&vreg_op" > prereg_state.txt
 echo "vref 1.2" >> prereg_state.txt
 
-* Feed admittance from VDD, then VREG output impedance
+* Feed admittance from VDD, VREG output impedance, then VREG per volt of VREF
 ac dec 10 1 1g
 let yfeed = i(Vhold)
 wrdata prereg_feed.txt yfeed
@@ -65,6 +65,10 @@ alter Vsupply acmag = 0
 alter Iprobe acmag = 1
 ac dec 10 1 1g
 wrdata prereg_zout.txt v(VREG)
+alter Iprobe acmag = 0
+alter Vref acmag = 1
+ac dec 10 1 1g
+wrdata prereg_reference.txt v(VREG)
 
 * Supply current, settled
 * The operating point comes from a power-up transient whose source currents
