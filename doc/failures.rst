@@ -436,9 +436,11 @@ The model reads 167.3 dB at 100 Hz at tt, the psrr bench 131.3 dB. The VREG
 ripple of the whole circuit (-99.5 dB) agrees with the model's feed and
 shunt loop (-100.7 dB), and with the test mux fed from a quiet supply the
 whole circuit reads 165.5 dB. The gap is VDD reaching the core's nodes
-through the idle mux, which the model leaves out. It is not fixed: the
-model's rows judge 100 kHz, where the model is within 3.2 dB of the psrr
-bench.
+through the idle mux, which the model left out. Its off switches take about
+1 pA per volt of VDD from their wells into VREF, VBE, VREG and VPTAT, mostly
+ngspice's gmin across the reverse junctions. The model now carries the
+currents into VREF and VBE from a block run of the mux (mux_ac.sp) and reads
+131.3 dB at tt.
 
 34. Feed cascode fault inside the limits
 ----------------------------------------
@@ -447,3 +449,13 @@ A planted fault with the gates of the fifteen feed cascodes on VSS lowered
 the model's rejection at tt from 167.3 to 143.6 dB at 100 Hz and from 78.3
 to 61.8 dB at 100 kHz, inside both of the specification's limits. The
 planted fault wires the Miller units from VDD instead (miller_on_vdd.patch).
+
+35. Model rejection at 100 kHz at ss_cold
+-----------------------------------------
+
+With the mux path added, the model read 76.6 dB at 100 kHz at ss_cold against
+73.3 dB from the psrr bench, 3.4 dB apart. The shunt OTA holds VREG at twice
+the VREF that it sees, so VREF ripple returns to VREG through the core, and
+the transistor circuit read 74.5 dB with that input held by a quiet source.
+The model now carries the shunt loop's gain from VREF to VREG, measured in
+prereg.sp, and reads 75.9 dB.

@@ -4,9 +4,10 @@ Verilog-A model
 model/nanbgr.va is a continuous-time model of the nanbgr macro for OpenVAF.
 It computes the core's branch current and VREF from the PNP, resistor and OTA
 laws that the block runs give, carries the supply rejection of the feed, the
-shunt loop and the core as poles and residues on internal nodes, and connects
-VTEST to the selected node through the mux's on-resistance. Every parameter
-comes from a block run at the corner of the run, never from the closed core.
+shunt loop, the core and the idle test mux as poles and residues on internal
+nodes, and connects VTEST to the selected node through the mux's
+on-resistance. Every parameter comes from a block run at the corner of the
+run, never from the closed core.
 
 1. Ports
 --------
@@ -74,12 +75,36 @@ tt --samples 0`.
 3. Supply rejection
 -------------------
 
-A ripple on VDD passes three transfers in turn, each fitted to a block run
-and realised by the model as up to eight sections of two internal nodes:
+A ripple on VDD reaches VREF by two routes. The first passes the feed, the
+shunt loop and the core, each transfer fitted to a block run:
 
 1. the feed admittance, VDD to the short-circuit current into VREG (uS),
 2. the VREG impedance of the shunt loop, that current to VREG (Mohm),
-3. the core transfer, VREG to the open-circuit VREF.
+3. the reference gain of the shunt loop, VREF at the pin to VREG (V/V),
+4. the shunt OTA's input, VREG to the current that the OTA drives into VREF
+   (uS),
+5. the core transfer, VREG to the open-circuit VREF.
+
+The reference gain closes the loop that the shunt OTA makes through the core,
+because the OTA holds VREG at twice the VREF that it sees. It is about 2 at
+low frequency and moves the rejection at 100 kHz by 0.7 dB at ss_cold. The
+OTA's input current enters at the VREF pin. It is 0.017 uS at 100 kHz and
+0.15 uS at 1 MHz at tt, where the core's own drive into VREF is 0.34 and 0.20 uS.
+
+The second route is the idle test mux. Its off switches sit in wells on the
+filtered rail, which follows VDD below about 16 kHz, and each switch terminal
+takes a current from that rail. Two transfers carry it:
+
+6. the mux's current into VREF per volt of VDD (pA), which enters at the VREF
+   pin,
+7. VDD to the open-circuit VREF through the mux's current into VBE and VPTAT
+   (uV), the product of that current and the core's response to it.
+
+Every current that enters at the pin meets the output resistance and the
+user's load.
+
+The current that the mux drives into VREG is left out, because its path lies
+117 to 130 dB below the path through the core at 100 Hz.
 
 A section holds one real pole or one complex pair, with its residue. Its
 nodes obey dx/dt = p x + u, and it adds 2 Re(r x) to the transfer's output
@@ -87,7 +112,8 @@ node, so a ripple of any shape (a square wave with real edges, a step, a
 modulated carrier) passes through the fitted rational transfer. The fit is a
 vector fit over 1 Hz to 1 GHz in relative error, at the lowest order that
 comes within 0.5 dB, and the bench fails a fit worse than 1 dB. VREF then
-sees the user's load through R5 || (R3 + R4), about 130 kohm.
+sees the user's load through R5 || (R3 + R4 + re2), where re2 is the emitter
+resistance of Q2, about 137 kohm at tt.
 
 4. Parameters and the runs that set them
 ----------------------------------------
@@ -116,8 +142,17 @@ feed_*                            prereg.sp: a second copy with VREG      AC cur
                                   held at 2.4 V
 zout_*                            prereg.sp: current probe into VREG,     AC VREG per ampere
                                   VDD quiet
+reference_*                       prereg.sp: AC on the held VREF,         AC VREG per volt of VREF
+                                  VDD quiet
+shunt_input_*                     prereg.sp: the current probe run        AC current into the VREF source per volt
+                                                                          of VREG
 core_*                            core_ac.sp: the extracted core alone    AC VREF per volt of VREG, VREF unloaded
                                   on a held VREG, start-up stand-in
+mux_vref_*                        mux_ac.sp: nanbgr_testmux with its      AC current into the VREF source per volt
+                                  level shifters, selects low, VDD        of the mux's VDD pin
+                                  through the rail model
+mux_core_*                        mux_ac.sp, and core_ac.sp with AC       sum over VBE and VPTAT of the mux's
+                                  current into VBE and VPTAT              current times VREF per ampere
 ron_vref, ron_vreg, ron_vbe,      mux.sp: one nanbgr_testmux per          pin stepped from 1 to 2 mV above the node
 ron_vptat                         select, nodes held at their levels
 ================================  ======================================  ============================================
@@ -127,7 +162,30 @@ corner and temperature, because the pair is symmetric there. Its gain is 205
 to 273 V/V over the corners and temperatures, so an output 10 mV away from
 that level would add about 0.4 mV to VREF. The core
 alone does not start on a held VREG, so core_ac.sp pulls 1 uA from pgate
-until VREF is above about 1 V. Only the AC transfer of that run is used.
+until VREF is above about 1 V. Only the AC transfers of that run are used.
+
+mux_ac.sp holds VREF, VBE and VPTAT at the levels of the core run and VREG at
+2.4 V, each through its own source. Every node's own source impedance, at most
+about 270 kohm at VPTAT, is far below that of the off switches, so the source
+reads the current that the mux injects. VTEST carries the bench's 20 pF load.
+The table below gives the currents at 100 Hz and the core's response to them.
+
+=========================  ===============  ===============  ===============
+Quantity at 100 Hz         tt               ss_cold          ff_hot
+=========================  ===============  ===============  ===============
+mux current into VREF      1.02 pA/V        1.02 pA/V        3.00 pA/V
+mux current into VBE       1.02 pA/V        1.02 pA/V        2.45 pA/V
+VREF per ampere into VREF  137.0 kohm       148.7 kohm       125.4 kohm
+VREF per ampere into VBE   125.5 kohm       128.8 kohm       113.1 kohm
+=========================  ===============  ===============  ===============
+
+Below a few kHz each current is ngspice's gmin (1 pS) across the reverse
+junction of an off PMOS to its well, which follows VDD. In a copy of
+mux_ac.sp at tt with gmin set to 0.1 pS, the in-phase part of the current into
+VREF fell from 1.00 to 0.10 pA/V at 100 Hz. At ff_hot the junctions' own
+leakage adds to it. The transistor benches
+use the same simulator settings, so their 100 Hz rejection is set by the same
+currents, and the model carries them as they are.
 
 5. Agreement
 ------------
@@ -139,14 +197,16 @@ over the same temperatures at the same corner: the extracted core with its
 OTA, and the other blocks as schematics. vref_error_mv is the largest VREF
 difference, model against transistors, and the rejection figures are the
 model's own, from its VDD pin. The table below gives the three corners of the
-final runs. Each run took 35 to 37 s of wall time with two ngspice processes.
+runs `signoff sim signoff/nanbgr.toml model --corner CORNER --samples 0 --out
+build/model2_CORNER`. Each took 36 to 46 s of wall time with two ngspice
+processes.
 
 ======================  ============  ============  ============  ==========
 Figure                  tt            ss_cold       ff_hot        Limit
 ======================  ============  ============  ============  ==========
 vref_error_mv           0.655 mV      0.831 mV      0.521 mV      2 mV
-psrr_100hz_db           167.3 dB      166.1 dB      149.4 dB
-psrr_100khz_db          78.3 dB       76.4 dB       74.4 dB       35 dB
+psrr_100hz_db           131.3 dB      130.8 dB      123.3 dB
+psrr_100khz_db          77.9 dB       75.9 dB       74.0 dB       35 dB
 ======================  ============  ============  ============  ==========
 
 The model reads higher than the transistors at every temperature of every
@@ -155,21 +215,48 @@ corner, by 0.37 to 0.66 mV at tt, 0.54 to 0.83 mV at ss_cold and 0.16 to
 model_vref.txt (temperature, model VREF, transistor VREF) and model_psrr.txt
 (1 Hz to 100 MHz, 10 points a decade).
 
-The psrr bench reads 76.4, 73.3 and 73.0 dB at 100 kHz on the transistor
-circuit at tt, ss_cold and ff_hot, within 3.2 dB of the model. At 100 Hz it
-reads 131.3, 130.5 and 123.1 dB, far below the model. With the test mux fed
-from a quiet supply in a hand run at tt, the transistor circuit reads
-165.5 dB at 100 Hz, so the gap is VDD reaching the core's nodes through the
-idle mux, which the model leaves out.
+The rejection is compared below with the psrr bench on the transistor circuit
+(`signoff sim signoff/nanbgr.toml psrr --corner CORNER --samples 0`, whose run
+folder holds psrr_ac.txt). That bench feeds VDD through the rail model, and
+the model bench drives the model's VDD pin directly.
+
+==============  =====================  =====================  =====================
+Frequency       tt                     ss_cold                ff_hot
+==============  =====================  =====================  =====================
+100 Hz          131.3 dB, 131.3 dB     130.8 dB, 130.5 dB     123.3 dB, 123.1 dB
+100 kHz         77.9 dB, 76.4 dB       75.9 dB, 73.3 dB       74.0 dB, 73.0 dB
+1 MHz           66.7 dB, 61.8 dB       67.8 dB, 62.1 dB       64.4 dB, 60.0 dB
+==============  =====================  =====================  =====================
+
+Each cell gives the model first. From 1 Hz to 10 kHz the model stays within
+0.6 dB of the transistors at tt and ss_cold and within 1.5 dB at ff_hot. Without the mux path the model read
+167.3, 166.1 and 149.4 dB at 100 Hz.
+
+At 100 kHz the model reads 1.0 to 2.7 dB high. The path through the mux lies
+more than 30 dB below the feed there, and hand runs of the transistor circuit
+at ss_cold place the rest of the gap in VREG. With the shunt OTA's reference
+held at the VREF level by a quiet source, VREG reads 48.2 dB at 100 kHz, where
+the feed admittance times the VREG impedance of prereg.sp gives 49.7 dB. The
+start-up's VDD pin on a quiet source moves VREG by 0.2 dB, the core's own load
+on VREG (2.7 uS at 100 kHz) is close to the core stand-in's 5 pF (3.1 uS), and
+a pgate that follows VREG exactly at the feed bias moves it by less than
+0.1 dB, so none of these explains the 1.5 dB.
+
+At 1 MHz the model reads 4.4 to 5.7 dB high. This gap was already there
+before the mux path and the reference gain were added (66.4 dB at tt). With
+the quiet reference of the run above, the transistor circuit gains 2.6 dB at
+1 MHz, where the model's reference loop changes less than 0.1 dB. That points
+to a ripple current between the shunt OTA's input and VREF, which no block
+run measures.
 
 6. Planted fault
 ----------------
 
 tests/faults/miller_on_vdd.patch wires the four Miller units of the shunt
-loop from VDD instead of VREG. The model then reads 31.1, 27.5 and 35.0 dB
-(34.95 dB) at 100 kHz at tt, ss_cold and ff_hot, against the row
-model_psrr_100khz (at least 35 dB), while vref_error_mv stays 0.65, 0.83
-and 0.52 mV. The feed cascodes with their gates on VSS were tried first and
+loop from VDD instead of VREG. On a copy of the project with the patch
+applied, the model reads 30.6, 26.8 and 34.5 dB at 100 kHz at tt, ss_cold and
+ff_hot, against the row model_psrr_100khz (at least 35 dB), while
+vref_error_mv stays 0.65, 0.83 and 0.52 mV. Each run took 37 s. The feed cascodes with their gates on VSS were tried first and
 left 61.8 dB at 100 kHz and 143.6 dB at 100 Hz at tt, inside both limits.
 
 7. Spectrum under logic ripple
@@ -196,4 +283,5 @@ below the lowest supply, no noise and no mismatch. Its supply current covers
 the feed and its bias branches (33.7 uA at tt) and leaves out the start-up and
 the level shifters, which the idle bench includes (36.0 uA). The rejection
 transfers are fitted at the corner's VDD and temperature and applied at
-every temperature of a sweep.
+every temperature of a sweep. The mux's supply path is that of the idle mux,
+and it is kept when a select is high.

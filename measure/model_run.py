@@ -101,9 +101,11 @@ def fit(folder, celsius, vdd):
     freq, feed = model.read_response(folder / "prereg_feed.txt")
     zout_freq, zout = model.read_response(folder / "prereg_zout.txt")
     reference_freq, reference = model.read_response(folder / "prereg_reference.txt")
+    input_freq, shunt_input = model.read_response(folder / "prereg_input.txt")
     core_freq, core_ac = model.read_response(folder / "core_ac.txt")
     for prefix, grid, response, scale in (("feed", freq, feed, 1e6), ("zout", zout_freq, zout, 1e-6),
                                           ("reference", reference_freq, reference, 1.0),
+                                          ("shunt_input", input_freq, shunt_input, 1e6),
                                           ("core", core_freq, core_ac, 1.0)):
         section, _, error = model.fit_response(prefix, grid, response * scale, 1e9)
         params |= section
@@ -183,7 +185,7 @@ def main():
         for name, outputs in (("pnp.sp", ["pnp_temp.txt"]), ("resistor.sp", ["resistor_temp.txt"]),
                               ("core_ota.sp", ["ota_temp.txt"]),
                               ("prereg.sp", ["prereg_state.txt", "prereg_feed.txt", "prereg_zout.txt",
-                                             "prereg_reference.txt"]),
+                                             "prereg_input.txt", "prereg_reference.txt"]),
                               ("core_ac.sp", ["core_state.txt", "core_levels.spice", "core_ac.txt", "core_inject_vref.txt",
                                               "core_inject_vbe.txt", "core_inject_vptat.txt"]),
                               ("mux_ac.sp", ["mux_ac.txt"]), ("mux.sp", ["mux_ron.txt"])):

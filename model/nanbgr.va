@@ -18,14 +18,16 @@ module nanbgr(VDD, VSS, VDDL, tsel0, tsel1, tsel2, tsel3, VREF, VTEST);
 inout VDD, VSS, VDDL, tsel0, tsel1, tsel2, tsel3, VREF, VTEST;
 electrical VDD, VSS, VDDL, tsel0, tsel1, tsel2, tsel3, VREF, VTEST;
 
-// Rejection path states: feed admittance, VREG impedance, reference gain, core, idle mux
+// Rejection path states: feed admittance, VREG impedance, reference gain,
+// shunt OTA input, core, idle mux
 electrical fr1, fi1, fr2, fi2, fr3, fi3, fr4, fi4, fr5, fi5, fr6, fi6, fr7, fi7, fr8, fi8;
 electrical zr1, zi1, zr2, zi2, zr3, zi3, zr4, zi4, zr5, zi5, zr6, zi6, zr7, zi7, zr8, zi8;
 electrical cr1, ci1, cr2, ci2, cr3, ci3, cr4, ci4, cr5, ci5, cr6, ci6, cr7, ci7, cr8, ci8;
 electrical mr1, mi1, mr2, mi2, mr3, mi3, mr4, mi4, mr5, mi5, mr6, mi6, mr7, mi7, mr8, mi8;
 electrical nr1, ni1, nr2, ni2, nr3, ni3, nr4, ni4, nr5, ni5, nr6, ni6, nr7, ni7, nr8, ni8;
 electrical gr1, gi1, gr2, gi2, gr3, gi3, gr4, gi4, gr5, gi5, gr6, gi6, gr7, gi7, gr8, gi8;
-electrical feed, vreg_ripple, reference_ripple, vref_ripple, mux_current, mux_ripple;
+electrical qr1, qi1, qr2, qi2, qr3, qi3, qr4, qi4, qr5, qi5, qr6, qi6, qr7, qi7, qr8, qi8;
+electrical feed, vreg_ripple, reference_ripple, input_current, vref_ripple, mux_current, mux_ripple;
 
 // ------------------------------------------------------------------------------
 // Parameters
@@ -108,6 +110,17 @@ parameter real reference_w5 = 1.0, reference_sr5 = -1.0, reference_si5 = 0.0, re
 parameter real reference_w6 = 1.0, reference_sr6 = -1.0, reference_si6 = 0.0, reference_ar6 = 0.0, reference_ai6 = 0.0;
 parameter real reference_w7 = 1.0, reference_sr7 = -1.0, reference_si7 = 0.0, reference_ar7 = 0.0, reference_ai7 = 0.0;
 parameter real reference_w8 = 1.0, reference_sr8 = -1.0, reference_si8 = 0.0, reference_ar8 = 0.0, reference_ai8 = 0.0;
+
+// Shunt loop: VREG to the OTA's input current into VREF, in uA
+parameter real shunt_input_d = 0.0;
+parameter real shunt_input_w1 = 1.0, shunt_input_sr1 = -1.0, shunt_input_si1 = 0.0, shunt_input_ar1 = 0.0, shunt_input_ai1 = 0.0;
+parameter real shunt_input_w2 = 1.0, shunt_input_sr2 = -1.0, shunt_input_si2 = 0.0, shunt_input_ar2 = 0.0, shunt_input_ai2 = 0.0;
+parameter real shunt_input_w3 = 1.0, shunt_input_sr3 = -1.0, shunt_input_si3 = 0.0, shunt_input_ar3 = 0.0, shunt_input_ai3 = 0.0;
+parameter real shunt_input_w4 = 1.0, shunt_input_sr4 = -1.0, shunt_input_si4 = 0.0, shunt_input_ar4 = 0.0, shunt_input_ai4 = 0.0;
+parameter real shunt_input_w5 = 1.0, shunt_input_sr5 = -1.0, shunt_input_si5 = 0.0, shunt_input_ar5 = 0.0, shunt_input_ai5 = 0.0;
+parameter real shunt_input_w6 = 1.0, shunt_input_sr6 = -1.0, shunt_input_si6 = 0.0, shunt_input_ar6 = 0.0, shunt_input_ai6 = 0.0;
+parameter real shunt_input_w7 = 1.0, shunt_input_sr7 = -1.0, shunt_input_si7 = 0.0, shunt_input_ar7 = 0.0, shunt_input_ai7 = 0.0;
+parameter real shunt_input_w8 = 1.0, shunt_input_sr8 = -1.0, shunt_input_si8 = 0.0, shunt_input_ar8 = 0.0, shunt_input_ai8 = 0.0;
 
 // Core transfer from VREG to VREF
 parameter real core_d = 0.0;
@@ -282,6 +295,21 @@ analog begin
                            + `OUTPUT(gr5, gi5, reference_ar5, reference_ai5) + `OUTPUT(gr6, gi6, reference_ar6, reference_ai6)
                            + `OUTPUT(gr7, gi7, reference_ar7, reference_ai7) + `OUTPUT(gr8, gi8, reference_ar8, reference_ai8);
 
+    // Shunt loop: VREG to the OTA's input current into VREF
+    `SECTION(qr1, qi1, V(vreg_ripple), shunt_input_w1, shunt_input_sr1, shunt_input_si1)
+    `SECTION(qr2, qi2, V(vreg_ripple), shunt_input_w2, shunt_input_sr2, shunt_input_si2)
+    `SECTION(qr3, qi3, V(vreg_ripple), shunt_input_w3, shunt_input_sr3, shunt_input_si3)
+    `SECTION(qr4, qi4, V(vreg_ripple), shunt_input_w4, shunt_input_sr4, shunt_input_si4)
+    `SECTION(qr5, qi5, V(vreg_ripple), shunt_input_w5, shunt_input_sr5, shunt_input_si5)
+    `SECTION(qr6, qi6, V(vreg_ripple), shunt_input_w6, shunt_input_sr6, shunt_input_si6)
+    `SECTION(qr7, qi7, V(vreg_ripple), shunt_input_w7, shunt_input_sr7, shunt_input_si7)
+    `SECTION(qr8, qi8, V(vreg_ripple), shunt_input_w8, shunt_input_sr8, shunt_input_si8)
+    V(input_current) <+ shunt_input_d*V(vreg_ripple)
+                        + `OUTPUT(qr1, qi1, shunt_input_ar1, shunt_input_ai1) + `OUTPUT(qr2, qi2, shunt_input_ar2, shunt_input_ai2)
+                        + `OUTPUT(qr3, qi3, shunt_input_ar3, shunt_input_ai3) + `OUTPUT(qr4, qi4, shunt_input_ar4, shunt_input_ai4)
+                        + `OUTPUT(qr5, qi5, shunt_input_ar5, shunt_input_ai5) + `OUTPUT(qr6, qi6, shunt_input_ar6, shunt_input_ai6)
+                        + `OUTPUT(qr7, qi7, shunt_input_ar7, shunt_input_ai7) + `OUTPUT(qr8, qi8, shunt_input_ar8, shunt_input_ai8);
+
     // Core: VREG to VREF
     `SECTION(cr1, ci1, V(vreg_ripple), core_w1, core_sr1, core_si1)
     `SECTION(cr2, ci2, V(vreg_ripple), core_w2, core_sr2, core_si2)
@@ -328,8 +356,9 @@ analog begin
                      + `OUTPUT(nr5, ni5, mux_core_ar5, mux_core_ai5) + `OUTPUT(nr6, ni6, mux_core_ar6, mux_core_ai6)
                      + `OUTPUT(nr7, ni7, mux_core_ar7, mux_core_ai7) + `OUTPUT(nr8, ni8, mux_core_ar8, mux_core_ai8);
 
-    // Output through the divider's own resistance, fed by the mux's current
-    I(VREF, VSS) <+ (V(VREF, VSS) - vref_dc - V(vref_ripple) - 1e-6*V(mux_ripple))/rout - 1e-12*V(mux_current);
+    // Output through the divider's own resistance, fed by the OTA's and the mux's currents
+    I(VREF, VSS) <+ (V(VREF, VSS) - vref_dc - V(vref_ripple) - 1e-6*V(mux_ripple))/rout
+                    - 1e-6*V(input_current) - 1e-12*V(mux_current);
 
     // Supply current of the feed and its bias branches
     I(VDD, VSS) <+ ivdd_ratio*current;

@@ -1,4 +1,4 @@
-nanbgr model block: VREG feed admittance, output impedance, reference gain and supply current
+nanbgr model block: VREG feed admittance, output impedance, shunt OTA input and supply current
 * ------------------------------------------------------------------------------
 * prereg.sp: pre-regulator and shunt OTA alone, two copies
 * ------------------------------------------------------------------------------
@@ -35,14 +35,16 @@ Xota    VREG 0 vtap vref  sgate nbias nanbgr_shunt_ota
 * Held copy
 * ------------------------------------------------------------------------------
 * VREG is held at 2.4 V, so the AC current into Vhold is the feed's
-* short-circuit current from VDD.
+* short-circuit current from VDD. Its OTA has a VREF source of its own, so the
+* current into Vref is that of the regulating copy alone.
 Vhold    hold  0 dc 2.4
 Vsense2  hold  core_source2 0
 XMcore2  pgate2 pgate2 core_source2 hold sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61
 Bcore2   pgate2 0 I = 2u*(temper+273.15)/300.15*tanh(v(pgate2)/0.05)
 
 Xprereg2 VDD  0 hold pgate2 sgate2 vtap2 nbias2 nanbgr_prereg
-Xota2    hold 0 vtap2 vref sgate2 nbias2 nanbgr_shunt_ota
+Vref2    vref2 0 dc 1.2
+Xota2    hold 0 vtap2 vref2 sgate2 nbias2 nanbgr_shunt_ota
 
 .nodeset v(VREG)=2.4 v(vtap)=1.2 v(sgate)=1.1 v(pgate)=1.1 v(nbias)=0.75
 
@@ -57,7 +59,8 @@ let vreg_op    = v(VREG)
 echo "vreg $&vreg_op" > prereg_state.txt
 echo "vref 1.2" >> prereg_state.txt
 
-* Feed admittance from VDD, VREG output impedance, then VREG per volt of VREF
+* Feed admittance from VDD, VREG output impedance and the OTA's input current
+* per volt of VREG, then VREG per volt of VREF
 ac dec 10 1 1g
 let yfeed = i(Vhold)
 wrdata prereg_feed.txt yfeed
@@ -65,6 +68,8 @@ alter Vsupply acmag = 0
 alter Iprobe acmag = 1
 ac dec 10 1 1g
 wrdata prereg_zout.txt v(VREG)
+let yinput = i(Vref)/v(VREG)
+wrdata prereg_input.txt yinput
 alter Iprobe acmag = 0
 alter Vref acmag = 1
 ac dec 10 1 1g
