@@ -198,15 +198,15 @@ OTA, and the other blocks as schematics. vref_error_mv is the largest VREF
 difference, model against transistors, and the rejection figures are the
 model's own, from its VDD pin. The table below gives the three corners of the
 runs `signoff sim signoff/nanbgr.toml model --corner CORNER --samples 0 --out
-build/model2_CORNER`. Each took 36 to 46 s of wall time with two ngspice
+build/model2_CORNER`. Each took 37 to 41 s of wall time with two ngspice
 processes.
 
 ======================  ============  ============  ============  ==========
 Figure                  tt            ss_cold       ff_hot        Limit
 ======================  ============  ============  ============  ==========
 vref_error_mv           0.655 mV      0.831 mV      0.521 mV      2 mV
-psrr_100hz_db           131.3 dB      130.8 dB      123.3 dB
-psrr_100khz_db          77.9 dB       75.9 dB       74.0 dB       35 dB
+psrr_100hz_db           131.3 dB      130.7 dB      123.3 dB
+psrr_100khz_db          77.4 dB       75.5 dB       73.5 dB       35 dB
 ======================  ============  ============  ============  ==========
 
 The model reads higher than the transistors at every temperature of every
@@ -223,16 +223,19 @@ the model bench drives the model's VDD pin directly.
 ==============  =====================  =====================  =====================
 Frequency       tt                     ss_cold                ff_hot
 ==============  =====================  =====================  =====================
-100 Hz          131.3 dB, 131.3 dB     130.8 dB, 130.5 dB     123.3 dB, 123.1 dB
-100 kHz         77.9 dB, 76.4 dB       75.9 dB, 73.3 dB       74.0 dB, 73.0 dB
-1 MHz           66.7 dB, 61.8 dB       67.8 dB, 62.1 dB       64.4 dB, 60.0 dB
+100 Hz          131.3 dB, 131.3 dB     130.7 dB, 130.5 dB     123.3 dB, 123.1 dB
+100 kHz         77.4 dB, 76.4 dB       75.5 dB, 73.3 dB       73.5 dB, 73.0 dB
+1 MHz           65.4 dB, 61.8 dB       65.4 dB, 62.1 dB       63.6 dB, 60.0 dB
+10 MHz          73.2 dB, 70.0 dB       71.7 dB, 67.9 dB       72.8 dB, 69.6 dB
 ==============  =====================  =====================  =====================
 
 Each cell gives the model first. From 1 Hz to 10 kHz the model stays within
-0.6 dB of the transistors at tt and ss_cold and within 1.5 dB at ff_hot. Without the mux path the model read
-167.3, 166.1 and 149.4 dB at 100 Hz.
+0.4 dB of the transistors at every corner. Between 20 and 60 kHz the two
+routes cancel in part, and there the gap reaches 3.2 dB at tt and 4.5 dB at
+ss_cold (31.6 kHz). Without the mux path the model read 167.3, 166.1 and
+149.4 dB at 100 Hz.
 
-At 100 kHz the model reads 1.0 to 2.7 dB high. The path through the mux lies
+At 100 kHz the model reads 0.5 to 2.2 dB high. The path through the mux lies
 more than 30 dB below the feed there, and hand runs of the transistor circuit
 at ss_cold place the rest of the gap in VREG. With the shunt OTA's reference
 held at the VREF level by a quiet source, VREG reads 48.2 dB at 100 kHz, where
@@ -242,22 +245,24 @@ on VREG (2.7 uS at 100 kHz) is close to the core stand-in's 5 pF (3.1 uS), and
 a pgate that follows VREG exactly at the feed bias moves it by less than
 0.1 dB, so none of these explains the 1.5 dB.
 
-At 1 MHz the model reads 4.4 to 5.7 dB high. This gap was already there
-before the mux path and the reference gain were added (66.4 dB at tt). With
-the quiet reference of the run above, the transistor circuit gains 2.6 dB at
-1 MHz, where the model's reference loop changes less than 0.1 dB. That points
-to a ripple current between the shunt OTA's input and VREF, which no block
-run measures.
+At 1 and 10 MHz the model reads 3.2 to 3.8 dB high. Without the shunt OTA's
+input current it read 4.4 to 5.7 dB high at 1 MHz and 10.6 dB high at 10 MHz
+(tt). The model's output resistance is real, while the core run's own VREF
+impedance falls above 1 MHz. Evaluated offline from the same block runs at
+tt, with that impedance in place of the resistance, the model would read
+64.6 dB at 1 MHz and 69.7 dB at 10 MHz.
 
 6. Planted fault
 ----------------
 
 tests/faults/miller_on_vdd.patch wires the four Miller units of the shunt
 loop from VDD instead of VREG. On a copy of the project with the patch
-applied, the model reads 30.6, 26.8 and 34.5 dB at 100 kHz at tt, ss_cold and
+applied, the model reads 30.2, 26.4 and 34.1 dB at 100 kHz at tt, ss_cold and
 ff_hot, against the row model_psrr_100khz (at least 35 dB), while
-vref_error_mv stays 0.65, 0.83 and 0.52 mV. Each run took 37 s. The feed cascodes with their gates on VSS were tried first and
-left 61.8 dB at 100 kHz and 143.6 dB at 100 Hz at tt, inside both limits.
+vref_error_mv stays 0.65, 0.83 and 0.52 mV. Each run took 36 to 37 s. The
+feed cascodes with their gates on VSS were tried first and left 61.8 dB at
+100 kHz and 143.6 dB at 100 Hz at tt, inside both limits, with the model of
+that time.
 
 7. Spectrum under logic ripple
 ------------------------------
