@@ -458,4 +458,5 @@ With the mux path added, the model read 76.6 dB at 100 kHz at ss_cold against
 the VREF that it sees, so VREF ripple returns to VREG through the core, and
 the transistor circuit read 74.5 dB with that input held by a quiet source.
 The model now carries the shunt loop's gain from VREF to VREG, measured in
-prereg.sp, and reads 75.9 dB.
+prereg.sp, and reads 75.9 dB, or 75.5 dB with the shunt OTA's input current
+into VREF as well.

@@ -88,8 +88,9 @@ shunt loop and the core, each transfer fitted to a block run:
 The reference gain closes the loop that the shunt OTA makes through the core,
 because the OTA holds VREG at twice the VREF that it sees. It is about 2 at
 low frequency and moves the rejection at 100 kHz by 0.7 dB at ss_cold. The
-OTA's input current enters at the VREF pin. It is 0.017 uS at 100 kHz and
-0.15 uS at 1 MHz at tt, where the core's own drive into VREF is 0.34 and 0.20 uS.
+OTA's input current enters at the VREF pin. At tt it is 0.017 uS at 100 kHz
+and 0.15 uS at 1 MHz, against 0.34 and 0.20 uS of the core's own drive into
+VREF.
 
 The second route is the idle test mux. Its off switches sit in wells on the
 filtered rail, which follows VDD below about 16 kHz, and each switch terminal
@@ -100,11 +101,9 @@ takes a current from that rail. Two transfers carry it:
 7. VDD to the open-circuit VREF through the mux's current into VBE and VPTAT
    (uV), the product of that current and the core's response to it.
 
-Every current that enters at the pin meets the output resistance and the
-user's load.
-
 The current that the mux drives into VREG is left out, because its path lies
-117 to 130 dB below the path through the core at 100 Hz.
+117 to 130 dB below the path through the core at 100 Hz. Every current that
+enters at the pin meets the output resistance and the user's load.
 
 A section holds one real pole or one complex pair, with its residue. Its
 nodes obey dx/dt = p x + u, and it adds 2 Re(r x) to the transfer's output
@@ -183,9 +182,9 @@ Below a few kHz each current is ngspice's gmin (1 pS) across the reverse
 junction of an off PMOS to its well, which follows VDD. In a copy of
 mux_ac.sp at tt with gmin set to 0.1 pS, the in-phase part of the current into
 VREF fell from 1.00 to 0.10 pA/V at 100 Hz. At ff_hot the junctions' own
-leakage adds to it. The transistor benches
-use the same simulator settings, so their 100 Hz rejection is set by the same
-currents, and the model carries them as they are.
+leakage adds to it. The transistor benches use the same simulator settings,
+so their 100 Hz rejection is set by the same currents, and the model carries
+them as they are.
 
 5. Agreement
 ------------
@@ -271,14 +270,16 @@ that time.
 
 The curve above comes from the model alone, with the parameters of the run
 `signoff sim signoff/nanbgr.toml model --corner tt --samples 0 --out
-build/model_tt`, written by `make spectrum` (doc/model_spectrum.py). VDD is
-5.0 V with 100 mV of 10 MHz square wave, edges of about 1.6 ns, whose
-amplitude follows a 100 Hz raised cosine. It shows VREF over 20 ms with a
-Hann window. The largest line is 3.1 uV at 10 MHz, which is the carrier's
-31.8 mV through the model's 80.2 dB at 10 MHz. The floor between the clock's
-lines lies 80 dB and more below it and comes from the run's time step. The model is linear around its operating point, so it gives no
-shift of the VREF mean from rectification, which the ripple bench measures on
-the transistors.
+build/model2_tt`, drawn by doc/model_spectrum.py (`make spectrum` does the
+same into build/model_tt). VDD is 5.0 V with 100 mV of 10 MHz square wave,
+edges of about 1.6 ns, whose amplitude follows a 100 Hz raised cosine. It
+shows VREF over 20 ms with a Hann window. The largest line is 7.0 uV at
+10 MHz, which is the carrier's 31.8 mV through the model's 73.2 dB at 10 MHz.
+The envelope moves the mean of VDD by 25 mV at 100 Hz, which the mux path
+passes as a line of 7.7 nV. The floor between the clock's lines lies 89 dB
+and more below the largest line and comes from the run's time step. The model
+is linear around its operating point, so it gives no shift of the VREF mean
+from rectification, which the ripple bench measures on the transistors.
 
 8. Limits
 ---------

@@ -47,6 +47,7 @@ Cvtest  vtest 0 20p
 Nmodel vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr_model
 .options reltol=1e-4
 .control
+set num_threads=1
 save v(vref)
 tran {SAMPLE_S} {STOP_S} 0 {SAMPLE_S}
 linearize v(vref)

@@ -133,7 +133,6 @@ parameter real core_w6 = 1.0, core_sr6 = -1.0, core_si6 = 0.0, core_ar6 = 0.0, c
 parameter real core_w7 = 1.0, core_sr7 = -1.0, core_si7 = 0.0, core_ar7 = 0.0, core_ai7 = 0.0;
 parameter real core_w8 = 1.0, core_sr8 = -1.0, core_si8 = 0.0, core_ar8 = 0.0, core_ai8 = 0.0;
 
-
 // Idle test mux: VDD to its current into VREF, in pA
 parameter real mux_vref_d = 0.0;
 parameter real mux_vref_w1 = 1.0, mux_vref_sr1 = -1.0, mux_vref_si1 = 0.0, mux_vref_ar1 = 0.0, mux_vref_ai1 = 0.0;
