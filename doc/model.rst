@@ -197,7 +197,7 @@ OTA, and the other blocks as schematics. vref_error_mv is the largest VREF
 difference, model against transistors, and the rejection figures are the
 model's own, from its VDD pin. The table below gives the three corners of the
 runs `signoff sim signoff/nanbgr.toml model --corner CORNER --samples 0 --out
-build/model2_CORNER`. Each took 37 to 41 s of wall time with two ngspice
+build/model2_CORNER`. Each took 36 to 37 s of wall time with two ngspice
 processes.
 
 ======================  ============  ============  ============  ==========
