@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 CONFIG  = "signoff/crossings/nanbgr_crossings.toml"
-BENCHES = ["dc", "psrr", "loop_core", "loop_vreg", "startup", "idle", "ripple", "testmode",
+BENCHES = ["dc", "psrr", "loop_core", "loop_vreg", "startup", "idle", "ripple", "testmode", "model",
            "prereg", "prereg_loop", "prereg_psrr", "prereg_tran", "testmux"]
 SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
 RULE = "============== ============= =========== ============ ============== ============="
