@@ -7,7 +7,7 @@ CROSSING        := signoff/crossings/nanbgr_crossings.toml
 BENCHES         := dc psrr loop_core loop_vreg startup idle ripple testmode model
 BLOCKS          := prereg prereg_loop prereg_psrr prereg_tran testmux vddl_first
 SIGNOFF_CORNERS := tt ss_cold ff_hot
-CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc
+CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc tt_cold_high_rc sf_cold_high_rc
 PYTHON          ?= python3
 CORNER          ?= tt
 

@@ -10,7 +10,7 @@ CONFIG  = "signoff/crossings/nanbgr_crossings.toml"
 BENCHES = ["dc", "psrr", "loop_core", "loop_vreg", "startup", "idle", "ripple", "testmode", "model",
            "prereg", "prereg_loop", "prereg_psrr", "prereg_tran", "testmux"]
 SIGNOFF_CORNERS = ["tt", "ss_cold", "ff_hot"]
-RULE = "============== ============= =========== ============ ============== ============="
+RULE = "================ ============= =========== ============ ============== ============="
 SETTINGS = [("none", "no select"), ("vref", "VREF selected"), ("vreg", "VREG selected")]
 
 VDDL_FIRST = """\
@@ -33,6 +33,8 @@ CORNERS = [
     ("ss_cold_5v5",    "ss, 5.5 V, -40 C, VDDL 1.62 V"),
     ("ss_cold_low_rc", "ss, 3.0 V, -40 C, low R and C"),
     ("ff_hot_high_rc", "ff, 5.5 V, 125 C, high R and C"),
+    ("tt_cold_high_rc", "tt, 3.0 V, -40 C, high R and C"),
+    ("sf_cold_high_rc", "sf, 3.0 V, -40 C, high R and C"),
 ]
 
 INTRO = """\
@@ -111,7 +113,7 @@ def vddl_first(folder, number):
     heading = f"{number}. Logic rail before VDD"
     out = [heading, "-" * len(heading), "", VDDL_FIRST.format(config=CONFIG), "",
            "The figures at the sign-off corners and at every crossing are these.", "",
-           RULE, "Corner         Select        IVDDL (uA)  Settle (us)  VREF peak (V)  VREG peak (V)", RULE]
+           RULE, "Corner           Select        IVDDL (uA)  Settle (us)  VREF peak (V)  VREG peak (V)", RULE]
     for corner in SIGNOFF_CORNERS + [name for name, _ in CORNERS]:
         log = folder / f"vddl_first.{corner}" / "spec" / "vddl_first" / corner / "run.log"
         if not log.is_file():
@@ -124,7 +126,7 @@ def vddl_first(folder, number):
             if missing:
                 raise SystemExit(f"crossings_table: {log} lacks {', '.join(missing)}")
             ivddl, settle, vref_peak, vreg_peak = (values[name] for name in names)
-            out.append(f"{corner:<14} {title:<13} {ivddl:<11.2g} {settle:<12.2f} "
+            out.append(f"{corner:<16} {title:<13} {ivddl:<11.2g} {settle:<12.2f} "
                        f"{vref_peak:<14.4f} {vreg_peak:.3f}")
     out += [RULE, ""]
     return out

@@ -11,8 +11,9 @@ schematic at the sign-off corners, unless the text says otherwise.
 
 The start-up of R3, R8 and R9 and the 15-unit feed change the architecture
 (the start-up has a VREF port, releases on VREF and takes its hold again
-while VREG is out of regulation). They have not had a review of their own by
-reviewers outside the work, and that review stands open in signoff/pending.
+while VREG is out of regulation). They had a review of their own, given only
+the requirements, the architecture and the changed netlists, and its
+findings SR1 to SR4 close this table.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +284,43 @@ reviewers outside the work, and that review stands open in signoff/pending.
        15 C and 0.25 V, ends included: 24 points. The figures moved by at
        most 0.09 ppm/C and 0.1 uV at tt.
      - The budget per bench in doc/core.rst, section 5; CI's run time.
+   * - SR1
+     - startup_time at a crossing that the corners left out: sf with high R
+       and C at 3.0 V, -40 C read 51.68 us, tt there 49.43 us and ff with
+       high R and C at -40 C 49.96 us. The hold delay (half the PTAT current
+       into two MIM units) and the replica level that keeps VREF 5 to 9 %
+       low during it are worst in the cold with high R and C.
+     - high
+     - One delay capacitor unit and a replica at 1.1 times the PTAT
+       current (doc/failures.rst, entry 40). The nominal worst is now
+       42.86 us at sf with high R and C, -40 C.
+     - startup at every corner and at the crossings tt_cold_high_rc and
+       sf_cold_high_rc, added to the crossings configuration
+       (doc/crossings.rst).
+   * - SR2
+     - startup_time under mismatch: 10 of the fixed 30 samples at ss_cold,
+       -40 C took longer than 50 us (worst 53.69 us), and 13 of 30 at ff with
+       high R and C, -40 C (worst 54.90 us). No startup row drew samples.
+     - high
+     - The fix of SR1. The 30 samples at ss_cold, -40 C now read 27.9 to
+       46.3 us.
+     - Own row startup_time_mismatch (30 samples at ss_cold, -40 C).
+   * - SR3
+     - Double release at power-up: en releases at 22 to 25 us, VREG falls to
+       about 1.5 V when the shunt is let go, and en engages again for 3 to
+       6 us before the second release. It costs about 4 us and puts en back
+       in its linear region.
+     - medium
+     - Not changed. Every one of 60 samples (ss_cold and ff with high R and
+       C, -40 C) settled with the shunt on, VREG at 2 VREF and en released,
+       and the start-up time holds with the fix of SR1. A slower release of
+       sgate was proposed and not tried.
+     - startup_time_mismatch; startup at every corner and crossing.
+   * - SR4
+     - The netlist comment and doc/failures.rst gave the hold delay as 8 to
+       14 us, against 14.6 to 17.8 us measured at -40 C.
+     - low
+     - The netlist now gives the delay of the one-unit hold, about 8.3 us at
+       ss_cold, -40 C, from a run that records hold and en.
+     - None beyond the start-up rows; the figure is a comment.
+

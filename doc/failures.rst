@@ -504,3 +504,27 @@ the transistor circuit read 74.5 dB with that input held by a quiet source.
 The model now carries the shunt loop's gain from VREF to VREG, measured in
 prereg.sp, and reads 75.9 dB, or 75.5 dB with the shunt OTA's input current
 into VREF as well.
+
+40. Start-up time past 50 us at the cold end with high R and C
+--------------------------------------------------------------
+
+The ngate hold outlasted en by 14.6 to 17.8 us at -40 C, because its delay
+is half the PTAT current into two MIM units, and both the current (through
+XRB) and the capacitance are at their worst with high R and C in the cold.
+While the hold lasts, the replica keeps VREF 5 to 9 % below its final value,
+so VREF cannot enter the 1 % band before it ends. The startup bench read
+51.68 us with sf, high R and C at -40 C, 49.43 us with tt there, and
+49.96 us at ff with high R and C at -40 C (`signoff sim
+signoff/crossings/nanbgr_crossings.toml startup --corner CORNER --at
+temp=-40 --samples 0`). Over the fixed 30 mismatch samples at ss_cold,
+-40 C, 10 samples took longer than 50 us, the worst 53.69 us; no startup
+row drew samples, so sign-off did not see it.
+
+The hold now has one capacitor unit (a delay of about 8.3 us at ss_cold,
+-40 C) and the replica carries 1.1 times the PTAT current, so VREF waits 3
+to 5 % below its final value. With both, the nominal worst is 42.86 us (sf,
+high R and C, -40 C) and the 30 samples at ss_cold, -40 C read 27.9 to
+46.3 us. A replica at 1.2 times gained another 1.8 us but raised the
+overshoot at tt, 125 C, from 0.87 to 4.8 %. The crossings tt and sf with
+high R and C at -40 C are now in the crossings configuration, and the own
+row startup_time_mismatch holds the 30 samples at ss_cold, -40 C.

@@ -51,19 +51,20 @@ XMIN   enb    en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   n
 * Release delay
 * ------------------------------------------------------------------------------
 * hold is pulled low at once by en and charged by half the PTAT current once
-* en falls, so the ngate hold outlasts en by 8 to 14 us. By then the core OTA
-* has its tail current and the shunt has brought VREG down from VDD.
-* Released earlier, the OTA drove ngate 60 mV high and VREF overshot by 15 %.
+* en falls, so the ngate hold outlasts en by up to about 8 us (cold, high R
+* and C). By then the core OTA has its tail current and the shunt has brought
+* VREG down from VDD. Released earlier, the OTA drove ngate 60 mV high and VREF
+* overshot by 15 %. A second capacitor unit doubled the delay and put the
+* start-up time past 50 us at -40 C with high R and C.
 
 XMHN   hold   en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1   nf=1 ad=1    as=1    pd=5    ps=5    $ engages at once, beats XMHF
 XMHM   hold   pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=8   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ half the PTAT current sets the delay
-XCH1   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
-XCH2   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ delay capacitor
+XCH1   hold   VSS                  sky130_fd_pr__cap_mim_m3_1    w=30 l=30 $ one unit, about 8 us at the cold end
 
 * VREG out of regulation
 * sgate falls to VSS whenever VREG is below 2 VREF, as in a VDD dip or a slow
 * ramp, while the core OTA winds ngate up for lack of headroom. The hold is
-* then taken again, and ends 8 to 14 us after VREG is back in regulation.
+* then taken again, and ends up to about 8 us after VREG is back in regulation.
 XMRP1  lowreg VSS    r2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, about 1 uA at 5 V
 XMRP2  r2     VSS    r3     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of four in series
 XMRP3  r3     VSS    r4     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of four in series
@@ -117,10 +118,11 @@ XMSO   sd     holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   n
 * ngate hold
 * ------------------------------------------------------------------------------
 * A follower and a sink hold ngate at the VGS of one level-shift finger
-* carrying the PTAT current, about 80 % of the core current. The sink opens one
-* gate ahead of the follower, so ngate is not pulled down at the release.
+* carrying 1.1 times the PTAT current, about 90 % of the core current, so VREF
+* waits 3 to 5 % below its final value. The sink opens one gate ahead of the
+* follower, so ngate is not pulled down at the release.
 
-XMRI   clamp  pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ replica bias, 1:1 with the multiplier
+XMRI   clamp  pb     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=2.2   l=8   nf=1 ad=1.1  as=1.1  pd=5.4  ps=5.4  $ replica bias 1.1:1, 1.2:1 overshot by 4.8 % at 125 C
 XMFR   clamp  clamp  rep    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=1   nf=1 ad=1    as=1    pd=5    ps=5    $ follower replica
 XMRA   rep    rep    r1     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10    l=20  nf=1 ad=5    as=5    pd=21   ps=21   $ one level-shift finger, upper half
 XMRB   r1     rep    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10    l=20  nf=1 ad=5    as=5    pd=21   ps=21   $ one level-shift finger, lower half
