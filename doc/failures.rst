@@ -528,3 +528,26 @@ high R and C, -40 C) and the 30 samples at ss_cold, -40 C read 27.9 to
 overshoot at tt, 125 C, from 0.87 to 4.8 %. The crossings tt and sf with
 high R and C at -40 C are now in the crossings configuration, and the own
 row startup_time_mismatch holds the 30 samples at ss_cold, -40 C.
+
+41. Low state after a VBE select from a pin at 0 V
+--------------------------------------------------
+
+In the testmode bench at the crossing sf with high R and C, 3.0 V, -40 C, the
+VBE select from a pin precharged to 0 V pulled the VBE node to 0.09 V. The
+start-up engaged again and released into a state with VREF at 0.84 V, VREG
+at 1.69 V (twice VREF, so the shunt loop regulates) and 6 uA from VDD. There
+the core OTA, fed from VREG, lacks headroom at its input level, while the
+copy current and VREF still pass the start-up's detector. VREF crept up by
+40 mV in 0.55 ms and recovered only with the next select. The start-up with
+two hold units, and the one-unit hold with a 1:1 replica, recovered in the
+same run; the one-unit hold with the 1.1:1 replica of entry 40 did not.
+
+A VREF device 32 times weaker (XMDR 2/4 in place of 16/1) told the low state
+from the working one in that run, but the detector's pull-up grows with VDD,
+so it never released in the ramps to 5.0 and 5.5 V at -40 C (tt, ff_hot,
+fs_cold_5v5, ss_cold_5v5). One 128 times weaker (1/8) did not release at
+ff_hot, 125 C either. A detector
+threshold that holds over VDD needs a pull-up current from a reference that
+stays on after the release, and has not been built. The case stays in
+signoff/pending, and the datasheet tells the tester to precharge the pin to
+the level of the node before it selects it.
