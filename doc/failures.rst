@@ -528,3 +528,51 @@ high R and C, -40 C) and the 30 samples at ss_cold, -40 C read 27.9 to
 overshoot at tt, 125 C, from 0.87 to 4.8 %. The crossings tt and sf with
 high R and C at -40 C are now in the crossings configuration, and the own
 row startup_time_mismatch holds the 30 samples at ss_cold, -40 C.
+
+41. Start-up released twice at power-up
+---------------------------------------
+
+At every power-up, en released at 22 to 25 us, engaged again for 3 to 6 us
+and released a second time. A 10 us ramp to 3.0 V at ss_cold, -40 C, with
+en, hold, sgate, vtap, VREG and VREF recorded, showed the cause. The core
+comes on at about 21 us and draws its full current from VREG, while the
+prereg feed mirror follows the core current through about 3 pF of gate
+capacitance and takes about 4 us to catch up. VREG sagged from 2.48 to
+1.91 V with XMF still on. en then released as VREF passed XMDR, which turned
+XMF off and took about 12 uA from VREG. VREG fell to 1.53 V within 0.2 us,
+vtap passed back under XMDV, and en stayed half way for 3.9 us, with XMF as a
+partial feed, until the feed mirror had caught up. sgate stayed at VSS
+through all of it, so the shunt took no part.
+
+XMF is now gated by holdd instead of enb, so it feeds VREG until the ngate
+hold ends, and the shunt sinks its current once en has released. en now
+releases once, at 22.3 us, and VREG falls no lower than 1.76 V. The hold
+still ends about 8 us after VREG is in regulation, because lowreg keeps it
+while sgate is low, so the nominal start-up time gains less than 1 us. The
+startup bench (`signoff sim signoff/crossings/nanbgr_crossings.toml startup
+--corner CORNER --at temp=T --samples 0`) read as follows.
+
+==================  =======  ==================  ================
+Corner              Temp     settle_us            vref_peak_pct
+                    (C)      before / after       before / after
+==================  =======  ==================  ================
+ss_cold             -40      39.86 / 39.46       0.44 / 0.34
+sf_cold_high_rc     -40      42.86 / 42.09       0.42 / 0.43
+ff_hot_high_rc      -40      40.74 / 40.31       0.51 / 1.11
+tt                  125      26.59 / 25.82       0.87 / 1.03
+ff_hot              125      22.45 / 22.14       1.28 / 1.28
+==================  =======  ==================  ================
+
+The fixed 30 mismatch samples (`--samples 30`) read as follows.
+
+==================  =======  ======================  ======================
+Corner              Temp     settle_us before        settle_us after
+                    (C)      (range, sigma)          (range, sigma)
+==================  =======  ======================  ======================
+ss_cold             -40      27.9 to 46.3, 3.5       27.0 to 45.8, 4.1
+ff_hot_high_rc      -40      20.6 to 47.3, 5.3       27.8 to 46.4, 3.6
+==================  =======  ======================  ======================
+
+The dip case stays within the overshoot limit, and loop_vreg reads at least
+71.1 degrees at ss_cold and 59.3 degrees at ff_hot, as the feed is off in
+regulation.

@@ -25,11 +25,11 @@ XMW5   w4     VSS    w5     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  n
 XMW6   w5     VSS    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ sixth of six in series
 
 * Hysteresis
-* Half the pull-up is gated by enb, so it follows XMF and leaves en once the
-* start-up releases. With one fixed pull-up, en, XMF and the detector formed a
-* linear loop that could hold VREG at the detector's threshold with en half
-* way. The fixed half still re-engages the start-up on a loss of VREG or of
-* the core current.
+* Half the pull-up is gated by enb and leaves en once the start-up releases.
+* With one fixed pull-up, en, the VREG feed and the detector formed a linear
+* loop that could hold VREG at the detector's threshold with en half way.
+* The fixed half still re-engages the start-up on a loss of VREG or of the
+* core current.
 XMK1   en     enb    k1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ as XMW1, same threshold when engaged
 XMK2   k1     enb    k2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of six in series
 XMK3   k2     enb    k3     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of six in series
@@ -136,7 +136,12 @@ XMRL   rep    holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   n
 * VREG feed and shunt hold
 * ------------------------------------------------------------------------------
 
-XMF    VREG   enb    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=4   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ feeds VREG, 10 uA at 3.0 V
+* The feed is gated by the hold, not by en, so it stays on until the hold
+* ends. The core draws its full current from VREG a few microseconds before
+* the prereg feed mirror catches up. Cut off at the release of en, the feed
+* let VREG fall to 1.5 V, vtap passed back under XMDV and en engaged again
+* for 3 to 6 us. Any later loss of VREG still takes the hold through lowreg.
+XMF    VREG   holdd  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=4   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ 10 uA at 3.0 V, the shunt sinks it through the hold
 XMSG   sgate  en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=1   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ holds the shunt off
 
 * ------------------------------------------------------------------------------
