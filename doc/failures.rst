@@ -573,6 +573,13 @@ ss_cold             -40      27.9 to 46.3, 3.5       27.0 to 45.8, 4.1
 ff_hot_high_rc      -40      20.6 to 47.3, 5.3       27.8 to 46.4, 3.6
 ==================  =======  ======================  ======================
 
-The dip case stays within the overshoot limit, and loop_vreg reads at least
-71.1 degrees at ss_cold and 59.3 degrees at ff_hot, as the feed is off in
-regulation.
+Every sample's slowest ramp is faster than before, by 0.07 to 8.7 us at
+ss_cold and 0.40 to 0.99 us at ff_hot_high_rc. The lowest figure at
+ff_hot_high_rc rose, because two samples no longer settle early on the ramp
+to 5.5 V. The largest sampled overshoot is 6.30 % at ss_cold (6.34 % before)
+and 7.00 % at ff_hot_high_rc on the ramp to 5.5 V (6.76 % before). It comes
+from samples whose replica holds VREF above its final value while VREG
+overshoots as the feed mirror catches up, and it was there before the
+change. The dip case stays within the overshoot limit, and loop_vreg reads
+at least 71.1 degrees at ss_cold and 59.3 degrees at ff_hot, because XMF is
+off in regulation.
