@@ -556,7 +556,7 @@ startup bench (`signoff sim signoff/crossings/nanbgr_crossings.toml startup
 Corner              Temp     settle_us            vref_peak_pct
                     (C)      before / after       before / after
 ==================  =======  ==================  ================
-ss_cold             -40      39.86 / 39.46       0.44 / 0.34
+ss_cold             -40      39.78 / 39.46       0.44 / 0.34
 sf_cold_high_rc     -40      42.86 / 42.09       0.42 / 0.43
 ff_hot_high_rc      -40      40.74 / 40.31       0.51 / 1.11
 tt                  125      26.59 / 25.82       0.87 / 1.03
