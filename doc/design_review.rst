@@ -311,11 +311,11 @@ findings SR1 to SR4 close this table.
        6 us before the second release. It costs about 4 us and puts en back
        in its linear region.
      - medium
-     - Not changed. Every one of 60 samples (ss_cold and ff with high R and
-       C, -40 C) settled with the shunt on, VREG at 2 VREF and en released,
-       and the start-up time holds with the fix of SR1. A slower release of
-       sgate was proposed and not tried.
-     - startup_time_mismatch; startup at every corner and crossing.
+     - XMF, the start-up's VREG feed, is gated by the hold instead of en,
+       so VREG is fed until the hold ends and en releases once
+       (doc/failures.rst, entry 41). en now spends 0.04 us half way, against
+       3.85 us, and the start-up time gains up to 1 us.
+     - startup at every corner and crossing; startup_time_mismatch.
    * - SR4
      - The netlist comment and doc/failures.rst gave the hold delay as 8 to
        14 us, against 14.6 to 17.8 us measured at -40 C.
