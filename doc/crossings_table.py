@@ -54,7 +54,7 @@ both temperature ends at every crossing, as in sign-off.
 The logic rail may come up before VDD. The startup bench ramps VDD with
 VDDL already at its corner value and every select low, at every sign-off
 corner. The vddl_first block bench adds the case of a select held high while
-VDD is absent and then ramps, and section 8 lists it at the sign-off corners
+VDD is absent and then ramps, and section {last} lists it at the sign-off corners
 and at every crossing.
 The testmux block bench ramps VDD with VDDL at 0 V and drops and restores
 VDDL with VDD up, and the testmode bench ends with VDDL absent.
@@ -73,7 +73,7 @@ def figures(log):
 
 
 def main(folder):
-    out = [INTRO]
+    out = [INTRO.format(last=len(CORNERS) + 1)]
     number = 0
     for corner, title in CORNERS:
         number += 1

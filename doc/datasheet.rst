@@ -179,13 +179,17 @@ test-mode settling table of section 5 gives the settling time of each select
 from each precharge, at each corner, with the range of VREF and VREG until
 VTEST has settled.
 
-The tester must therefore do one of these before it measures VTEST:
+The tester must therefore precharge the pin near the node it selects
+(1.2 V for VREF, 2.4 V for VREG, 0.5 to 0.85 V for VBE, 0.4 to 0.75 V for
+VPTAT), which keeps the excursion small, and wait longer than the settling
+time of its select and corner after the select edge (at most 40 us in the
+sign-off runs) before it measures VTEST.
 
-- precharge the pin near the node it selects (1.2 V for VREF, 2.4 V for
-  VREG, 0.5 to 0.85 V for VBE, 0.4 to 0.75 V for VPTAT), which keeps the
-  excursion small, or
-- wait longer than the settling time of its select and corner after the
-  select edge (at most 40 us in the sign-off runs).
+A select from a pin far from the node's level is not safe at every corner.
+At the crossing sf, 3.0 V, -40 C with high R and C, a VBE select from a pin
+at 0 V left the core in a low state (VREF 0.84 V, VREG 1.69 V) until the
+next select, which the start-up does not detect (Crossings, section 9, and
+Design failures, entry 42). This is an open item of the design.
 
 The pin must never be joined to a low impedance, because the node would then
 follow the pin and not the reverse. VREF, VREG and the start-up are disturbed

@@ -607,3 +607,14 @@ threshold that holds over VDD needs a pull-up current from a reference that
 stays on after the release, and has not been built. The case stays in
 signoff/pending, and the datasheet tells the tester to precharge the pin to
 the level of the node before it selects it.
+
+43. Mux on-resistance of the wrong sign at ff, 125 C
+----------------------------------------------------
+
+The model bench took each select's on-resistance from two operating points
+with the pin 1 and 2 mV above the node. At the crossing ff, 5.5 V, 125 C with
+high R and C the two operating points differed by more than the switch's own
+0.2 uA, because the off gates of the four muxes leak there, and the VREF
+select read +1297 ohm, so the bench stopped. mux.sp now takes the slope from
+a small-signal run at 1 Hz about one operating point: 5662 ohm for VREF at
+that crossing, and 5063 ohm at tt, where the two-point figure was 5062 ohm.

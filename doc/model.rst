@@ -152,7 +152,7 @@ mux_vref_*                        mux_ac.sp: nanbgr_testmux with its      AC cur
                                   through the rail model
 mux_core_*                        mux_ac.sp, and core_ac.sp with AC       sum over VBE and VPTAT of the mux's
                                   current into VBE and VPTAT              current times VREF per ampere
-ron_vref, ron_vreg, ron_vbe,      mux.sp: one nanbgr_testmux per          pin stepped from 1 to 2 mV above the node
+ron_vref, ron_vreg, ron_vbe,      mux.sp: one nanbgr_testmux per          pin 1 mV above the node, AC at 1 Hz
 ron_vptat                         select, nodes held at their levels
 ================================  ======================================  ============================================
 

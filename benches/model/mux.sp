@@ -1,6 +1,6 @@
 nanbgr model block: test mux on-resistance
 * ------------------------------------------------------------------------------
-* mux.sp: one mux per select, pin stepped from 1 to 2 mV above the node
+* mux.sp: one mux per select, pin 1 mV above the node
 * ------------------------------------------------------------------------------
 
 .include $SIGNOFF_HEADER
@@ -15,10 +15,10 @@ Vvreg  vreg  0 dc 2.4
 Vvbe   vbe   0 dc 0.6
 Vvptat vptat 0 dc 0.54
 
-Vpin0 pin0 vref  dc 1m
-Vpin1 pin1 vreg  dc 1m
-Vpin2 pin2 vbe   dc 1m
-Vpin3 pin3 vptat dc 1m
+Vpin0 pin0 vref  dc 1m ac 1
+Vpin1 pin1 vreg  dc 1m ac 1
+Vpin2 pin2 vbe   dc 1m ac 1
+Vpin3 pin3 vptat dc 1m ac 1
 
 Xmux0 VDD 0 VDDL VDDL 0    0    0    vref vreg vbe vptat pin0 nanbgr_testmux
 Xmux1 VDD 0 VDDL 0    VDDL 0    0    vref vreg vbe vptat pin1 nanbgr_testmux
@@ -27,21 +27,15 @@ Xmux3 VDD 0 VDDL 0    0    0    VDDL vref vreg vbe vptat pin3 nanbgr_testmux
 
 .control
 option numdgt=9
-* The step takes out the leakage that the off gates add at the pin.
+* The slope comes from a small-signal run at 1 Hz. Two operating points 1 mV
+* apart differed by more than the switch's current at ff, 125 C, where the
+* off gates leak.
 op
-let low0 = i(Vpin0)
-let low1 = i(Vpin1)
-let low2 = i(Vpin2)
-let low3 = i(Vpin3)
-alter Vpin0 dc = 2m
-alter Vpin1 dc = 2m
-alter Vpin2 dc = 2m
-alter Vpin3 dc = 2m
-op
-let ron_vref  = 1m/(i(Vpin0) - op1.low0)
-let ron_vreg  = 1m/(i(Vpin1) - op1.low1)
-let ron_vbe   = 1m/(i(Vpin2) - op1.low2)
-let ron_vptat = 1m/(i(Vpin3) - op1.low3)
+ac lin 1 1 1
+let ron_vref  = 1/real(i(Vpin0))
+let ron_vreg  = 1/real(i(Vpin1))
+let ron_vbe   = 1/real(i(Vpin2))
+let ron_vptat = 1/real(i(Vpin3))
 echo "vref $&ron_vref" > mux_ron.txt
 echo "vreg $&ron_vreg" >> mux_ron.txt
 echo "vbe $&ron_vbe" >> mux_ron.txt

@@ -141,10 +141,14 @@ The crossings that the sign-off corners leave out are corners of
 signoff/crossings/nanbgr_crossings.toml, which includes nanbgr.toml and lies
 outside CI's glob: ss at 125 C and ff at -40 C at 3.0 V, sf at 125 C at 3.0 V,
 fs at -40 C at 5.5 V, the select shifter's crossing (ss, -40 C, 5.5 V, VDDL
-1.62 V), and passives against transistors (ss, -40 C with low R and C, ff,
-125 C with high R and C). `make crossings` runs every top-level bench and every
-block bench once at each of them. doc/crossings.rst records every figure with
-the command that made it, misses included.
+1.62 V), passives against transistors (ss, -40 C with low R and C, ff,
+125 C with high R and C), and the start-up's slowest cases (tt and sf at
+-40 C and 3.0 V with high R and C). `make crossings` runs every top-level
+bench and every block bench once at each of them, and the VDDL-first bench at
+the sign-off corners too. doc/crossings.rst records every figure with the
+command that made it, misses included. One is open: at sf, -40 C with high R
+and C, a VBE select from a pin at 0 V leaves the core in a low state, which
+signoff/pending lists (doc/failures.rst, entry 42).
 
 ## 6. Use
 
@@ -174,6 +178,15 @@ into build/datasheet, then doc/datasheet.py writes the datasheet's curves
 sign-off run and those runs. RUN defaults to build/signoff/nanbgr, which
 `make signoff` writes. The script needs the model bench's PSRR curve in the
 sign-off run.
+
+The Verilog-A model (model/nanbgr.va, doc/model.rst) takes its parameters
+from the model bench at one corner. `signoff sim signoff/nanbgr.toml model
+--corner tt --samples 0 --out build/model_tt` leaves the compiled model
+(nanbgr.osdi) and its fitted card (model_card.spice, model nanbgr_model) in
+build/model_tt/spec/model/tt. A deck loads the first with `pre_osdi` in its
+.control block, includes the second, and places the macro as
+`Nref VDD VSS VDDL tsel0 tsel1 tsel2 tsel3 VREF VTEST nanbgr_model`.
+`make spectrum` runs it under a switching-logic supply.
 
 The test-mode controller (rtl/nanbgr_testctl.sv) has two benches of its own,
 and the flow needs Yosys and the OpenROAD flow under $FLOW_HOME:
