@@ -19,10 +19,12 @@ tester pin.
 - 123 dB PSRR at 100 Hz and 73 dB at 100 kHz, worst corner, through a real
   supply impedance
 - 3.0 to 5.5 V supply, 36 uA at 5.0 V and 27 C
-- start-up within 50 us of a 10 us supply ramp, at every corner and both
-  temperature ends
+- start-up within 40 us of a 10 us supply ramp at every corner and both
+  temperature ends, and within 46 us in every mismatch sample at ss_cold,
+  -40 C
 - test mux for VREF, VREG, VBE and VPTAT, driven from 1.8 V logic and off
-  while the logic rail is absent
+  while the logic rail is absent, and a serial test-mode controller with a
+  16-bit unlock key on the tester's clock
 - drawn core of 278 by 247 um (68,734 um2)
 
 The figures above are the worst of the sign-off run over the corners tt,
@@ -143,9 +145,10 @@ The noise figures come from a .noise analysis of the whole macro at its
 operating point (noise bench), from 0.1 Hz to 1 MHz, on the Sparse solver,
 because KLU gives wrong .noise results. Below 1 kHz the flicker noise of the
 PNPs dominates, so the 0.1 to 10 Hz figure is set by the PNP array and not by
-the resistors. In the device terms of the tt noise run the PNPs make 98 % of
-the noise power at 0.1 Hz and 80 % at 1 kHz, the MOS devices 17 % and the
-poly resistors 3 % at 1 kHz. No row of the specification bounds noise.
+the resistors. In the device terms of the tt noise run of make datasheet the
+PNPs make 97 % of the noise power at 0.1 Hz and 73 % at 1 kHz, the MOS
+devices 23 % and the poly resistors 4 % at 1 kHz. No row of the
+specification bounds noise.
 
 The res_high_po resistors contribute their thermal noise, sqrt(4kTR), and no
 flicker noise. The res_noise bench of the crossings configuration checks this
@@ -173,8 +176,9 @@ far from its value and recovers through the core and the shunt loop, and
 VTEST follows it. In the sign-off runs a select from a pin precharged to
 5.5 V carries VREF to about 4.0 V and VREG to about 4.3 V (ff_hot). From a
 pin at 0 V, VREF falls to about 0.16 V and VREG to 0.8 V, and while VREF is
-held low VREG rises towards VDD, to 5.36 V at ff_hot. Every node recovers
-within the 150 us for which the testmode bench holds each select. The
+held low VREG rises towards VDD, to 5.44 V at ff_hot, because the start-up
+takes over and feeds VREG. Every node recovers within the 146 us for which
+the testmode bench holds each select. The
 test-mode settling table of section 5 gives the settling time of each select
 from each precharge, at each corner, with the range of VREF and VREG until
 VTEST has settled.

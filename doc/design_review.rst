@@ -162,7 +162,7 @@ findings SR1 to SR4 close this table.
      - The start-up holds ngate at the gate voltage of a replica of the
        level-shift device fed with a PTAT current, releases only once VREF
        is also up, and lets go of ngate 8 to 14 us after sgate and the VREG
-       feed (doc/failures.rst, entries 15 to 21).
+       feed (Design failures, entries 15 to 21).
      - startup prints vref_peak_pct for 10 us ramps to 3.0 V and to VDD and
        for 1 us and 1 ms ramps to 3.0 V; own row startup_overshoot (at most
        10 %) at every corner and both temperature ends.
@@ -172,14 +172,14 @@ findings SR1 to SR4 close this table.
      - medium
      - Every core resistor is made of 0.69 um units in one orientation,
        chosen from the trade of width, branch C's current, area and sigma in
-       doc/core.rst, section 2.
+       Core notes, section 2.
      - lvs of nanbgr_core.toml; dc at every corner.
    * - R5
      - vref_sigma read 10.3 mV of 12 on the fixed 30 samples, which sit on
        the high side of the 6.8 mV that 300 samples gave. The hand budget
        (5.6 mV) did not say where to spend area.
      - medium
-     - A budget from simulated sensitivities (doc/core.rst, section 3) put
+     - A budget from simulated sensitivities (Core notes, section 3) put
        the OTA input pair first. It is now a cross-quad of 1600 um2 a side.
        The fixed 30 samples read 6.1 mV and 300 samples 5.9 mV (schematic),
        and the final run 6.4 mV on the extracted core.
@@ -191,7 +191,7 @@ findings SR1 to SR4 close this table.
        shared with logic that switches there.
      - medium
      - The feed's mirror and cascode gates are held to VDD by 1.8 pF each,
-       and VREG has 3.6 pF to VSS (doc/failures.rst, entries 13 and 14).
+       and VREG has 3.6 pF to VSS (Design failures, entries 13 and 14).
      - ripple bench at every corner; own rows ripple_10mhz and ripple_30mhz
        (at most 0.5 mV).
    * - R7
@@ -200,7 +200,7 @@ findings SR1 to SR4 close this table.
      - low
      - Removed. Crossings and block benches run through `signoff sim` on
        signoff/crossings/nanbgr_crossings.toml, outside CI's glob.
-     - `make crossings`, recorded in doc/crossings.rst.
+     - `make crossings`, recorded in Crossings.
    * - R8
      - Over 300 mismatch samples at tt, 6 of the first cut's (VREF 1.44 V)
        and 2 of the new start-up's (VREG 1.97 V, VREF 1.16 V) power up at
@@ -210,7 +210,7 @@ findings SR1 to SR4 close this table.
      - The start-up's VREG detector is drawn as the shunt OTA's input
        device, so the shunt OTA cannot clamp vtap below its threshold while
        sgate is held, and the feed has 15 units, so VREG reaches 2 VREF at
-       the cold end (doc/failures.rst, entries 24 and 25). Over the same 300
+       the cold end (Design failures, entries 24 and 25). Over the same 300
        samples VREG reads 2.355 to 2.435 V at -40 and -25 C (schematic). The
        same half-engaged state then held VREG at 2.14 V after a VREG select
        at the fs, 5.5 V, -40 C crossing, so en's pull-up now has hysteresis
@@ -225,7 +225,7 @@ findings SR1 to SR4 close this table.
      - high
      - The start-up takes its ngate hold again whenever sgate falls to VSS,
        which happens exactly when VREG is below 2 VREF, and lets go 8 to
-       14 us after VREG is back (doc/failures.rst, entry 22).
+       14 us after VREG is back (Design failures, entry 22).
      - startup prints vref_peak_pct for the dip as well (startup_overshoot,
        at most 10 %, every corner and both temperature ends).
    * - DR14
@@ -271,8 +271,8 @@ findings SR1 to SR4 close this table.
        admittance and VREG impedance, the core alone for its AC transfer,
        and the mux alone. The model solves the branch currents itself and
        reads no node of the closed core.
-     - model at every corner (model_agreement); doc/model.rst gives the
-       block decks and the figures.
+     - model at every corner (model_agreement); Verilog-A model, section 4,
+       gives the block decks and the figures.
    * - DR18
      - With the optran line in every simulation, each of the dc bench's 86
        sweep points ran its own power-up transient, about 3 minutes a run
@@ -280,10 +280,10 @@ findings SR1 to SR4 close this table.
      - medium
      - ngspice solves every temperature point of a .dc sweep from scratch,
        and a Newton start from the previous point failed on the first
-       point (tried, run log in doc/core.rst, section 5), so the grids are
+       point (tried, run log in Core notes, section 5), so the grids are
        15 C and 0.25 V, ends included: 24 points. The figures moved by at
        most 0.09 ppm/C and 0.1 uV at tt.
-     - The budget per bench in doc/core.rst, section 5; CI's run time.
+     - The budget per bench in Core notes, section 5; CI's run time.
    * - SR1
      - startup_time at a crossing that the corners left out: sf with high R
        and C at 3.0 V, -40 C read 51.68 us, tt there 49.43 us and ff with
@@ -292,32 +292,32 @@ findings SR1 to SR4 close this table.
        low during it are worst in the cold with high R and C.
      - high
      - One delay capacitor unit and a replica at 1.1 times the PTAT
-       current (doc/failures.rst, entry 40). The nominal worst is now
-       42.86 us at sf with high R and C, -40 C.
+       current (Design failures, entry 40). The nominal worst is now
+       42.09 us at sf with high R and C, -40 C, with the feed of SR3.
      - startup at every corner and at the crossings tt_cold_high_rc and
        sf_cold_high_rc, added to the crossings configuration
-       (doc/crossings.rst).
+       (Crossings).
    * - SR2
      - startup_time under mismatch: 10 of the fixed 30 samples at ss_cold,
        -40 C took longer than 50 us (worst 53.69 us), and 13 of 30 at ff with
        high R and C, -40 C (worst 54.90 us). No startup row drew samples.
      - high
-     - The fix of SR1. The 30 samples at ss_cold, -40 C now read 27.9 to
-       46.3 us.
+     - The fixes of SR1 and SR3. The 30 samples at ss_cold, -40 C read
+       27.0 to 45.8 us in the sign-off run of .ci/run at commit 29aa171.
      - Own row startup_time_mismatch (30 samples at ss_cold, -40 C).
    * - SR3
      - Double release at power-up: en releases at 22 to 25 us, VREG falls to
-       about 1.5 V when the shunt is let go, and en engages again for 3 to
-       6 us before the second release. It costs about 4 us and puts en back
-       in its linear region.
+       about 1.5 V, and en engages again for 3 to 6 us before the second
+       release. It puts en back in its linear region and spreads the
+       start-up time over mismatch.
      - medium
      - XMF, the start-up's VREG feed, is gated by the hold instead of en,
        so VREG is fed until the hold ends and en releases once
-       (doc/failures.rst, entry 41). en now spends 0.04 us half way, against
+       (Design failures, entry 41). en now spends 0.04 us half way, against
        3.85 us, and the start-up time gains up to 1 us.
      - startup at every corner and crossing; startup_time_mismatch.
    * - SR4
-     - The netlist comment and doc/failures.rst gave the hold delay as 8 to
+     - The netlist comment and Design failures gave the hold delay as 8 to
        14 us, against 14.6 to 17.8 us measured at -40 C.
      - low
      - The netlist now gives the delay of the one-unit hold, about 8.3 us at

@@ -54,60 +54,69 @@ benches.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/nanbgr.toml`, the run that
-`.ci/run` makes on a clean clone. The whole of `.ci/run` took 8 min 34 s on
-8 cores. Every
-whole-circuit bench simulates the extracted core (nanbgr_core with its OTA,
-from layout/nanbgr_core.tcl, capacitance extracted) with the other blocks as
-schematics, which carry estimated wire loads and junction areas. Worst is the worst value over the
-corners tt (5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
-(5.5 V, 125 C, low R and C), and over both temperature ends where a row names
-them. The mismatch rows draw the schematic's devices, which the extracted
-netlist holds with the extraction's capacitors. The last four rows are
-the project's own (testmode_pin, ripple_10mhz, ripple_30mhz and
-startup_overshoot).
+The figures below come from `signoff run signoff/nanbgr.toml` in the run that
+`.ci/run` made on a clean clone at commit 29aa171, which ended SIGNOFF PASS
+for both configurations. The whole of `.ci/run` took 13 min 20 s on 8 cores.
+Every whole-circuit bench simulates the extracted core (nanbgr_core with its
+OTA, from layout/nanbgr_core.tcl, capacitance extracted) with the other
+blocks as schematics, which carry estimated wire loads and junction areas.
+Worst is the worst value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V,
+-40 C, high R and C) and ff_hot (5.5 V, 125 C, low R and C), and over both
+temperature ends where a row names them. The mismatch rows draw the
+schematic's devices, which the extracted netlist holds with the extraction's
+capacitors. The model rows compare the Verilog-A model, fitted from block
+runs at each corner, with the whole transistor circuit at that corner. The
+logic rows come from the controller's RTL in Icarus, and the flow rows from
+the routed controller. The last seven rows are the project's own.
 
-| Row                  | Limit            | Worst       | Where                  | Source          |
-|----------------------|------------------|-------------|------------------------|-----------------|
-| vref_typical         | 1.182 to 1.218 V | 1.2011 V    | tt                     | extracted core  |
-| vref_accuracy        | at most 3 %      | 0.35 %      | ff_hot                 | extracted core  |
-| tc                   | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                 | extracted core  |
-| line_regulation      | at most 2 mV     | 0.039 mV    | ff_hot                 | extracted core  |
-| vref_sigma           | at most 12 mV    | 6.4 mV      | tt, 30 samples         | extracted core  |
-| tc_mismatch (stretch) | at most 80 ppm/C | 35.3 ppm/C | tt, sample 4           | extracted core  |
-| psrr_100hz           | at least 60 dB   | 123.1 dB    | ff_hot                 | extracted core  |
-| psrr_100khz          | at least 35 dB   | 73.0 dB     | ff_hot                 | extracted core  |
-| psrr_1mhz (stretch)  | at least 30 dB   | 60.0 dB     | ff_hot                 | extracted core  |
-| startup_time         | at most 50 us    | 48.97 us    | ss_cold, -40 C         | extracted core  |
-| core_phase_margin    | at least 45 deg  | 58.7 deg    | ff_hot, -40 C          | extracted core  |
-| vreg_phase_margin    | at least 45 deg  | 59.2 deg    | ff_hot, 125 C          | extracted core  |
-| supply_current       | at most 60 uA    | 36.0 uA     | tt, 5.0 V              | extracted core  |
-| testmode_shift       | at most 1 mV     | 0.061 mV    | ff_hot                 | extracted core  |
-| testmode_pin         | at most 5 mV     | 0.00024 mV  | ff_hot                 | extracted core  |
-| ripple_10mhz         | at most 0.5 mV   | 0.0011 mV   | ff_hot                 | extracted core  |
-| ripple_30mhz         | at most 0.5 mV   | 0.0022 mV   | ff_hot                 | extracted core  |
-| startup_overshoot    | at most 10 %     | 1.29 %      | ff_hot, 125 C          | extracted core  |
+| Row                   | Limit            | Worst       | Where                     | Source             |
+|-----------------------|------------------|-------------|---------------------------|--------------------|
+| vref_typical          | 1.182 to 1.218 V | 1.2011 V    | tt                        | extracted core     |
+| vref_accuracy         | at most 3 %      | 0.35 %      | ff_hot                    | extracted core     |
+| tc                    | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                    | extracted core     |
+| line_regulation       | at most 2 mV     | 0.039 mV    | ff_hot                    | extracted core     |
+| vref_sigma            | at most 12 mV    | 5.98 mV     | tt, 30 samples            | extracted core     |
+| tc_mismatch (stretch) | at most 80 ppm/C | 36.0 ppm/C  | tt, sample 7              | extracted core     |
+| psrr_100hz            | at least 60 dB   | 123.4 dB    | ff_hot                    | extracted core     |
+| psrr_100khz           | at least 35 dB   | 73.0 dB     | ff_hot                    | extracted core     |
+| psrr_1mhz (stretch)   | at least 30 dB   | 60.0 dB     | ff_hot                    | extracted core     |
+| startup_time          | at most 50 us    | 39.46 us    | ss_cold, -40 C            | extracted core     |
+| core_phase_margin     | at least 45 deg  | 58.9 deg    | ff_hot, -40 C             | extracted core     |
+| vreg_phase_margin     | at least 45 deg  | 59.3 deg    | ff_hot, 125 C             | extracted core     |
+| supply_current        | at most 60 uA    | 36.0 uA     | tt, 5.0 V                 | extracted core     |
+| testmode_shift        | at most 1 mV     | 0.064 mV    | ff_hot                    | extracted core     |
+| model_agreement       | at most 2 mV     | 0.83 mV     | ss_cold                   | model, transistors |
+| logic_bench           | 0 failures       | 0           | one run                   | controller RTL     |
+| logic_reset           | 0 unknowns       | 0           | one run                   | controller RTL     |
+| flow_setup_slack      | at least 0 ns    | 37.31 ns    | slow and fast, 5 % derate | routed controller  |
+| flow_hold_slack       | at least 0 ns    | 0.098 ns    | slow and fast, 5 % derate | routed controller  |
+| flow_route_violations | 0                | 0           | one run                   | routed controller  |
+| testmode_pin          | at most 5 mV     | 0.00045 mV  | ss_cold                   | extracted core     |
+| ripple_10mhz          | at most 0.5 mV   | 0.0011 mV   | ff_hot                    | extracted core     |
+| ripple_30mhz          | at most 0.5 mV   | 0.0022 mV   | ff_hot                    | extracted core     |
+| startup_overshoot     | at most 10 %     | 1.28 %      | ff_hot, 125 C             | extracted core     |
+| startup_time_mismatch | at most 50 us    | 45.81 us    | ss_cold, -40 C, sample 16 | extracted core     |
+| model_psrr_100khz     | at least 35 dB   | 73.5 dB     | ff_hot                    | model              |
 
-startup_time has little margin at the cold end: 48.97 us at ss_cold, and
-49.96 us at the crossing of ff with high R and C at -40 C (doc/crossings.rst).
-The start-up's release delay of 8 to 14 us is where time can be won.
+The planted faults were each caught in that run: one Miller capacitor unit of
+four (vreg_phase_margin), the Miller units wired to VDD instead of VREG
+(model_psrr_100khz), the key compared on 15 bits (logic_bench), and, in
+signoff/nanbgr_core.toml, one Q1 emitter left open (lvs).
 
 The waveforms of that run show two excursions that no row holds. While the
 start-up is engaged it holds the shunt off and feeds VREG from VDD, so VREG
 follows VDD until the release: it peaks at 2.9 to 3.0 V in the ramps to
-3.0 V and at 5.28 V in the 10 us ramp to 5.5 V (ff_hot, -40 C), within the
+3.0 V and at 5.46 V in the 10 us ramp to 5.5 V (ff_hot, -40 C), within the
 rating of the g5v0d10v5 devices that it feeds, while VREF stays within 1.3 %
 of its final value. In the testmode bench a select shares the pin's 20 pF
 with the selected node: from a pin at 5.5 V, VREF rises to 4.02 V and VREG
-to 4.27 V (ff_hot), and from a pin at 0 V, VREF falls to 0.16 V and VREG to
-0.80 V (ss_cold), each recovering within the 150 us phase. A tester must
-therefore precharge the pin near the node it selects, or wait out the
-recovery.
-
-model_agreement, the logic rows and the flow rows are not measured in that
-run, because the Verilog-A model and the test-mode controller were not built
-yet. The logic and flow rows have since been met in their own benches, with
-the figures given in doc/testctl.rst.
+to 4.27 V (ff_hot), and from a pin at 0 V, VREF falls to 0.16 V while the
+start-up takes over and VREG rises to 5.44 V (ff_hot), each recovering
+within the 146 us select phase. Section 8 of the datasheet
+tells the tester to precharge the pin near the node it selects. At one
+crossing (sf, 3.0 V, -40 C with high R and C) a VBE select from a pin at
+0 V left the core in a low state until the next select. It is open in
+signoff/pending (Design failures, entry 42).
 
 ## 4. Core layout
 
@@ -148,7 +157,7 @@ bench and every block bench once at each of them, and the VDDL-first bench at
 the sign-off corners too. doc/crossings.rst records every figure with the
 command that made it, misses included. One is open: at sf, -40 C with high R
 and C, a VBE select from a pin at 0 V leaves the core in a low state, which
-signoff/pending lists (doc/failures.rst, entry 42).
+signoff/pending lists (Design failures, entry 42).
 
 ## 6. Use
 
