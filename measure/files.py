@@ -152,21 +152,26 @@ def _split(data, kinds):
 # Operating point
 # ------------------------------------------------------------------------------
 
-def read_state(path):
+def read_values(path, names):
+    """Lines of 'name value', each name once and all present."""
     values = {}
     for number, tokens in _lines(path):
         if len(tokens) != 2:
             raise MeasureError(f"{path}: line {number}: expected 'name value', found {len(tokens)} fields")
         name, token = tokens
-        if name not in STATE_NAMES:
+        if name not in names:
             raise MeasureError(f"{path}: line {number}: unknown name {name!r}")
         if name in values:
             raise MeasureError(f"{path}: line {number}: {name} given twice")
         values[name] = _number(path, number, token)
-    missing = [name for name in STATE_NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     return values
+
+
+def read_state(path):
+    return read_values(path, STATE_NAMES)
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from . import MeasureError
-from .files import COMPLEX, REAL, _lines, _number, read_table
+from .files import COMPLEX, REAL, read_table, read_values
 from .psrr import at_frequency, psrr_db
 from .vectorfit import best_fit
 
@@ -35,24 +35,6 @@ PSRR_FIGURES    = (("psrr_100hz_db", 100.0), ("psrr_100khz_db", 100e3))
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-
-def read_values(path, names):
-    """Lines of 'name value', each name once and all present."""
-    values = {}
-    for number, tokens in _lines(path):
-        if len(tokens) != 2:
-            raise MeasureError(f"{path}: line {number}: expected 'name value', found {len(tokens)} fields")
-        name, token = tokens
-        if name not in names:
-            raise MeasureError(f"{path}: line {number}: unknown name {name!r}")
-        if name in values:
-            raise MeasureError(f"{path}: line {number}: {name} given twice")
-        values[name] = _number(path, number, token)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
-    return values
-
 
 def read_sweep(path, count):
     """A temperature sweep with count vectors."""
