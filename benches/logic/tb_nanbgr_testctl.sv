@@ -213,13 +213,7 @@ module tb_nanbgr_testctl;
         #(PERIOD / 4) rst_n = 1'b0;
         #1 check(tsel === 4'b0000, $sformatf("tsel %b 1 ns after rst_n fell", tsel));
         #(PERIOD / 2) rst_n = 1'b1;
-        for (int bit_index = 13; bit_index >= 0; bit_index--) begin
-            @(negedge tck);
-            ten = 1'b1;
-            tdi = cut_frame[bit_index];
-        end
-        @(negedge tck);
-        ten = 1'b0;
+        shift(64'(cut_frame), 14);
         expect_node(0, "frame cut by rst_n");
         select(VBE);
 
