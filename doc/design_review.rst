@@ -3,7 +3,7 @@ Design review
 
 The findings DR1 to DR13 come from the design review of the architecture,
 made before any design work, and DR14 to DR18 from the review of the plan for
-the drawn core and the model. The cases R1 to R9 came from later readings of
+the drawn core and the model. The cases R1 to R11 came from later readings of
 the architecture, the netlists and the first cut's waveforms. Each finding is listed with its failing
 case, its severity, the fix built into the circuit or the reason for none, and
 the bench or run that covers it. Figures are from the
@@ -228,6 +228,24 @@ findings SR1 to SR4 close this table.
        14 us after VREG is back (Design failures, entry 22).
      - startup prints vref_peak_pct for the dip as well (startup_overshoot,
        at most 10 %, every corner and both temperature ends).
+   * - R10
+     - The architecture's port table gives nanbgr_startup fewer ports than
+       it has (VDD VSS VREG vtap vref pgate ngate sgate). It releases on VREF
+       as well, because VREF comes up several microseconds after the core
+       current copy flows.
+     - low
+     - The architecture is not edited by the project. README section 2 and
+       spice/nanbgr.spice give the ports as built.
+     - Every whole-circuit bench simulates the start-up with these ports.
+   * - R11
+     - The macro draws 36.0 uA at tt, against the 31 uA of the
+       architecture's current budget, because of the 15 feed units and the
+       start-up's pull-ups.
+     - low
+     - None. The specification's limit is 60 uA, and the architecture's
+       budget is not edited by the project.
+     - idle (supply_current, 36.0 uA at tt); supply current against
+       temperature in the datasheet, at most 51.5 uA (ff_hot, 125 C).
    * - DR14
      - Once nanbgr_core has its layout key, a patch to its schematic changes
        nothing that the whole-circuit benches simulate, and a patch to the

@@ -107,11 +107,18 @@ The waveforms of that run show two excursions that no row holds. While the
 start-up is engaged it holds the shunt off and feeds VREG from VDD, so VREG
 follows VDD until the release: it peaks at 2.9 to 3.0 V in the ramps to
 3.0 V and at 5.46 V in the 10 us ramp to 5.5 V (ff_hot, -40 C), within the
-rating of the g5v0d10v5 devices that it feeds, while VREF stays within 1.3 %
-of its final value. In the testmode bench a select shares the pin's 20 pF
+rating of the g5v0d10v5 devices that it feeds. VREF peaks at most 1.3 %
+above its final value at the corners and 6.3 % in the worst of the 30
+mismatch samples at ss_cold (sample 3, 1.272 V over 1.196 V). Below the 3.0 V rail VREF
+is not held: in the 1 ms ramp it reaches 1.1 V with VDD at 1.6 to 2.3 V and
+can fall back to 0.57 V (ff_hot, 125 C) before VDD passes 2.4 V, and in the
+10 us dip to 1.5 V it falls to 0.96 V. From VDD = 3.0 V on it is settled in
+every ramp. In the testmode bench a select shares the pin's 20 pF
 with the selected node: from a pin at 5.5 V, VREF rises to 4.02 V and VREG
 to 4.27 V (ff_hot), and from a pin at 0 V, VREF falls to 0.16 V while the
-start-up takes over and VREG rises to 5.44 V (ff_hot), each recovering
+start-up takes over and VREG rises to 5.44 V (ff_hot). A VREG select from
+a pin at 0 V pulls VREG to 0.83 V and the start-up then carries it to 3.2 V
+(tt). Each recovers
 within the 146 us select phase. Section 8 of the datasheet
 tells the tester to precharge the pin near the node it selects. At one
 crossing (sf, 3.0 V, -40 C with high R and C) a VBE select from a pin at
