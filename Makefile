@@ -32,16 +32,21 @@ test: setup
 signoff: layout
 	signoff run $(CONFIG)
 
-# Core layout: Magic writes the cell and its generated devices, then the GDS.
-# Magic carries on after an error in a batch script, so the log is checked.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Layout: each drawn block's script runs in a folder of its own, where Magic
+# writes the cell, its generated devices and the GDS. Magic carries on after an
+# error in a batch script, so the log is checked.
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/nanbgr_*.tcl))
 
-layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nanbgr_core.tcl > magic.log 2>&1 < /dev/null
-	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/nanbgr_core.gds ]; then \
-	  grep "^Error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; \
+.PHONY: $(LAYOUT_BLOCKS:%=layout-%)
+layout: $(LAYOUT_BLOCKS:%=layout-%)
+
+$(LAYOUT_BLOCKS:%=layout-%): layout-%:
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/layout/$*/magic.log || [ ! -s build/layout/$*/$*.gds ]; then \
+	  grep "^Error" build/layout/$*/magic.log; echo "layout: Magic failed, see build/layout/$*/magic.log"; exit 1; \
 	fi
 
 # One block bench at one corner: make block BENCH=prereg CORNER=ss_hot_3v0

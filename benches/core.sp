@@ -23,10 +23,10 @@ Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
 * ota_out and ngate are joined here, as at the top level
-Xstartup vdd  0 vreg vtap vref pgate ngate sgate                           nanbgr_startup
+Xstartup vdd  0 vreg vtap vref pgate ngate sgate dp                        nanbgr_startup
 Xprereg  vdd  0 vreg pgate sgate vtap nbias                                nanbgr_prereg
 Xshunt   vreg 0 vtap vref sgate nbias                                      nanbgr_shunt_ota
-Xcore    vreg 0 pgate ngate ngate vref vbe vptat                           nanbgr_core
+Xcore    vreg 0 pgate ngate ngate vref vbe vptat dp                        nanbgr_core
 Xmux     vdd  0 vddl tsel0 tsel1 tsel2 tsel3 vref vreg vbe vptat vtest     nanbgr_testmux
 
 * Wire loads outside the core (estimates)

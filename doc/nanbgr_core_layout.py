@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT    = Path(__file__).resolve().parents[1]
-GDS     = ROOT / "build" / "layout" / "nanbgr_core.gds"
+GDS     = ROOT / "build" / "layout" / "nanbgr_core" / "nanbgr_core.gds"
 PICTURE = ROOT / "doc" / "nanbgr_core_layout.png"
 LAYERS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 WIDTH   = 900

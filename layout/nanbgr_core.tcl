@@ -587,7 +587,7 @@ foreach net $spines {
     vwire m2 $spine_x($net) 0 [expr {$reach($net) + 0.3}] 0.4
 }
 
-foreach net {VREG VSS pgate ngate ota_out vref vbe vptat} {
+foreach net {VREG VSS pgate ngate ota_out vref vbe vptat dp} {
     set sx $spine_x($net)
     box [grid [expr {$sx - 0.2}]]um 0um [grid [expr {$sx + 0.2}]]um 0.4um
     label $net c metal2

@@ -10,10 +10,10 @@
 
 .subckt nanbgr_split VDD VSS VDDL tsel0 tsel1 tsel2 tsel3 VREF VTEST ota_out ngate sgate_ota sgate
 
-Xstartup VDD VSS VREG vtap VREF pgate ngate sgate                nanbgr_startup
+Xstartup VDD VSS VREG vtap VREF pgate ngate sgate dp             nanbgr_startup
 Xprereg  VDD VSS VREG pgate sgate vtap nbias                     nanbgr_prereg
 Xshunt   VREG VSS vtap VREF sgate_ota nbias                      nanbgr_shunt_ota
-Xcore    VREG VSS pgate ngate ota_out VREF vbe vptat             nanbgr_core
+Xcore    VREG VSS pgate ngate ota_out VREF vbe vptat dp          nanbgr_core
 Xmux     VDD VSS VDDL tsel0 tsel1 tsel2 tsel3 VREF VREG vbe vptat VTEST nanbgr_testmux
 
 * Wire loads (estimates)

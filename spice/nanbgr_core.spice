@@ -2,7 +2,7 @@
 * nanbgr_core.spice: PTAT core with level-shifted mirror drive
 * ------------------------------------------------------------------------------
 
-.subckt nanbgr_core VREG VSS pgate ngate ota_out vref vbe vptat
+.subckt nanbgr_core VREG VSS pgate ngate ota_out vref vbe vptat dp
 
 * ------------------------------------------------------------------------------
 * Mirror units and cascodes
@@ -204,6 +204,6 @@ XRP_40   rp_39   VSS     VSS sky130_fd_pr__res_high_po_0p69 l=13.1 $ R_ptat unit
 * Core OTA
 * ------------------------------------------------------------------------------
 
-XOTA VREG VSS vbe nb_top ota_out pbias nanbgr_core_ota
+XOTA VREG VSS vbe nb_top ota_out pbias dp nanbgr_core_ota
 
 .ends nanbgr_core

@@ -2,7 +2,7 @@
 * nanbgr_core_ota.spice: PMOS-input OTA that balances the PNP branches
 * ------------------------------------------------------------------------------
 
-.subckt nanbgr_core_ota VREG VSS inp inn out pbias
+.subckt nanbgr_core_ota VREG VSS inp inn out pbias dp
 
 * Tail
 XMT1 tail pbias VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 nf=1 ad=50 as=50 pd=201 ps=201 $ wide: Vdsat near 0.1 V at ss, -40 C

@@ -2,7 +2,7 @@
 * nanbgr_startup.spice: start-up with a held ngate and delayed release
 * ------------------------------------------------------------------------------
 
-.subckt nanbgr_startup VDD VSS VREG vtap vref pgate ngate sgate
+.subckt nanbgr_startup VDD VSS VREG vtap vref pgate ngate sgate dp
 
 * ------------------------------------------------------------------------------
 * Detector

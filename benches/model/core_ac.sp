@@ -15,7 +15,7 @@ Bkick pgate 0 I = 0.5u*(1 - tanh((v(vref) - 0.9)/0.03))
 
 * VREF is left unloaded: the model puts the divider's own resistance behind
 * this transfer, and the load is the user's.
-Xcore VREG 0 pgate ngate ngate vref vbe vptat nanbgr_core
+Xcore VREG 0 pgate ngate ngate vref vbe vptat dp nanbgr_core
 
 * Injection into the nodes that the test mux touches
 Iinject_vref  0 vref  dc 0 ac 0

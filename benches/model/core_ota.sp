@@ -25,8 +25,8 @@ XQ    0 0 inp sky130_fd_pr__pnp_05v5_W3p40L3p40
 Vstep inn_step inp dc 1u
 Cout0 out0 0 1p
 Cout1 out1 0 1p
-XOTA0 vreg 0 inp inp      out0 pbias nanbgr_core_ota
-XOTA1 vreg 0 inp inn_step out1 pbias nanbgr_core_ota
+XOTA0 vreg 0 inp inp      out0 pbias dp0 nanbgr_core_ota
+XOTA1 vreg 0 inp inn_step out1 pbias dp1 nanbgr_core_ota
 
 .control
 set wr_singlescale
