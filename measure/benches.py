@@ -164,6 +164,31 @@ def startup(folder):
 
 
 # ------------------------------------------------------------------------------
+# low_state
+# ------------------------------------------------------------------------------
+
+# The deck holds the low state until this time
+LOW_STATE_RELEASE = 1e-6
+
+
+def low_state(folder):
+    path = folder / "low_state.txt"
+    time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
+    with about(path):
+        start, end = last_periods(time, SETTLED_PERIODS)
+
+    problems = state_problems(*window_state(time, vref, vreg, current, start, end))
+    if problems:
+        return [state_line(problems, "after the low state")]
+
+    final = window_mean(time, vref, start, end)
+    if not within_band(time, vref, final, start, end):
+        return ["low_state: VREF did not settle"]
+    recovery = max(settle_time(time, vref, final) - LOW_STATE_RELEASE, 0.0)
+    return [figure("recover_us", recovery * 1e6)]
+
+
+# ------------------------------------------------------------------------------
 # idle
 # ------------------------------------------------------------------------------
 
@@ -288,6 +313,7 @@ BENCHES = {
     "loop_core": loop,
     "loop_vreg": loop,
     "startup":   startup,
+    "low_state": low_state,
     "idle":      idle,
     "ripple":    ripple,
     "testmode":  testmode,

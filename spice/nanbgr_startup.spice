@@ -41,7 +41,25 @@ XMS    sn     pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=20  n
 XMNS   sn     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ diode for the copy
 XMDV   en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=20    l=2   nf=1 ad=10   as=10   pd=41   ps=41   $ drawn as XMinp, conducts before the shunt OTA clamps VREG
 XMD    dv     sn     dd     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=8   nf=1 ad=4    as=4    pd=17   ps=17   $ 4x the diode, beats the pull-up
-XMDR   dd     vref   VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, for its small VTH margin at ss, -40 C
+XMDR   dd     vref   dk     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, for its small VTH margin at ss, -40 C
+XMDK   dk     ok     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=1   nf=1 ad=2    as=2    pd=9    ps=9    $ switch, gate driven rail to rail
+XMDH   dk     holdb  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=1   nf=1 ad=2    as=2    pd=9    ps=9    $ bypass while the hold sets ngate
+
+* Core OTA at work
+* Every level above is also passed by a low state in which VREG = 2 VREF sits
+* near 1.7 V, the core OTA's input pair is cut off and ngate floats. Only a
+* working OTA carries tail current through its load, so a copy of the load
+* current (from dp) is set against a copy of the mirror current (from pgate),
+* and ok is high only while the load copy wins. The load copy is 7.5 times the
+* other when the OTA is balanced, because an OTA that is still slewing at the
+* release steers most of its tail away from dp. In the low state dp carries
+* next to nothing. While the hold sets ngate the replica, not the OTA, sets
+* VREF, so the condition is bypassed until the hold ends.
+XMOA   okn    dp     oks    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2.5   l=20  nf=1 ad=1.25 as=1.25 pd=6    ps=6    $ quarter of the OTA load, upper half
+XMOB   oks    dp     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2.5   l=20  nf=1 ad=1.25 as=1.25 pd=6    ps=6    $ lower half, 0.25 uA
+XMOP   okn    pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=0.5   l=20  nf=1 ad=0.25 as=0.25 pd=2    ps=2    $ a sixtieth of a mirror unit, 0.03 uA
+XMOIP  ok     okn    VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ buffer on VREG
+XMOIN  ok     okn    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ buffer on VREG
 
 * Inverter
 XMIP   enb    en     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, no load but gates
@@ -162,6 +180,10 @@ Cw_k5    k5    VSS 1f
 Cw_sn    sn    VSS 3f
 Cw_dv    dv    VSS 1f
 Cw_dd    dd    VSS 1f
+Cw_dk    dk    VSS 1f
+Cw_okn   okn   VSS 2f
+Cw_oks   oks   VSS 1f
+Cw_ok    ok    VSS 2f
 Cw_pb    pb    VSS 3f
 Cw_na    na    VSS 3f
 Cw_ns    ns    VSS 2f
