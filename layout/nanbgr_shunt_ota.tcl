@@ -171,7 +171,7 @@ proc hook {name side s g d} {
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
 
-set n_pitch  5.6 
+set n_pitch  5.60
 set p_pitch  9.63
 set p_units  6
 set ring_gap 2.0
@@ -253,7 +253,8 @@ foreach {xa ya xb yb} [list $ota_left $ring_bottom $ota_right $ring_bottom \
 box [grid $ota_left]um [grid $ring_bottom]um [grid $ota_right]um [grid $ring_top]um
 sky130::mvsubconn_guard_draw
 
-set tie_y [expr {$channel_y + 1.0}]
+# Tie on the right side, at the end of the VSS track
+set tie_y [tracky VSS]
 mcon $ota_right $tie_y
 set span(VSS) [list [lindex $span(VSS) 0] $ota_right]
 
