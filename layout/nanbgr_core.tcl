@@ -218,10 +218,10 @@ foreach {name size} {
     rowp2 {12.0 12.0}
     ch3   {VREG pbias tail dp ota_out vbe nb_top}
     rowp1 {12.0 14.5}
-    ch4   {VREG pgate}
-    rowm  {17.5 17.5}
+    ch4   {ngate VSS VREG pgate}
+    rowm  {10.0 10.0}
     ch5   {sa sb sc1 sc2 sd nbias pgate VREG}
-    rowc  {17.5 17.5}
+    rowc  {10.0 10.0}
 } {
     if {[string match ch* $name]} {
         set y [channel $name $size $y]
@@ -235,48 +235,73 @@ set y [channel ch6 {pcas vbe nb_top vbg vptat VREG vref VSS} [expr {max($y, $lon
 # ------------------------------------------------------------------------------
 # Mirror row and cascode row
 # ------------------------------------------------------------------------------
-# Matches: the branch units A, B, C, D, the bias copy E and the diode PD share
-# one row, A and B symmetric about PD, C1 and C2 at the two ends around them.
-# Each cascode stands above its own mirror unit. Dummies close both rows.
+# Matches: the branch units A, B, C1, C2, D, the bias copy E and the diode PD
+# are each split into two 15/20 halves, placed in one row mirrored about its
+# centre, so that the centroids of all seven devices coincide there (A with B,
+# C1 and C2 with PD, D with E). A and B take the four middle places. Each
+# cascode half (15/4) stands above its own mirror half, a dummy above each
+# half of PD and E. Dummies close both rows.
 # Every mirror well is on VREG, so the units stand at the pitch of their guard
 # rings and neighbours share one ring side.
 
 set mirror_pitch 21.63
-set mirror_names {DM1 XMC1 XMD XMA XMPD XMB XME XMC2 DM2}
-set mirror_drain {VREG sc1 sd sa pgate sb nbias sc2 VREG}
-set cascode_names {DC1 XMC1C XMDC XMAC DC2 XMBC DC3 XMC2C DC4}
-set cascode_source {VREG sc1 sd sa VREG sb VREG sc2 VREG}
-set cascode_drain {VREG vbg vptat vbe VREG nb_top VREG vbg VREG}
+set mirror_w 15
+set half_order {C1 D E PD C2 A B}
+set mirror_order [concat DM $half_order [lreverse $half_order] DM]
+array set mirror_drain   {DM VREG C1 sc1 C2 sc2 D sd E nbias PD pgate A sa B sb}
+array set cascode_drain  {C1 vbg C2 vbg D vptat A vbe B nb_top}
+set mirror_count [llength $mirror_order]
+array set seen {}
+set dm 0
+set dc 0
 
-for {set i 0} {$i < 9} {incr i} {
+for {set i 0} {$i < $mirror_count} {incr i} {
     set cx [expr {$x0 + 0.5 + [well_half 20] + $i * $mirror_pitch}]
-
-    set name [lindex $mirror_names $i]
-    set drain [lindex $mirror_drain $i]
-    set gate [expr {$drain eq "VREG" ? "VREG" : "pgate"}]
-    mos $name p 30 20 $cx $rowm
+    set unit [lindex $mirror_order $i]
+    set drain $mirror_drain($unit)
+    if {$unit eq "DM"} {
+        set name DM[incr dm]
+        set gate VREG
+    } else {
+        set seen($unit) [expr {[info exists seen($unit)] ? 2 : 1}]
+        set name XM${unit}_$seen($unit)
+        set gate pgate
+    }
+    mos $name p $mirror_w 20 $cx $rowm
     hook $name gb {ch4 VREG} [list ch4 $gate] [list ch5 $drain]
 
-    set name [lindex $cascode_names $i]
-    set drain [lindex $cascode_drain $i]
-    set gate [expr {$drain eq "VREG" ? "VREG" : "pcas"}]
-    mos $name p 30 4 $cx $rowc
-    hook $name gt [list ch5 [lindex $cascode_source $i]] [list ch6 $gate] [list ch6 $drain]
+    if {[info exists cascode_drain($unit)]} {
+        set name XM${unit}C_$seen($unit)
+        set source $drain
+        set gate pcas
+        set drain $cascode_drain($unit)
+    } else {
+        set name DC[incr dc]
+        set source VREG
+        set gate VREG
+        set drain VREG
+    }
+    mos $name p $mirror_w 4 $cx $rowc
+    hook $name gt [list ch5 $source] [list ch6 $gate] [list ch6 $drain]
 }
+set mirror_right [expr {$x0 + 0.5 + $mirror_count * $mirror_pitch}]
 
 # The shared ring sides leave 0.05 um gaps in the top ring metal, so one strip
 # runs over the whole row.
-set ring_y [expr {$rowm + 15.0 + 1.01}]
-hwire m1 [expr {$x0 + 0.5}] [expr {$x0 + 0.5 + 9 * $mirror_pitch}] $ring_y 0.23
+set ring_y [expr {$rowm + $mirror_w / 2.0 + 1.01}]
+hwire m1 [expr {$x0 + 0.5}] $mirror_right $ring_y 0.23
 
 # ------------------------------------------------------------------------------
 # OTA and level shift
 # ------------------------------------------------------------------------------
 # Matches: the input pair as a cross-quad (XM1A and XM1B on one diagonal, XM2A
-# and XM2B on the other) with a tail unit at the left of each row, the load
-# as XM3A XM4A XM4B XM3B in one row below, and the pbias diode XMPB, the same
-# device as a tail unit, closing the upper row. All of it sits in one ring.
-# The level shift stands left of the ring as a 2x2.
+# and XM2B on the other), with a one-finger dummy of the same finger at both
+# ends of each row and a tail unit at the left of each row, the load as
+# XM3A XM4A XM4B XM3B in one row below with a dummy at both ends, and the
+# pbias diode XMPB, the same device as a tail unit, closing the upper row. The
+# dummies are tied off on their source rail (tail for the quad, VSS for the
+# load), so LVS drops them. All of it sits in one ring. The level shift stands
+# left of the ring as a 2x2.
 
 foreach lower {XMLS1 XMLS2} upper {XMLS3 XMLS4} i {0 1} {
     set x [expr {$x0 + 12.14 + $i * 24.78}]
@@ -290,44 +315,58 @@ hook XMLS2 gt {ch1 VSS} {ch2 ngate} {ch2 ls1}
 hook XMLS3 gb {ch2 ls3} {ch2 ngate} {ch2 pgate}
 hook XMLS4 gb {ch2 VSS} {ch2 ngate} {ch2 ls3}
 
-# load
-set x [expr {$ota_left + 4.0}]
-foreach name {XM3A XM4A XM4B XM3B} {
-    set x [expr {$x + 11.14}]
+# tails, input quad with its dummies and pbias diode, each in fingers
+set tail_half  [well_half 4 5]
+set input_half [well_half 10 4]
+set dummy_half [well_half 10 1]
+set gap 2.0
+set xt  [expr {$ota_left + $gap + $tail_half}]
+set xd1 [expr {$xt + $tail_half + $gap + $dummy_half}]
+set xq1 [expr {$xd1 + $dummy_half + $gap + $input_half}]
+set xq2 [expr {$xq1 + 2 * $input_half + $gap}]
+set xd2 [expr {$xq2 + $input_half + $gap + $dummy_half}]
+set xpb [expr {$xd2 + $dummy_half + $gap + $tail_half}]
+set ota_right [expr {$xpb + $tail_half + $gap}]
+
+mos XMT2 p 100 4  $xt  $rowp2 5
+mos DQ1  p 20  10 $xd1 $rowp2
+mos XM2B p 80  10 $xq1 $rowp2 4
+mos XM1B p 80  10 $xq2 $rowp2 4
+mos DQ2  p 20  10 $xd2 $rowp2
+mos XMT1 p 100 4  $xt  $rowp1 5
+mos DQ3  p 20  10 $xd1 $rowp1
+mos XM1A p 80  10 $xq1 $rowp1 4
+mos XM2A p 80  10 $xq2 $rowp1 4
+mos DQ4  p 20  10 $xd2 $rowp1
+mos XMPB p 100 4  $xpb $rowp1 5
+
+hook XMT2 gb {ch2 VREG} {ch2 pbias}  {ch2 tail}
+hook DQ1  gb {ch2 tail} {ch2 tail}   {ch2 tail}
+hook XM2B gb {ch2 tail} {ch2 nb_top} {ch2 ota_out}
+hook XM1B gb {ch2 tail} {ch2 vbe}    {ch2 dp}
+hook DQ2  gb {ch2 tail} {ch2 tail}   {ch2 tail}
+hook XMT1 gb {ch3 VREG} {ch3 pbias}  {ch3 tail}
+hook DQ3  gb {ch3 tail} {ch3 tail}   {ch3 tail}
+hook XM1A gb {ch3 tail} {ch3 vbe}    {ch3 dp}
+hook XM2A gb {ch3 tail} {ch3 nb_top} {ch3 ota_out}
+hook DQ4  gb {ch3 tail} {ch3 tail}   {ch3 tail}
+hook XMPB gb {ch3 VREG} {ch3 pbias}  {ch3 pbias}
+
+# load, under the centre of the quad, moved 1 um right so that its gate drops
+# miss the quad's drain drops in ch2
+set load_pitch 24.78
+set x [expr {($xq1 + $xq2) / 2.0 - 2.5 * $load_pitch + 1.0}]
+foreach name {DL1 XM3A XM4A XM4B XM3B DL2} {
     mos $name n 10 20 $x $rown
-    set x [expr {$x + 11.14 + 2.5}]
+    set x [expr {$x + $load_pitch}]
 }
 
+hook DL1  gt {ch1 VSS} {ch2 VSS} {ch1 VSS}
 hook XM3A gt {ch2 dps} {ch2 dp} {ch2 dp}
 hook XM4A gt {ch2 ops} {ch2 dp} {ch2 ota_out}
 hook XM4B gt {ch1 VSS} {ch2 dp} {ch2 ops}
 hook XM3B gt {ch1 VSS} {ch2 dp} {ch2 dps}
-
-# tails, input quad and pbias diode, each in fingers
-set tail_half  [well_half 4 5]
-set input_half [well_half 10 4]
-set gap 2.0
-set xt  [expr {$ota_left + $gap + $tail_half}]
-set xq1 [expr {$xt + $tail_half + $gap + $input_half}]
-set xq2 [expr {$xq1 + 2 * $input_half + $gap}]
-set xpb [expr {$xq2 + $input_half + $gap + $tail_half}]
-set ota_right [expr {$xpb + $tail_half + $gap}]
-
-mos XMT2 p 100 4  $xt  $rowp2 5
-mos XM2B p 80  10 $xq1 $rowp2 4
-mos XM1B p 80  10 $xq2 $rowp2 4
-mos XMT1 p 100 4  $xt  $rowp1 5
-mos XM1A p 80  10 $xq1 $rowp1 4
-mos XM2A p 80  10 $xq2 $rowp1 4
-mos XMPB p 100 4  $xpb $rowp1 5
-
-hook XMT2 gb {ch2 VREG} {ch2 pbias}  {ch2 tail}
-hook XM2B gb {ch2 tail} {ch2 nb_top} {ch2 ota_out}
-hook XM1B gb {ch2 tail} {ch2 vbe}    {ch2 dp}
-hook XMT1 gb {ch3 VREG} {ch3 pbias}  {ch3 tail}
-hook XM1A gb {ch3 tail} {ch3 vbe}    {ch3 dp}
-hook XM2A gb {ch3 tail} {ch3 nb_top} {ch3 ota_out}
-hook XMPB gb {ch3 VREG} {ch3 pbias}  {ch3 pbias}
+hook DL2  gt {ch1 VSS} {ch2 VSS} {ch1 VSS}
 
 # OTA guard ring, tied to VSS in ch1
 set ring_bottom [expr {$rown - 7.5}]
@@ -481,6 +520,45 @@ set ring_x [expr {$res_cx - ($units - 1) / 2.0 * $res_pitch - 0.91}]
 to ch1 VSS [list $ring_x [expr {$row1 + 5.0}]]
 
 # ------------------------------------------------------------------------------
+# MIM capacitors, right of the OTA
+# ------------------------------------------------------------------------------
+# The MIM units stay off the mirror and cascode rows. The four XCPG units
+# (pgate on top, VREG below) stand in one column beside the OTA ring, the nine
+# XCNG units (ngate on top, VSS below) in three columns of three right of it,
+# their top rows level. In each column the top plates join on metal4 and the
+# bottom plates on metal3, and both come up to their tracks in ch4.
+
+set cap_pitch 30.0
+set cap_half 14.3
+set cap_x [expr {$ota_right + 2.0 + $cap_half}]
+set cap_stack [expr {[lindex $channel(ch4) 0] - 1.5}]
+set cap_top [expr {$cap_stack - 16.0}]
+set n 0
+for {set col 0} {$col < 4} {incr col} {
+    set cx [expr {$cap_x + $col * $cap_pitch}]
+    if {$col == 0} {
+        lassign {4 22.5 pgate VREG} rows size top bottom
+    } else {
+        lassign {3 26.67 ngate VSS} rows size top bottom
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        set name [expr {$col == 0 ? "XCPG[expr {$row + 1}]" : "XCNG[incr n]"}]
+        place sky130_fd_pr__cap_mim_m3_1 $name $cx [expr {$cap_top - $row * $cap_pitch}] w $size l $size
+    }
+    set low [expr {$cap_top - ($rows - 1) * $cap_pitch}]
+    set xt [expr {$cx - 0.73}]
+    vwire m4 $xt $low $cap_stack 2.0
+    via3 $xt $cap_stack
+    via2 $xt $cap_stack
+    to ch4 $top [list $xt $cap_stack]
+    set xb [expr {$cx + 4.0}]
+    vwire m3 $xb $low $cap_stack 2.0
+    via2 $xb $cap_stack
+    to ch4 $bottom [list $xb $cap_stack]
+}
+set cap_right [expr {$cap_x + 3 * $cap_pitch + $cap_half}]
+
+# ------------------------------------------------------------------------------
 # R5 column
 # ------------------------------------------------------------------------------
 # 48 long units in series with a dummy at each end, linked on metal1 at
@@ -488,7 +566,7 @@ to ch1 VSS [list $ring_x [expr {$row1 + 5.0}]]
 # VSS in ch6.
 
 set long_units 50
-set long_x [expr {$ota_right + 2.0 + $long_units * $res_pitch / 2.0}]
+set long_x [expr {max($cap_right, $mirror_right) + 2.0 + $long_units * $res_pitch / 2.0}]
 set long_top_pad [expr {[lindex $channel(ch6) 0] - 2.0}]
 set long_cy [expr {$long_top_pad - $long_l / 2.0 - 1.0}]
 place sky130_fd_pr__res_high_po_0p69 rlong $long_x $long_cy w 0.69 l $long_l nx $long_units viagt 100 viagb 100
@@ -508,64 +586,6 @@ foreach k [list 0 [expr {$long_units - 1}]] {
     vwire m1 $xd $long_bot_pad [expr {$long_cy - $long_ring}] 0.4
 }
 to ch6 VSS [list [unit_x $long_x $long_units 0] [expr {$long_cy + $long_ring}]]
-
-# ------------------------------------------------------------------------------
-# MIM capacitors over the mirror rows
-# ------------------------------------------------------------------------------
-# XCPG units in the two left columns (pgate on top, VREG below), XCNG units in
-# the five right columns (ngate on top, VSS below). Top plates join on metal4
-# down each column and across the top, and bottom plates join on metal3.
-
-set cap_pitch 30.0
-set cap_x [expr {$x0 + 5.0}]
-set cap_y0 [expr {$rowm + 2.0}]
-set caps {}
-set n 0
-for {set col 0} {$col < 7} {incr col} {
-    for {set row 0} {$row < 2} {incr row} {
-        set cx [expr {$cap_x + $col * $cap_pitch}]
-        set cy [expr {$cap_y0 + $row * $cap_pitch}]
-        if {$col < 2} {
-            set size 22.5
-            set name XCPG[expr {$col * 2 + $row + 1}]
-        } else {
-            incr n
-            if {$n > 9} { continue }
-            set size 26.67
-            set name XCNG$n
-        }
-        place sky130_fd_pr__cap_mim_m3_1 $name $cx $cy w $size l $size
-        lappend caps [list $col $row $cx $cy $size]
-    }
-}
-
-set plate_top [expr {$cap_y0 + $cap_pitch + 17.0}]
-set cap_bottom [expr {$cap_y0 - 17.0}]
-foreach cap $caps {
-    lassign $cap col row cx cy size
-    if {$col < 2} { set bar $plate_top } else { set bar [expr {$plate_top + 3.0}] }
-    vwire m4 [expr {$cx - 0.73}] $cy $bar 2.0
-    if {$row == 0 && !($col == 6)} { vwire m3 $cx $cy [expr {$cy + $cap_pitch}] 2.0 }
-    if {$col != 1 && $col < 6 && !($col == 5 && $row == 1)} { hwire m3 $cx [expr {$cx + $cap_pitch}] $cy 2.0 }
-}
-
-proc cap_drop {net y layer} {
-    global spine_x cap_x reach
-    set sx $spine_x($net)
-    hwire $layer $sx $cap_x $y 2.0
-    if {$layer eq "m4"} { via3 $sx $y }
-    via2 $sx $y
-    set reach($net) $y
-}
-cap_drop pgate $plate_top m4
-cap_drop ngate [expr {$plate_top + 3.0}] m4
-hwire m4 $cap_x [expr {$cap_x + $cap_pitch - 0.73}] $plate_top 2.0
-hwire m4 [expr {$cap_x + 2 * $cap_pitch - 0.73}] [expr {$cap_x + 6 * $cap_pitch - 0.73}] [expr {$plate_top + 3.0}] 2.0
-hwire m4 $cap_x [expr {$cap_x + 2 * $cap_pitch}] [expr {$plate_top + 3.0}] 2.0
-cap_drop VREG $cap_y0 m3
-vwire m3 [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom $cap_y0 2.0
-hwire m3 $cap_x [expr {$cap_x + 2 * $cap_pitch}] $cap_bottom 2.0
-cap_drop VSS $cap_bottom m3
 
 # ------------------------------------------------------------------------------
 # Tracks, spines and ports

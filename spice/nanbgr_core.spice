@@ -7,21 +7,37 @@
 * ------------------------------------------------------------------------------
 * Mirror units and cascodes
 * ------------------------------------------------------------------------------
-* Units are 600 um2 at 0.3 V overdrive for matching; cascode wells sit on
-* their own sources so they see no body effect at ss, -40 C.
+* Each mirror device is 600 um2 at 0.3 V overdrive for matching, drawn as two
+* 15/20 halves in one common-centroid row (C1 D E PD C2 A B, then mirrored),
+* and each half is its own instance here with its own mismatch draw. Cascode
+* wells sit on their own sources so they see no body effect at ss, -40 C; each
+* cascode is two 15/4 halves, one above each half of its mirror device.
 
-XMA  sa  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ branch A unit
-XMB  sb  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ branch B unit
-XMC1 sc1 pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ branch C, first of two
-XMC2 sc2 pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ branch C, second of two
-XMD  sd  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ branch D unit
-XME  nbias pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ bias branch, no cascode: pcas hangs on it
+XMA_1    sa     pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch A, first half
+XMA_2    sa     pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch A, second half
+XMB_1    sb     pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch B, first half
+XMB_2    sb     pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch B, second half
 
-XMAC  vbe  pcas sa  sa  sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 nf=1 ad=15 as=15 pd=61 ps=61 $ short cascode, low VSG
-XMBC  nb_top pcas sb sb sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 nf=1 ad=15 as=15 pd=61 ps=61 $ matched to XMAC
-XMC1C vbg  pcas sc1 sc1 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 nf=1 ad=15 as=15 pd=61 ps=61 $ matched to XMAC
-XMC2C vbg  pcas sc2 sc2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 nf=1 ad=15 as=15 pd=61 ps=61 $ matched to XMAC
-XMDC  vptat pcas sd sd  sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 nf=1 ad=15 as=15 pd=61 ps=61 $ matched to XMAC
+XMC1_1   sc1    pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch C, first of two, first half
+XMC1_2   sc1    pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch C, first of two, second half
+XMC2_1   sc2    pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch C, second of two, first half
+XMC2_2   sc2    pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch C, second of two, second half
+
+XMD_1    sd     pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch D, first half
+XMD_2    sd     pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ branch D, second half
+XME_1    nbias  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ bias branch (no cascode: pcas hangs on it), first half
+XME_2    nbias  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ bias branch, second half
+
+XMAC_1   vbe    pcas  sa   sa   sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ short cascode, low VSG, first half
+XMAC_2   vbe    pcas  sa   sa   sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ short cascode, low VSG, second half
+XMBC_1   nb_top pcas  sb   sb   sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, first half
+XMBC_2   nb_top pcas  sb   sb   sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, second half
+XMC1C_1  vbg    pcas  sc1  sc1  sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, first half
+XMC1C_2  vbg    pcas  sc1  sc1  sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, second half
+XMC2C_1  vbg    pcas  sc2  sc2  sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, first half
+XMC2C_2  vbg    pcas  sc2  sc2  sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, second half
+XMDC_1   vptat  pcas  sd   sd   sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, first half
+XMDC_2   vptat  pcas  sd   sd   sky130_fd_pr__pfet_g5v0d10v5 w=15 l=4 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ matched to XMAC, second half
 
 * ------------------------------------------------------------------------------
 * Level shift from the OTA to the mirror gate
@@ -29,7 +45,8 @@ XMDC  vptat pcas sd sd  sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 nf=1 ad=15 as=15 p
 * pgate is a diode node, so it follows VREG and the core current stays
 * regulated for any VREG up to VDD.
 
-XMPD  pgate pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=30 l=20 nf=1 ad=15 as=15 pd=61 ps=61 $ mirror input, one unit
+XMPD_1   pgate  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ mirror input, one unit in two halves
+XMPD_2   pgate  pgate VREG VREG sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=1 ad=7.5 as=7.5 pd=31 ps=31 $ mirror input, second half
 XMLS1 pgate ngate ls1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21 $ same density as the OTA load
 XMLS2 ls1   ngate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21 $ lower half of XMLS1
 XMLS3 pgate ngate ls3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 nf=1 ad=5 as=5 pd=21 ps=21 $ second finger, 2 uA in all
