@@ -69,7 +69,7 @@ proc strip {name k} {
     return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}]
 }
 
-proc mos {name kind w l cx cy {nf 1}} {
+proc mos {name kind w l cx cy {nf 1} {buses 1}} {
     global device
     set w [expr {$w / double($nf)}]
     if {$kind eq "p"} {
@@ -91,11 +91,27 @@ proc mos {name kind w l cx cy {nf 1}} {
     if {$nf > 1} {
         set gy [expr {$cy - $w / 2.0 - $gate}]
         rect m1 [expr {[strip $name 0] + 0.2}] [expr {$gy - 0.115}] [expr {[strip $name $nf] - 0.2}] [expr {$gy + 0.115}]
-        foreach first {0 1} y [list [expr {$top - 0.6}] [expr {$top - 1.6}]] {
-            for {set k $first} {$k <= $nf} {incr k 2} { via1 [strip $name $k] $y }
-            hwire m2 [strip $name $first] [strip $name [expr {$nf - ($nf - $first) % 2}]] $y 0.4
+        if {$buses} {
+            foreach first {0 1} y [list [expr {$top - 0.6}] [expr {$top - 1.6}]] {
+                for {set k $first} {$k <= $nf} {incr k 2} { via1 [strip $name $k] $y }
+                hwire m2 [strip $name $first] [strip $name [expr {$nf - ($nf - $first) % 2}]] $y 0.4
+            }
         }
     }
+}
+
+# A fingered dummy strip: every source, drain and gate on one metal1 line
+# along the lower ends, so that the drops of the row it shields pass over it
+# on metal2. One drop takes it to its rail.
+proc dummy_strip {name kind w l cx cy nf chan net} {
+    global device
+    mos $name $kind $w $l $cx $cy $nf 0
+    lassign $device($name) cx cy w l nf gate
+    lassign [pin $name s] x0 y
+    set gy [expr {$cy - $w / 2.0 - $gate}]
+    hwire m1 $x0 [strip $name $nf] $y 0.4
+    rect m1 [expr {$x0 - 0.15}] [expr {$gy - 0.115}] [expr {$x0 + 0.25}] $y
+    to $chan $net [list $x0 $y]
 }
 
 # Terminal point: s and d strips at mid height (lower end when fingered),
@@ -213,12 +229,16 @@ foreach {name size} {
     ch0   {R2L R3L RPL e2 vref VSS}
     row1  {19.5 19.5}
     ch1   {R2L R3L RPL nb_top e1 vbg vptat e2 vbe nbias pcas pbias VREG VSS}
+    rownb {5.0 4.5}
     rown  {8.0 7.5}
+    rownt {5.0 4.5}
     ch2   {ls1 dps ops ngate pgate dp ota_out ls3 VSS VREG pbias tail nb_top vbe}
+    rowqb {5.0 5.0}
     rowp2 {12.0 12.0}
     ch3   {VREG pbias tail dp ota_out vbe nb_top}
-    rowp1 {12.0 14.5}
-    ch4   {ngate VSS VREG pgate}
+    rowp1 {12.0 12.0}
+    rowqt {5.0 5.5}
+    ch4   {tail ngate VSS VREG pgate}
     rowm  {10.0 10.0}
     ch5   {sa sb sc1 sc2 sd nbias pgate VREG}
     rowc  {10.0 10.0}
@@ -368,9 +388,17 @@ hook XM4B gt {ch1 VSS} {ch2 dp} {ch2 ops}
 hook XM3B gt {ch1 VSS} {ch2 dp} {ch2 dps}
 hook DL2  gt {ch1 VSS} {ch2 VSS} {ch1 VSS}
 
+# dummy strips of the same finger length above and below the quad and the
+# load, each as wide as its rows: the quad's on tail, the load's on VSS
+set xqc [expr {($xq1 + $xq2) / 2.0}]
+dummy_strip DQB p 44 10 $xqc $rowqb 11 ch2 tail
+dummy_strip DQT p 44 10 $xqc $rowqt 11 ch4 tail
+dummy_strip DLB n 28 20 [expr {$xqc + 1.0}] $rownb 7 ch1 VSS
+dummy_strip DLT n 28 20 [expr {$xqc + 1.0}] $rownt 7 ch2 VSS
+
 # OTA guard ring, tied to VSS in ch1
-set ring_bottom [expr {$rown - 7.5}]
-set ring_top    [expr {$rowp1 + 13.5}]
+set ring_bottom [expr {$rownb - 4.5}]
+set ring_top    [expr {$rowqt + 4.5}]
 # The generator's ring alone gives thick-oxide marker under 0.6 um (hvi.1), so
 # its diffusion is widened first.
 foreach {xa ya xb yb} [list $ota_left $ring_bottom $ota_right $ring_bottom \
