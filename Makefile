@@ -11,7 +11,7 @@ CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_
 PYTHON          ?= python3
 CORNER          ?= tt
 
-.PHONY: setup results test signoff layout block crossings mismatch datasheet spectrum logic flow clean
+.PHONY: setup results test signoff layout centroids block crossings mismatch datasheet spectrum logic flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -48,6 +48,10 @@ $(LAYOUT_BLOCKS:%=layout-%): layout-%:
 	@if grep -q "^Error" build/layout/$*/magic.log || [ ! -s build/layout/$*/$*.gds ]; then \
 	  grep "^Error" build/layout/$*/magic.log; echo "layout: Magic failed, see build/layout/$*/magic.log"; exit 1; \
 	fi
+
+# Centroid offsets of the core's matched groups, read from the drawn cell
+centroids: layout-nanbgr_core
+	$(PYTHON) -m measure.centroid build/layout/nanbgr_core/nanbgr_core.mag
 
 # One block bench at one corner: make block BENCH=prereg CORNER=ss_hot_3v0
 block: layout

@@ -156,3 +156,55 @@ bench stays under 70 s a run. On the schematic at tt, before the layout key
 went in, single runs took: dc 36 s, testmode 17 s, loop_core 15 s,
 loop_vreg 13 s, startup 8 s (before its 1 us and 1 ms ramps), psrr 5 s and
 idle 4 s.
+
+6. Layout and matching
+----------------------
+
+layout/nanbgr_core.tcl draws the core (`make layout`). Every mirror device,
+A, B, C1, C2, D, the bias copy E and the diode PD, is 600 um2 and drawn as
+two 15/20 halves, and spice/nanbgr_core.spice lists each half as its own
+instance (XMA_1 and XMA_2 and so on), so LVS matches them one to one and each
+half draws its own mismatch. The fourteen halves stand in one row mirrored
+about its centre, with a dummy at each end:
+
+    DM1 C1 D E PD C2 A B | B A C2 PD E D C1 DM2
+
+so the centroids of all seven devices coincide at the centre of the row: A
+with B, C1 and C2 with PD, and D with E. A and B, which carry most of the
+mirror's share of the VREF sigma, take the four middle places. The cascode
+halves (15/4) stand in a second row, each above its own mirror half, with
+dummies above the halves of PD and E and at both ends. The 13 MIM units
+(XCPG1 to 4 on pgate, XCNG1 to 9 on ngate) stand in their own array right of
+the OTA, off both rows, so no mirror half is under a different cover.
+
+In the OTA, the input cross-quad has a one-finger dummy of its own finger at
+both ends of each row and a fingered dummy strip above and below it, all tied
+to tail, the pair's source rail. The NMOS load row, XM3A XM4A XM4B XM3B, has
+a dummy at both ends and a strip above and below, tied to VSS. Every dummy has
+its gate, source and drain on one net, so LVS drops it.
+
+The table gives the centroid offset of each matched group, the first set of
+units less the second, read from the drawn cell by `make centroids`
+(`python3 -m measure.centroid build/layout/nanbgr_core/nanbgr_core.mag`).
+measure/centroid.py takes each device's position from its use record, the
+centre of its box carried through its transform, and the PNP units from the
+pitch of the 5 x 5 array.
+
+================  ==========================  =========  =========
+Group             Units                       dx         dy
+================  ==========================  =========  =========
+A with B          XMA_1, XMA_2 less XMB_*     0.000 um   0.000 um
+C1 + C2 with PD   XMC1_*, XMC2_* less XMPD_*  0.000 um   0.000 um
+D with E          XMD_1, XMD_2 less XME_*     0.000 um   0.000 um
+Input quad        XM1A, XM1B less XM2A, XM2B  0.000 um   0.000 um
+OTA load          XM3A, XM3B less XM4A, XM4B  0.000 um   0.000 um
+PNP               eight Q1 units less Q0      0.000 um   0.000 um
+================  ==========================  =========  =========
+
+Before this layout, the mirror row held single 30/20 units in the order DM1
+C1 D A PD B E C2 DM2, and the centroids of A and B lay 43 um apart, where a
+gradient that neither LVS nor Monte Carlo sees moves VREF by about 5.7 mV for
+each mV of threshold between them. The split row made the cell 428 by 251 um
+(107,550 um2, from 278 by 247 um): the row of sixteen places is 346 um long,
+so R5 moved to the right of it and the MIM array took its old place.
+

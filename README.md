@@ -129,23 +129,32 @@ signoff/pending (Design failures, entry 42).
 
 nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl from the kit's
 Magic device generators (`make layout` writes it to build/layout). The cell is
-278 by 247 um (68,734 um2). R5, 48 long units with a dummy at each end, stands
+428 by 251 um (107,550 um2). R5, 48 long units with a dummy at each end, stands
 as a column on the right and sets the height. The short resistor units of R2,
 R3, R4 and R_ptat are interleaved in one mirrored row at the bottom, and the
 5 x 5 PNP array, with Q0 in the centre of the eight Q1 units, and the bias
 devices stand beside it. The OTA is placed above them in its own guard ring. Its
-input pair is a cross-quad of four-finger units, the tail units and the pbias
-diode are drawn in five fingers, and the NMOS load is one common-centroid row.
-The mirror units and their cascodes stand in two common-centroid rows at the
-top, with dummies at both ends, and the MIM arrays lie over them.
+input pair is a cross-quad of four-finger units with a one-finger dummy at both
+ends of each row and a dummy strip above and below, the tail units and the
+pbias diode are drawn in five fingers, and the NMOS load is one
+common-centroid row with a dummy at both ends and a strip above and below.
+Every mirror device (A, B, C1, C2, D, the bias copy E and the diode PD) is
+split into two 15/20 halves, placed in one row mirrored about its centre,
+C1 D E PD C2 A B B A C2 PD E D C1, with a dummy at each end, so the centroids
+of all seven coincide. The cascode halves stand in a second row above their
+mirror halves, with dummies above PD and E and at both ends. The 13 MIM units
+stand in their own array right of the OTA, off the mirror rows.
+`make centroids` prints the centroid offsets of the matched groups from the
+drawn cell (doc/core.rst, section 6): every one is 0.000 um.
 
 ![nanbgr_core layout](doc/nanbgr_core_layout.png)
 
 signoff/nanbgr_core.toml judges the drawn core alone: DRC, LVS, extraction,
 and the row core_tc from benches/core.sp, which is the analog top level with
 the extracted core. Its planted fault leaves one Q1 emitter unconnected, which
-LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` that
-`.ci/run` makes ended SIGNOFF PASS with these figures.
+LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` on the
+redrawn core ended SIGNOFF PASS with these figures, the same as before the
+redraw.
 
 | Row     | Limit            | tt          | ss_cold     | ff_hot      | Source    |
 |---------|------------------|-------------|-------------|-------------|-----------|
