@@ -43,7 +43,7 @@ NODE_NAMES      = {"vref": "VREF", "vreg": "VREG", "vbe": "VBE", "vptat": "VPTAT
 FIGURE_SIZE     = (6.4, 3.6)
 DPI             = 100
 
-SOURCES = {"model": "model", "logic": "controller RTL", "flow": "routed controller"}
+SOURCES = {"model": "model", "logic": "controller RTL", "flow": "routed controller, ss and ff libraries"}
 
 
 class Sheet:
@@ -98,15 +98,24 @@ def extra_folder(extra, bench, corner, temp=None):
     return found[0]
 
 
+DRAWN = {"nanbgr_core": "core", "nanbgr_prereg": "prereg", "nanbgr_shunt_ota": "shunt OTA",
+         "nanbgr_startup": "start-up", "nanbgr_testmux": "mux"}
+
+
 def netlist_source(folder):
-    """Extracted core or schematic, from the core's heading in the run's cells."""
+    """The blocks extracted in a run, from the block headings of its cells, or schematic."""
     path = folder / "cells.spice"
     if not path.is_file():
         raise MeasureError(f"{path}: missing file")
+    headings = {}
     for line in path.read_text(errors="replace").splitlines():
-        if re.match(r"^\*\s*nanbgr_core\b", line):
-            return "extracted core" if "extracted" in line else "schematic"
-    raise MeasureError(f"{path}: no nanbgr_core heading")
+        found = re.match(r"^\*\s*(nanbgr_\w+)", line)
+        if found and found.group(1) in DRAWN:
+            headings[found.group(1)] = "extracted" in line
+    if "nanbgr_core" not in headings:
+        raise MeasureError(f"{path}: no nanbgr_core heading")
+    extracted = [DRAWN[name] for name in DRAWN if headings.get(name)]
+    return "extracted " + ", ".join(extracted) if extracted else "schematic"
 
 
 def bench_source(base, bench):
@@ -358,7 +367,9 @@ INTROS = {
     "spec": ("Rows of the specification",
              "The rows of the specification are given over the corners tt, ss_cold and ff_hot. Typical is "
              "the tt value, and where tt has several values (both temperature ends, several supply ramps or "
-             "the mismatch samples) it is the one nearest the limit."),
+             "the mismatch samples) it is the one nearest the limit. The flow rows are filed under tt, because the "
+             "flow bench has no corners, but their figures are the worst of the slow (ss, -40 C, 1.60 V) and "
+             "fast (ff, -40 C, 1.95 V) cell libraries."),
     "supply": ("Supply current against temperature",
                "The mean VDD current, settled, over ten ripple periods of a transient, is given at each "
                "corner's own supply voltage."),

@@ -186,14 +186,17 @@ VTEST has settled.
 The tester must therefore precharge the pin near the node it selects
 (1.2 V for VREF, 2.4 V for VREG, 0.5 to 0.85 V for VBE, 0.4 to 0.75 V for
 VPTAT), which keeps the excursion small, and wait longer than the settling
-time of its select and corner after the select edge (at most 40 us in the
-sign-off runs) before it measures VTEST.
+time of its select and corner after the select edge before it measures
+VTEST. Two settling times apply. VTEST is within 5 mV of its final value at
+most 40 us after the select edge, while VREF is back within 1 mV of its own
+final value only up to 45 us after it (ss_cold, in the clean-clone sign-off
+run at commit bd8116b). Circuits that use VREF must allow the longer time.
 
-A select from a pin far from the node's level is not safe at every corner.
-At the crossing sf, 3.0 V, -40 C with high R and C, a VBE select from a pin
-at 0 V left the core in a low state (VREF 0.84 V, VREG 1.69 V) until the
-next select, which the start-up does not detect (Crossings, section 9, and
-Design failures, entry 42). This is an open item of the design.
+A select from a pin far from the node's level could leave the core in a low
+state (VREF 0.84 V, VREG 1.69 V) at the crossing sf, 3.0 V, -40 C with high
+R and C. The start-up now refuses that state, because it also senses that
+the core OTA carries its tail current, and the low_state bench shows the
+recovery at every corner (Design failures, entries 42 and 44).
 
 The pin must never be joined to a low impedance, because the node would then
 follow the pin and not the reverse. VREF, VREG and the start-up are disturbed

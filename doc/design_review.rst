@@ -13,7 +13,13 @@ The start-up of R3, R8 and R9 and the 15-unit feed change the architecture
 (the start-up has a VREF port, releases on VREF and takes its hold again
 while VREG is out of regulation). They had a review of their own, given only
 the requirements, the architecture and the changed netlists, and its
-findings SR1 to SR4 close this table.
+findings SR1 to SR4 follow them.
+
+The review of the signed-off design and of the plan beyond it (architecture,
+section 7) gave DR19 to DR26. DR19, DR20, DR24 and DR25 are built. DR21,
+DR22 and DR26 belong to the step that draws the test mux and assembles the
+macro, and DR23 to the step that adds the trim. They are listed with the fix
+that the plan gives and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -341,4 +347,80 @@ findings SR1 to SR4 close this table.
      - The netlist now gives the delay of the one-unit hold, about 8.3 us at
        ss_cold, -40 C, from a run that records hold and en.
      - None beyond the start-up rows; the figure is a comment.
-
+   * - DR19
+     - testmode at sf, 3.0 V, -40 C with high R and C: after a VBE select
+       from a pin at 0 V the start-up released while node A still charged
+       the pin, the shunt set VREG = 2 VREF near 1.7 V, the core OTA's
+       input pair cut off and ngate floated, so VREF stayed near 0.85 V
+       until the next select. Every level that the detector senses passed
+       that state.
+     - high
+     - A copy of the OTA's load current (dp, a new port of the core and its
+       OTA) against a copy of the mirror current from pgate, 7.5 to 1,
+       buffered on VREG and switching an NMOS at the foot of the detector
+       stack (Design failures, entry 44).
+     - Own row low_state_recovery (benches/low_state.sp) at every corner
+       and both temperature ends; testmode at every crossing of
+       `make crossings`; startup and startup_time_mismatch.
+   * - DR20
+     - Core layout: A and B single 30/20 units with centroids 43 um apart
+       and under different MIM cover; the OTA's cross-quad without dummies.
+     - medium
+     - Every mirror device in two halves in one row mirrored about its
+       centre, cascodes in the same order, MIMs in their own array off the
+       rows, dummies on every side of the input quad and of the load (Core
+       notes, section 6).
+     - `make centroids` and its pytest case read the built layout: every
+       matched group 0.000 um in x and y; core_tc and vref_sigma.
+   * - DR21
+     - A test select shares the pin's 20 pF with its node: VREF to 4.02 V or
+       0.16 V, VREG to 0.8 V or 5.44 V, VREF back within 1 mV only up to
+       45 us after the select (ss_cold).
+     - high (product)
+     - Not built yet. The plan: a precharge buffer in the mux copies the
+       node onto the pin before the node's gate closes, with the sequence
+       and the break before make made in the mux in the VDD domain.
+     - Planned: an own row on VREF's largest excursion from each select
+       edge, both precharges, at most 12 mV.
+   * - DR22
+     - The precharge buffer's own input (25 to 40 fF) on VREF's 2.2 pF
+       would put about 30 mV on VREF at turn-on; a sense switch left at
+       another node's level shares about 25 mV.
+     - high
+     - Not built yet. The plan: the buffer's input is preset to its output
+       before a sense switch of about 10 fF touches the node, and lets go
+       before the gate closes.
+     - Planned: the excursion row of DR21 at every corner.
+   * - DR23
+     - A trim on R4 in series can only lower VREF, and a series switch's
+       on-resistance passes supply and gate ripple into VREF.
+     - high
+     - Not built yet. The plan: VREF from a tap of the R4 + R5 divider
+       through switches that carry no DC current, code latched in the VDD
+       domain.
+     - Planned: the trim search bench and its row.
+   * - DR24
+     - The new detector condition active during the hold: a sample whose
+       replica holds VREF 10 % low sets VREG near 2.16 V, the OTA lacks
+       headroom, en rises and the hold never ends.
+     - high
+     - The condition is bypassed by an NMOS on holdb while the hold sets
+       ngate (Design failures, entry 44).
+     - startup at both temperature ends with the 1 ms ramp;
+       startup_time_mismatch, 30 samples at ss_cold, -40 C.
+   * - DR25
+     - Once the pre-regulator has its layout key, the two circuit faults
+       that patch spice/nanbgr_prereg.spice change nothing that a bench
+       simulates.
+     - high
+     - Each circuit fault is one patch to the schematic and to the layout
+       script, with build = "make layout", so lvs passes on the copy and
+       the named row fails.
+     - The faults group of signoff/nanbgr.toml.
+   * - DR26
+     - nanbgr_split holds nine ideal wire-load capacitors, which the
+       macro's LVS refuses.
+     - medium
+     - Not built yet. The plan: the top level's wire loads move to a file
+       that only the decks include.
+     - Planned: lvs of the macro configuration.

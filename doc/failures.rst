@@ -606,7 +606,7 @@ ff_hot, 125 C either. A detector
 threshold that holds over VDD needs a pull-up current from a reference that
 stays on after the release, and has not been built. The case stays in
 signoff/pending, and the datasheet tells the tester to precharge the pin to
-the level of the node before it selects it.
+the level of the node before it selects it. Entry 44 gives the fix.
 
 43. Mux on-resistance of the wrong sign at ff, 125 C
 ----------------------------------------------------
@@ -618,3 +618,31 @@ high R and C the two operating points differed by more than the switch's own
 select read +1297 ohm, so the bench stopped. mux.sp now takes the slope from
 a small-signal run at 1 Hz about one operating point: 5662 ohm for VREF at
 that crossing, and 5063 ohm at tt, where the two-point figure was 5062 ohm.
+
+44. Low state refused, and a first threshold that retook the hold
+-----------------------------------------------------------------
+
+The start-up's detector now also needs the core OTA at work. A copy of the
+OTA's load current (from dp, a new port of the core and of its OTA) is set
+against a small copy of the mirror current from pgate, buffered by an
+inverter on VREG, and the buffer drives an NMOS switch at the foot of the
+detector stack. An NMOS driven by holdb bypasses the switch while the hold
+sets ngate. The low_state bench holds VREF at 0.85 V and ngate at 0.92 V for
+the operating point and lets them go. With the landed start-up VREF stayed at
+0.858 V and VREG at 1.72 V for 120 us at sf, -40 C with high R and C, and
+the testmode bench at that crossing showed the state from 490 us to the next
+select, as in entry 42.
+
+The first sizing set the load copy at twice the mirror copy. At each release
+of the hold the OTA was still slewing, with most of its tail away from dp,
+so dp sat 40 mV below its balanced level. The load copy then lost, en rose,
+the hold was taken again, and the start-up cycled every 8.5 us with VREF near
+the replica level of 1.11 V. The mirror copy is now a sixtieth of a mirror
+unit (0.5/20), so the load copy wins by 7.5 times when the OTA is balanced,
+while in the low state dp is 0.3 V below its working level and carries next
+to nothing. The low_state bench then reads 12.0 to 18.1 us at the sign-off
+corners and both temperature ends, startup_time 39.24 us at ss_cold, -40 C
+(39.46 us before), and startup_time_mismatch 43.77 us at most over the fixed
+30 samples (45.81 us before). The testmode bench shows no low state at any
+crossing.
+

@@ -143,7 +143,11 @@ loaded at a time and with the extracted parasitics. The input delays model a
 tester that changes tdi and ten within 10 ns of the falling edge, and rst_n
 is a false path. Every output of the flow stays in the run folder.
 `signoff sim signoff/nanbgr.toml flow --corner tt --samples 0` (`make flow`)
-printed the figures below.
+printed the figures below. The sign-off tool files the flow's figures under
+the corner tt, because the flow bench has no corners of its own, but every
+slack comes from the slow (ss, -40 C, 1.60 V) or the fast (ff, -40 C,
+1.95 V) library of sky130_fd_sc_hd, the nearest that the kit has to VDDL
+1.62 V and 1.98 V.
 
 =========================  ================
 Figure                     Value

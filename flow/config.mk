@@ -23,7 +23,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.55
 
-# Corners: VDDL 1.62 V at ss, -40 C and 1.98 V at ff
+# Corners: the kit's ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, the
+# nearest it has to VDDL 1.62 V and 1.98 V
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(TESTCTL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(TESTCTL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib

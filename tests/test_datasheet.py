@@ -54,6 +54,14 @@ def test_source_from_core_heading(tmp_path, heading, source):
     assert datasheet.netlist_source(tmp_path) == source
 
 
+@pytest.mark.parametrize("order", [("nanbgr_startup", "nanbgr_core"), ("nanbgr_core", "nanbgr_startup")])
+def test_source_names_every_extracted_block(tmp_path, order):
+    text = "".join(f"* {name}, extracted by Magic\n.subckt {name} a b\n.ends\n" for name in order)
+    text += "* nanbgr_prereg\n.subckt nanbgr_prereg a b\n.ends\n"
+    (tmp_path / "cells.spice").write_text(text)
+    assert datasheet.netlist_source(tmp_path) == "extracted core, start-up"
+
+
 def test_source_without_core_fails(tmp_path):
     (tmp_path / "cells.spice").write_text("* nanbgr_prereg\n.subckt nanbgr_prereg a b\n.ends\n")
     with pytest.raises(MeasureError, match="no nanbgr_core heading"):
