@@ -640,9 +640,28 @@ the hold was taken again, and the start-up cycled every 8.5 us with VREF near
 the replica level of 1.11 V. The mirror copy is now a sixtieth of a mirror
 unit (0.5/20), so the load copy wins by 7.5 times when the OTA is balanced,
 while in the low state dp is 0.3 V below its working level and carries next
-to nothing. The low_state bench then reads 12.0 to 18.1 us at the sign-off
-corners and both temperature ends, startup_time 39.24 us at ss_cold, -40 C
+to nothing. With the start-up still a schematic and the core extracted,
+`signoff sim signoff/nanbgr.toml low_state --corner CORNER` then read 12.0 to
+18.1 us at the sign-off corners and both temperature ends, startup_time 39.24 us at ss_cold, -40 C
 (39.46 us before), and startup_time_mismatch 43.77 us at most over the fixed
-30 samples (45.81 us before). The testmode bench shows no low state at any
-crossing.
+30 samples (45.81 us before).
 
+The testmode bench was then run at every crossing of
+signoff/crossings/nanbgr_crossings.toml (`signoff sim
+signoff/crossings/nanbgr_crossings.toml testmode --corner CORNER --samples 0`,
+schematic start-up with the extracted core). Every phase was in its working
+state, and both test-mode rows were met at every crossing.
+
+===============  ==============  ==============
+Crossing         vref_shift_mv   pin_error_mv
+===============  ==============  ==============
+ss_hot_3v0       0.01097         0.00102
+ff_cold_3v0      0.01196         0.000262
+sf_hot_3v0       0.1649          0.000999
+fs_cold_5v5      0.01319         9.67e-05
+ss_cold_5v5      0.01092         8.8e-05
+ss_cold_low_rc   0.01364         0.000383
+ff_hot_high_rc   0.08572         0.00031
+tt_cold_high_rc  0.01591         0.000339
+sf_cold_high_rc  0.0125          0.000333
+===============  ==============  ==============
