@@ -15,7 +15,7 @@
 * of the stack, where its channel sees the least of it.
 * While XMSG holds sgate at VSS, the shunt OTA's input XMinp draws current from
 * VREG through XMinn into XMSG, which holds vtap near XMinp's threshold. XMDV
-* is drawn as XMinp, so it turns on at a lower vtap than that clamp.
+* is drawn as the halves of XMinp, so it turns on at a lower vtap than that clamp.
 
 XMW1   en     VSS    w1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, half the threshold
 XMW2   w1     VSS    w2     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of six in series
@@ -39,7 +39,8 @@ XMK6   k5     enb    VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  n
 
 XMS    sn     pgate  VREG   VREG   sky130_fd_pr__pfet_g5v0d10v5  w=15    l=20  nf=1 ad=7.5  as=7.5  pd=31   ps=31   $ half a mirror unit, 1 uA copy
 XMNS   sn     sn     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=2     l=8   nf=1 ad=1    as=1    pd=5    ps=5    $ diode for the copy
-XMDV   en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=20    l=2   nf=1 ad=10   as=10   pd=41   ps=41   $ drawn as XMinp, conducts before the shunt OTA clamps VREG
+XMDV_a en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10    l=2   nf=1 ad=5    as=5    pd=21   ps=21   $ drawn as XMinp_a, conducts before the shunt OTA clamps VREG
+XMDV_b en     vtap   dv     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10    l=2   nf=1 ad=5    as=5    pd=21   ps=21   $ second half, drawn as XMinp_b
 XMD    dv     sn     dd     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=8     l=8   nf=1 ad=4    as=4    pd=17   ps=17   $ 4x the diode, beats the pull-up
 XMDR   dd     vref   dk     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=16    l=1   nf=1 ad=8    as=8    pd=33   ps=33   $ wide, for its small VTH margin at ss, -40 C
 XMDK   dk     ok     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=1   nf=1 ad=2    as=2    pd=9    ps=9    $ switch, gate driven rail to rail
@@ -117,7 +118,7 @@ XMN2E  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   n
 XMN2F  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
 XMN2G  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
 XMN2H  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
-XRB    ns     VSS    VSS           sky130_fd_pr__res_high_po     w=0.35 l=100 $ sets the PTAT current
+XRB    ns     VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=88.25 $ sets the PTAT current, 98 kohm at 27 C
 
 * Kick out of the zero-current state
 XMQ1   sd     holdd  q1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, under 3 uA at 5.5 V
@@ -161,47 +162,5 @@ XMRL   rep    holdd  VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1   n
 * for 3 to 6 us. Any later loss of VREG still takes the hold through lowreg.
 XMF    VREG   holdd  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5  w=1     l=4   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ 10 uA at 3.0 V, the shunt sinks it through the hold
 XMSG   sgate  en     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1     l=1   nf=1 ad=0.5  as=0.5  pd=3    ps=3    $ holds the shunt off
-
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-Cw_en    en    VSS 5f
-Cw_enb   enb   VSS 3f
-Cw_w1    w1    VSS 1f
-Cw_w2    w2    VSS 1f
-Cw_w3    w3    VSS 1f
-Cw_w4    w4    VSS 1f
-Cw_w5    w5    VSS 1f
-Cw_k1    k1    VSS 1f
-Cw_k2    k2    VSS 1f
-Cw_k3    k3    VSS 1f
-Cw_k4    k4    VSS 1f
-Cw_k5    k5    VSS 1f
-Cw_sn    sn    VSS 3f
-Cw_dv    dv    VSS 1f
-Cw_dd    dd    VSS 1f
-Cw_dk    dk    VSS 1f
-Cw_okn   okn   VSS 2f
-Cw_oks   oks   VSS 1f
-Cw_ok    ok    VSS 2f
-Cw_pb    pb    VSS 3f
-Cw_na    na    VSS 3f
-Cw_ns    ns    VSS 2f
-Cw_sd    sd    VSS 1f
-Cw_clamp clamp VSS 3f
-Cw_rep   rep   VSS 2f
-Cw_r1    r1    VSS 1f
-Cw_q1    q1    VSS 1f
-Cw_q2    q2    VSS 1f
-Cw_q3    q3    VSS 1f
-Cw_ks    ks    VSS 1f
-Cw_hold  hold  VSS 2f
-Cw_lowreg lowreg VSS 2f
-Cw_r2    r2    VSS 1f
-Cw_r3    r3    VSS 1f
-Cw_r4    r4    VSS 1f
-Cw_holdb holdb VSS 2f
-Cw_holdd holdd VSS 5f
-Cw_holdn holdn VSS 2f
 
 .ends nanbgr_startup
