@@ -258,103 +258,102 @@ proc half {units} {
 # Match: PTAT bias, XMN1 in the centre of the eight XMN2 units, all oriented
 # alike, with a dummy at each end. The kick and the switches follow.
 set row1 {
-    {DN1   4    2  1 single VSS   VSS   VSS    ddd}
-    {XMN2A 4    2  1 single ns    na    pb     duu}
-    {XMN2B 4    2  1 single ns    na    pb     duu}
-    {XMN2C 4    2  1 single ns    na    pb     duu}
-    {XMN2D 4    2  1 single ns    na    pb     duu}
-    {XMN1  4    2  1 single VSS   na    na     duu}
-    {XMN2E 4    2  1 single ns    na    pb     duu}
-    {XMN2F 4    2  1 single ns    na    pb     duu}
-    {XMN2G 4    2  1 single ns    na    pb     duu}
-    {XMN2H 4    2  1 single ns    na    pb     duu}
-    {DN2   4    2  1 single VSS   VSS   VSS    ddd}
-    {XMQS  32   2  4 fingers VSS  na    sd     ddd}
-    {XMQI  0.42 4  1 single VSS   sd    pb     ddu}
-    {XMNO  0.42 1  1 single VSS   holdd na     dud}
-    {XMSO  0.42 1  1 single VSS   holdd sd     dud}
+    {DN1     4     2   1  single   VSS    VSS     VSS     ddd}
+    {XMN2A   4     2   1  single   ns     na      pb      duu}
+    {XMN2B   4     2   1  single   ns     na      pb      duu}
+    {XMN2C   4     2   1  single   ns     na      pb      duu}
+    {XMN2D   4     2   1  single   ns     na      pb      duu}
+    {XMN1    4     2   1  single   VSS    na      na      duu}
+    {XMN2E   4     2   1  single   ns     na      pb      duu}
+    {XMN2F   4     2   1  single   ns     na      pb      duu}
+    {XMN2G   4     2   1  single   ns     na      pb      duu}
+    {XMN2H   4     2   1  single   ns     na      pb      duu}
+    {DN2     4     2   1  single   VSS    VSS     VSS     ddd}
+    {XMQS    32    2   4  fingers  VSS    na      sd      ddd}
+    {XMQI    0.42  4   1  single   VSS    sd      pb      ddu}
+    {XMNO    0.42  1   1  single   VSS    holdd   na      dud}
+    {XMSO    0.42  1   1  single   VSS    holdd   sd      dud}
 }
 
 # Match: the PTAT mirror XMP1 and XMP2 side by side, the hold current XMHM and
 # the replica bias XMRI beside them, above the XMN array. The hold inverters'
 # PMOS follow.
 set row2 {
-    {XMHM  1    8  1 single VDD   pb    hold   ddu}
-    {XMP1  2    8  1 single VDD   pb    pb     ddd}
-    {XMP2  2    8  1 single VDD   pb    na     ddd}
-    {XMRI  2.2  8  1 single VDD   pb    clamp  ddu}
-    {XMPO  0.42 1  1 single VDD   holdn pb     dud}
-    {XMF   1    4  1 single VDD   holdd VREG   ddd}
-    {XMJP  0.42 10 1 single VDD   hold  holdb  duu}
-    {XMHF  0.42 1  1 single VDD   holdb hold   dud}
-    {XMLP  0.42 1  1 single VDD   holdb holdd  dud}
-    {XMMP  0.42 1  1 single VDD   holdd holdn  udu}
+    {XMHM    1     8   1  single   VDD    pb      hold    ddu}
+    {XMP1    2     8   1  single   VDD    pb      pb      ddd}
+    {XMP2    2     8   1  single   VDD    pb      na      ddd}
+    {XMRI    2.2   8   1  single   VDD    pb      clamp   ddu}
+    {XMPO    0.42  1   1  single   VDD    holdn   pb      dud}
+    {XMF     1     4   1  single   VDD    holdd   VREG    ddd}
+    {XMJP    0.42  10  1  single   VDD    hold    holdb   duu}
+    {XMHF    0.42  1   1  single   VDD    holdb   hold    dud}
+    {XMLP    0.42  1   1  single   VDD    holdb   holdd   dud}
+    {XMMP    0.42  1   1  single   VDD    holdd   holdn   udu}
 }
 
 # Match: the replica XMFR, XMRA and XMRB beside the follower XMFO and the sink
 # XMSK that copy it onto ngate, all oriented alike. The hold inverters' NMOS,
 # the lowreg sense and the hold pull-downs follow.
 set row3 {
-    {XMCL  0.42 1  1 single VSS   holdd clamp  dud}
-    {XMFR  2    1  1 single rep   clamp clamp  dud}
-    {XMFO  12   1  1 single ngate clamp VDD    dud}
-    {XMRA  10   20 1 single r1    rep   rep    udd}
-    {XMRB  10   20 1 single VSS   rep   r1     ddu}
-    {XMSK  15   10 1 single ks    rep   ngate  udd}
-    {XMSW  4    1  1 single VSS   holdb ks     udu}
-    {XMRL  0.42 1  1 single VSS   holdd rep    dud}
-    {XMJN  0.42 10 1 single VSS   hold  holdb  ddd}
-    {XMLN  0.42 1  1 single VSS   holdb holdd  udu}
-    {XMMN  0.42 1  1 single VSS   holdd holdn  dud}
-    {XMHN  2    1  1 single VSS   en    hold   dud}
-    {XMHR  2    1  1 single VSS   lowreg hold  dud}
-    {XMRN  32   4  4 fingers VSS  sgate lowreg ddd}
+    {XMCL    0.42  1   1  single   VSS    holdd   clamp   dud}
+    {XMFR    2     1   1  single   rep    clamp   clamp   dud}
+    {XMFO    12    1   1  single   ngate  clamp   VDD     dud}
+    {XMRA    10    20  1  single   r1     rep     rep     udd}
+    {XMRB    10    20  1  single   VSS    rep     r1      ddu}
+    {XMSK    15    10  1  single   ks     rep     ngate   udd}
+    {XMSW    4     1   1  single   VSS    holdb   ks      udu}
+    {XMRL    0.42  1   1  single   VSS    holdd   rep     dud}
+    {XMJN    0.42  10  1  single   VSS    hold    holdb   ddd}
+    {XMLN    0.42  1   1  single   VSS    holdb   holdd   udu}
+    {XMMN    0.42  1   1  single   VSS    holdd   holdn   dud}
+    {XMHN    2     1   1  single   VSS    en      hold    dud}
+    {XMHR    2     1   1  single   VSS    lowreg  hold    dud}
+    {XMRN    32    4   4  fingers  VSS    sgate   lowreg  ddd}
 }
 
 # Long pull-ups, each series stack as one row of fingers. The rows stand in
 # pairs back to back, the lower one wired to the channel below and the upper
 # one to the channel above.
 set row4a {
-    {XMRP  0.42 20 4 stack  VDD   VSS   lowreg ddd}
+    {XMRP    0.42  20  4  stack    VDD    VSS     lowreg  ddd}
 }
 set row4b {
-    {XMW   0.42 20 6 stack  VDD   VSS   en     uuu}
+    {XMW     0.42  20  6  stack    VDD    VSS     en      uuu}
 }
 set row5a {
-    {XMK   0.42 20 6 stack  VDD   enb   en     ddd}
+    {XMK     0.42  20  6  stack    VDD    enb     en      ddd}
 }
 set row5b {
-    {XMQ   0.42 20 4 stack  VDD   holdd sd     uuu}
+    {XMQ     0.42  20  4  stack    VDD    holdd   sd      uuu}
 }
 
 # Match: XMDV as two 10/2 halves with a dummy at each end, drawn as the shunt
 # OTA's input pair. XMOA and XMOB, the copy of the core OTA's load, are
 # oriented as that load.
 set row6 {
-    {DV1   10   2  1 single VSS   VSS   VSS    ddd}
-    {XMDV_a 10  2  1 single dv    vtap  en     uud}
-    {XMDV_b 10  2  1 single en    vtap  dv     duu}
-    {DV2   10   2  1 single VSS   VSS   VSS    ddd}
-    {XMD   8    8  1 single dd    sn    dv     uuu}
-    {XMDR  16   1  1 single dk    vref  dd     udu}
-    {XMDK  4    1  1 single VSS   ok    dk     udu}
-    {XMDH  4    1  1 single VSS   holdb dk     udu}
-    {XMNS  2    8  1 single VSS   sn    sn     uuu}
-    {XMOA  2.5  20 1 single oks   dp    okn    ddu}
-    {XMOB  2.5  20 1 single VSS   dp    oks    ddd}
-    {XMOIN 0.42 1  1 single VSS   okn   ok     dud}
-    {XMIN  0.42 1  1 single VSS   en    enb    udu}
-    {XMSG  1    1  1 single VSS   en    sgate  udu}
+    {DV1     10    2   1  single   VSS    VSS     VSS     ddd}
+    {XMDV_a  10    2   1  single   dv     vtap    en      uud}
+    {XMDV_b  10    2   1  single   en     vtap    dv      duu}
+    {DV2     10    2   1  single   VSS    VSS     VSS     ddd}
+    {XMD     8     8   1  single   dd     sn      dv      uuu}
+    {XMDR    16    1   1  single   dk     vref    dd      udu}
+    {XMDK    4     1   1  single   VSS    ok      dk      udu}
+    {XMDH    4     1   1  single   VSS    holdb   dk      udu}
+    {XMNS    2     8   1  single   VSS    sn      sn      uuu}
+    {XMOA    2.5   20  1  single   oks    dp      okn     ddu}
+    {XMOB    2.5   20  1  single   VSS    dp      oks     ddd}
+    {XMOIN   0.42  1   1  single   VSS    okn     ok      dud}
+    {XMIN    0.42  1   1  single   VSS    en      enb     udu}
+    {XMSG    1     1   1  single   VSS    en      sgate   udu}
 }
 
 # The wells of XMS, XMOP and XMOIP are on VREG, that of XMIP on VDD
 set row7 {
-    {XMS   15   20 1 single VREG  pgate sn     ddd}
-    {XMOP  0.5  20 1 single VREG  pgate okn    ddd}
-    {XMOIP 0.42 1  1 single VREG  okn   ok     udu}
-    {XMIP  0.42 1  1 single VDD   en    enb    dud}
+    {XMS     15    20  1  single   VREG   pgate   sn      ddd}
+    {XMOP    0.5   20  1  single   VREG   pgate   okn     ddd}
+    {XMOIP   0.42  1   1  single   VREG   okn     ok      udu}
+    {XMIP    0.42  1   1  single   VDD    en      enb     dud}
 }
-
 
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
@@ -362,33 +361,34 @@ set row7 {
 
 set ring_bottom 1.5
 set y [expr {$ring_bottom + 1.5}]
-foreach {name size} {
-    ch0  {VSS ns na sd hold}
-    row1 {}
-    ch1  {na pb holdd VDD VREG hold}
-    row2 {}
-    ch2  {hold clamp holdn holdb VDD VSS rep ngate lowreg sgate}
-    row3 {}
-    ch3  {holdd clamp r1 ks en VSS lowreg VDD}
+foreach {name tracks} {
+    ch0   {VSS ns na sd hold}
+    row1  {}
+    ch1   {na pb holdd VDD VREG hold}
+    row2  {}
+    ch2   {hold clamp holdn holdb VDD VSS rep ngate lowreg sgate}
+    row3  {}
+    ch3   {holdd clamp r1 ks en VSS lowreg VDD}
     row4a {}
     row4b {}
-    ch4  {VDD VSS en enb}
+    ch4   {VDD VSS en enb}
     row5a {}
     row5b {}
-    ch5  {VDD holdd sd VSS en vref ok holdb oks dp}
-    row6 {}
-    ch6  {dv vtap dd dk VSS sgate sn okn enb VREG pgate VDD}
-    row7 {}
-    ch7  {VREG ok en}
+    ch5   {VDD holdd sd VSS en vref ok holdb oks dp}
+    row6  {}
+    ch6   {dv vtap dd dk VSS sgate sn okn enb VREG pgate VDD}
+    row7  {}
+    ch7   {VREG ok en}
 } {
     if {[string match ch* $name]} {
-        set y [channel $name $size $y]
+        set y [channel $name $tracks $y]
     } else {
         set h [half [set $name]]
         set center($name) [expr {$y + $h}]
         set y [expr {$y + 2 * $h}]
     }
 }
+set ring_top [expr {$y + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -396,15 +396,15 @@ foreach {name size} {
 
 set right 0
 foreach {name below above kind} {
-    row1 ch0 ch1 n
-    row2 ch1 ch2 p
-    row3 ch2 ch3 n
+    row1  ch0 ch1 n
+    row2  ch1 ch2 p
+    row3  ch2 ch3 n
     row4a ch3 ch4 p
     row4b ch3 ch4 p
     row5a ch4 ch5 p
     row5b ch4 ch5 p
-    row6 ch5 ch6 n
-    row7 ch6 ch7 p
+    row6  ch5 ch6 n
+    row7  ch6 ch7 p
 } {
     set end($name) [row $kind $center($name) $below $above [set $name]]
     set right [expr {max($right, $end($name))}]
@@ -431,7 +431,6 @@ vwire m3 $xb $cap_stack $cap_y 2.0
 via2 $xb $cap_stack
 to ch0 VSS [list $xb $cap_stack]
 set right [expr {max($right, $cap_x + $cap_half)}]
-set ring_top [expr {$y + 1.0}]
 
 # ------------------------------------------------------------------------------
 # XRB, a column right of every row
