@@ -438,7 +438,7 @@ set right [expr {max($right, $cap_x + $cap_half)}]
 # One 0.35 um unit, its lower end on ns in ch0 and its upper end tied to the
 # guard ring (VSS).
 
-set res_l 88.25
+set res_l 100
 set res_x [expr {$right + 3.0}]
 set res_bottom [expr {[lindex $channel(ch0) 0] + [llength [lindex $channel(ch0) 1]] + 2.0}]
 set res_y [expr {$res_bottom + $res_l / 2.0 + 1.0}]

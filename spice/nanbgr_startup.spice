@@ -118,7 +118,7 @@ XMN2E  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   n
 XMN2F  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
 XMN2G  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
 XMN2H  pb     na     ns     VSS    sky130_fd_pr__nfet_g5v0d10v5  w=4     l=2   nf=1 ad=2    as=2    pd=9    ps=9    $ XMN2 unit
-XRB    ns     VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=88.25 $ sets the PTAT current, 98 kohm at 27 C
+XRB    ns     VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=100 $ sets the PTAT current, 100 kohm at 27 C
 
 * Kick out of the zero-current state
 XMQ1   sd     holdd  q1     VDD    sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20  nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak pull-up, under 3 uA at 5.5 V
