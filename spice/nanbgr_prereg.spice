@@ -8,7 +8,8 @@
 * Core current copy
 * ------------------------------------------------------------------------------
 XMcopy      nbias          pgate          VREG           VREG sky130_fd_pr__pfet_g5v0d10v5 w=15   l=20   nf=1 ad=7.5  as=7.5  pd=31  ps=31  $ half a core unit, 1 uA
-XMnbias     nbias          nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ nbias unit, weak inversion
+XMnbias_1   nbias          nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ nbias unit in two halves, weak inversion
+XMnbias_2   nbias          nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half unit
 
 * ------------------------------------------------------------------------------
 * Feed bias in the VDD domain
@@ -17,19 +18,21 @@ XMnbias     nbias          nbias          VSS            VSS  sky130_fd_pr__nfet
 * VREG. The diode's sink is cascoded from VREG, which keeps the cascode's drain
 * voltage low at 5.5 V, where its substrate current would otherwise pass
 * ripple. The feed cascode gate has its own branch for the same reason.
-XMsink1     sink_drain     nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ nbias unit
-XMsink2     sink_drain     nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ nbias unit
+XMsink1_1   sink_drain     nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half unit
+XMsink1_2   sink_drain     nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half unit
+XMsink2_1   sink_drain     nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half unit
+XMsink2_2   sink_drain     nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half unit
 XMsinkc     mirror_gate    VREG           sink_drain     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2    nf=1 ad=2    as=2    pd=9   ps=9   $ small, light load on the diode
 XMbias1     bias_source    mirror_gate    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ feed mirror unit
 XMbias2     mirror_gate    cascode_gate   bias_source    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5  nf=1 ad=5    as=5    pd=21  ps=21  $ feed cascode unit
 
 * Cascode gate, mirror VDS set by a PTAT current in poly
 XMcasc      cascode_top    cascode_top    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ feed mirror unit at 0.5 uA
-XRcasc1     cascode_top    cascode_node1  VSS                 sky130_fd_pr__res_high_po w=0.35 l=108 $ margin grows with temperature
-XRcasc2     cascode_node1  cascode_node2  VSS                 sky130_fd_pr__res_high_po w=0.35 l=108 $ margin unit
-XRcasc3     cascode_node2  cascode_node3  VSS                 sky130_fd_pr__res_high_po w=0.35 l=108 $ margin unit
-XRcasc4     cascode_node3  cascode_node4  VSS                 sky130_fd_pr__res_high_po w=0.35 l=108 $ margin unit
-XRcasc5     cascode_node4  cascode_gate   VSS                 sky130_fd_pr__res_high_po w=0.35 l=108 $ margin unit
+XRcasc1     cascode_top    cascode_node1  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin grows with temperature
+XRcasc2     cascode_node1  cascode_node2  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
+XRcasc3     cascode_node2  cascode_node3  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
+XRcasc4     cascode_node3  cascode_node4  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
+XRcasc5     cascode_node4  cascode_gate   VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
 XMsinkr     cascode_gate   nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half an nbias unit, 0.5 uA
 
 * Feed gates held to VDD
@@ -85,7 +88,7 @@ XCmiller1   VREG           miller                             sky130_fd_pr__cap_
 XCmiller2   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
 XCmiller3   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
 XCmiller4   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
-XRnull      miller         sgate          VSS                 sky130_fd_pr__res_high_po w=0.35 l=40 $ near 1/gm of the shunt
+XRnull      miller         sgate          VSS                 sky130_fd_pr__res_high_po_0p35 l=35.49 $ near 1/gm of the shunt
 
 * ------------------------------------------------------------------------------
 * VREG decoupling
@@ -99,43 +102,18 @@ XCdec2      VREG           VSS                                sky130_fd_pr__cap_
 * ------------------------------------------------------------------------------
 * VREG/2 tap
 * ------------------------------------------------------------------------------
-XRup1       VREG           tap_upper1     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRup2       tap_upper1     tap_upper2     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRup3       tap_upper2     tap_upper3     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRup4       tap_upper3     tap_upper4     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRup5       tap_upper4     tap_upper5     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRup6       tap_upper5     vtap           VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRdown1     vtap           tap_lower1     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRdown2     tap_lower1     tap_lower2     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRdown3     tap_lower2     tap_lower3     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRdown4     tap_lower3     tap_lower4     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRdown5     tap_lower4     tap_lower5     VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
-XRdown6     tap_lower5     VSS            VSS                 sky130_fd_pr__res_high_po w=0.35 l=100 $ tap unit
+XRup1       VREG           tap_upper1     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRup2       tap_upper1     tap_upper2     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRup3       tap_upper2     tap_upper3     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRup4       tap_upper3     tap_upper4     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRup5       tap_upper4     tap_upper5     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRup6       tap_upper5     vtap           VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRdown1     vtap           tap_lower1     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRdown2     tap_lower1     tap_lower2     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRdown3     tap_lower2     tap_lower3     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRdown4     tap_lower3     tap_lower4     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRdown5     tap_lower4     tap_lower5     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRdown6     tap_lower5     VSS            VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
 XCbridge    VREG           vtap                               sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the tap pole
-
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-Cw_mirror_gate    mirror_gate    VSS 10f
-Cw_cascode_gate   cascode_gate   VSS 15f
-Cw_feed_source    feed_source    VSS 12f
-Cw_bias_source    bias_source    VSS 2f
-Cw_sink_drain     sink_drain     VSS 1f
-Cw_cascode_top    cascode_top    VSS 2f
-Cw_cascode_node1  cascode_node1  VSS 1f
-Cw_cascode_node2  cascode_node2  VSS 1f
-Cw_cascode_node3  cascode_node3  VSS 1f
-Cw_cascode_node4  cascode_node4  VSS 1f
-Cw_miller         miller         VSS 3f
-Cw_tap_upper1     tap_upper1     VSS 1f
-Cw_tap_upper2     tap_upper2     VSS 1f
-Cw_tap_upper3     tap_upper3     VSS 1f
-Cw_tap_upper4     tap_upper4     VSS 1f
-Cw_tap_upper5     tap_upper5     VSS 1f
-Cw_tap_lower1     tap_lower1     VSS 1f
-Cw_tap_lower2     tap_lower2     VSS 1f
-Cw_tap_lower3     tap_lower3     VSS 1f
-Cw_tap_lower4     tap_lower4     VSS 1f
-Cw_tap_lower5     tap_lower5     VSS 1f
 
 .ends nanbgr_prereg
