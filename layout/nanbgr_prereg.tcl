@@ -190,7 +190,7 @@ proc link {chan track xa xb y} {
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
 # In ch1 the NMOS drops rise to the lower four tracks and the feed drops fall
-# to the upper five, so the two rows can share one pitch. ch3 is raised to
+# to the upper five, so drops of the two rows never meet. ch3 is raised to
 # clear the resistor columns.
 
 set unit_pitch 3.63

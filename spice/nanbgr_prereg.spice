@@ -102,6 +102,9 @@ XCdec2      VREG           VSS                                sky130_fd_pr__cap_
 * ------------------------------------------------------------------------------
 * VREG/2 tap
 * ------------------------------------------------------------------------------
+* The 0.35 um model reads 13 % above the generic res_high_po of the same
+* size, so every 0.35 um unit of this block is shortened to keep its value
+* (88.24 um gives the 98 kohm of a 100 um generic unit at 27 C).
 XRup1       VREG           tap_upper1     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
 XRup2       tap_upper1     tap_upper2     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
 XRup3       tap_upper2     tap_upper3     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
