@@ -195,9 +195,9 @@ proc link {chan track xa xb y} {
 
 set unit_pitch 3.63
 set res_pitch  0.83
-set tap_l      88.24
-set casc_l     95.27
-set null_l     35.49
+set tap_l      100
+set casc_l     108
+set null_l     40
 
 set y 1.0
 foreach {name size} {

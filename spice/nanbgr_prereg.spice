@@ -28,11 +28,11 @@ XMbias2     mirror_gate    cascode_gate   bias_source    VDD  sky130_fd_pr__pfet
 
 * Cascode gate, mirror VDS set by a PTAT current in poly
 XMcasc      cascode_top    cascode_top    VDD            VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=2    nf=1 ad=10   as=10   pd=41  ps=41  $ feed mirror unit at 0.5 uA
-XRcasc1     cascode_top    cascode_node1  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin grows with temperature
-XRcasc2     cascode_node1  cascode_node2  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
-XRcasc3     cascode_node2  cascode_node3  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
-XRcasc4     cascode_node3  cascode_node4  VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
-XRcasc5     cascode_node4  cascode_gate   VSS                 sky130_fd_pr__res_high_po_0p35 l=95.27 $ margin unit
+XRcasc1     cascode_top    cascode_node1  VSS                 sky130_fd_pr__res_high_po_0p35 l=108 $ margin grows with temperature
+XRcasc2     cascode_node1  cascode_node2  VSS                 sky130_fd_pr__res_high_po_0p35 l=108 $ margin unit
+XRcasc3     cascode_node2  cascode_node3  VSS                 sky130_fd_pr__res_high_po_0p35 l=108 $ margin unit
+XRcasc4     cascode_node3  cascode_node4  VSS                 sky130_fd_pr__res_high_po_0p35 l=108 $ margin unit
+XRcasc5     cascode_node4  cascode_gate   VSS                 sky130_fd_pr__res_high_po_0p35 l=108 $ margin unit
 XMsinkr     cascode_gate   nbias          VSS            VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=2    nf=1 ad=5    as=5    pd=21  ps=21  $ half an nbias unit, 0.5 uA
 
 * Feed gates held to VDD
@@ -88,7 +88,7 @@ XCmiller1   VREG           miller                             sky130_fd_pr__cap_
 XCmiller2   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
 XCmiller3   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
 XCmiller4   VREG           miller                             sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ Miller unit
-XRnull      miller         sgate          VSS                 sky130_fd_pr__res_high_po_0p35 l=35.49 $ near 1/gm of the shunt
+XRnull      miller         sgate          VSS                 sky130_fd_pr__res_high_po_0p35 l=40 $ near 1/gm of the shunt
 
 * ------------------------------------------------------------------------------
 * VREG decoupling
@@ -102,21 +102,18 @@ XCdec2      VREG           VSS                                sky130_fd_pr__cap_
 * ------------------------------------------------------------------------------
 * VREG/2 tap
 * ------------------------------------------------------------------------------
-* The 0.35 um model reads 13 % above the generic res_high_po of the same
-* size, so every 0.35 um unit of this block is shortened to keep its value
-* (88.24 um gives the 98 kohm of a 100 um generic unit at 27 C).
-XRup1       VREG           tap_upper1     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRup2       tap_upper1     tap_upper2     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRup3       tap_upper2     tap_upper3     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRup4       tap_upper3     tap_upper4     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRup5       tap_upper4     tap_upper5     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRup6       tap_upper5     vtap           VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRdown1     vtap           tap_lower1     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRdown2     tap_lower1     tap_lower2     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRdown3     tap_lower2     tap_lower3     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRdown4     tap_lower3     tap_lower4     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRdown5     tap_lower4     tap_lower5     VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
-XRdown6     tap_lower5     VSS            VSS                 sky130_fd_pr__res_high_po_0p35 l=88.24 $ tap unit
+XRup1       VREG           tap_upper1     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRup2       tap_upper1     tap_upper2     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRup3       tap_upper2     tap_upper3     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRup4       tap_upper3     tap_upper4     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRup5       tap_upper4     tap_upper5     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRup6       tap_upper5     vtap           VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRdown1     vtap           tap_lower1     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRdown2     tap_lower1     tap_lower2     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRdown3     tap_lower2     tap_lower3     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRdown4     tap_lower3     tap_lower4     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRdown5     tap_lower4     tap_lower5     VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
+XRdown6     tap_lower5     VSS            VSS                 sky130_fd_pr__res_high_po_0p35 l=100 $ tap unit
 XCbridge    VREG           vtap                               sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the tap pole
 
 .ends nanbgr_prereg
