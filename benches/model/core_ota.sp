@@ -33,8 +33,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 dc temp -40 125 5
-let gap0 = v(out0) - v(xota0.dp)
-let gap1 = v(out1) - v(xota1.dp)
+let gap0 = v(out0) - v(dp0)
+let gap1 = v(out1) - v(dp1)
 let gain = (gap0 - gap1)/1u
 let offset = gap0/gain
 wrdata ota_temp.txt offset gain
