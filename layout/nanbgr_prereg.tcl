@@ -217,7 +217,7 @@ foreach {name size} {
 }
 set res_bottom [expr {[lindex $channel(ch0) 0] + [llength [lindex $channel(ch0) 1]] + 3.0}]
 set res_top    [expr {$res_bottom + $casc_l + 2.0 + 1.645}]
-set y [channel ch3 {cascode_gate VDD pgate nbias VREG vtap VSS UT DT CT cascode_top miller} \
+set y [channel ch3 {cascode_gate VDD nbias VREG pgate vtap VSS UT DT CT cascode_top miller} \
            [expr {max($y, $res_top + 1.5)}]]
 set cap_base $y
 

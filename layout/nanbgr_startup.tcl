@@ -376,7 +376,7 @@ foreach {name tracks} {
     row5b {}
     ch5   {VDD holdd sd VSS en vref ok holdb oks dp}
     row6  {}
-    ch6   {dv vtap dd dk VSS sgate sn okn enb VREG pgate VDD}
+    ch6   {dv vtap dd dk VSS sgate sn okn enb VDD VREG pgate}
     row7  {}
     ch7   {VREG ok en}
 } {
