@@ -4,7 +4,7 @@
 
 CONFIG          := signoff/nanbgr.toml
 CROSSING        := signoff/crossings/nanbgr_crossings.toml
-BENCHES         := dc psrr loop_core loop_vreg startup idle ripple testmode model
+BENCHES         := dc psrr loop_core loop_vreg startup low_state idle ripple testmode model
 BLOCKS          := prereg prereg_loop prereg_psrr prereg_tran testmux vddl_first
 SIGNOFF_CORNERS := tt ss_cold ff_hot
 CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc tt_cold_high_rc sf_cold_high_rc
@@ -54,16 +54,23 @@ centroids: layout-nanbgr_core
 	$(PYTHON) -m measure.centroid build/layout/nanbgr_core/nanbgr_core.mag
 
 # One block bench at one corner: make block BENCH=prereg CORNER=ss_hot_3v0
+# Block benches probe devices by their schematic names, which the extracted
+# netlists renumber, so they run on the schematics.
 block: layout
-	signoff sim $(CROSSING) $(BENCH) --corner $(CORNER) --samples 0 --out build/block/$(BENCH)_$(CORNER)
+	signoff sim $(CROSSING) $(BENCH) --corner $(CORNER) --samples 0 --schematic --out build/block/$(BENCH)_$(CORNER)
 
 # Every bench once at each crossing that the sign-off corners leave out
 crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CORNERS); do \
-	  for bench in $(BENCHES) $(BLOCKS); do \
+	  for bench in $(BENCHES); do \
 	    echo "== signoff sim $(CROSSING) $$bench --corner $$corner --samples 0"; \
 	    signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+	  done; \
+	  for bench in $(BLOCKS); do \
+	    echo "== signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 --schematic"; \
+	    signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 --schematic \
 	      --out build/crossings/$$bench.$$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done

@@ -106,6 +106,14 @@ signoff/nanbgr.toml dc --corner tt --samples 300`, schematic, outside CI,
 with the start-up and feed of that time) reads 5.90 mV. The next place to spend area is the mirror, where four
 times the unit area would halve the 3.2 mV term.
 
+The table above was made before the mirror units were split into halves,
+and `make mismatch`, which now steps the halves (each at its own 15/20
+matching), was not run again. With the four blocks drawn, the fixed 30
+samples of the clean-clone sign-off run at commit 9d4b12f read 8.09 mV. The
+split and the detector's halves add devices, so every sample draws a new
+set of values, and sets of 30 spread widely (the first cut's set read
+10.3 mV where 300 samples read 6.8 mV).
+
 4. Loop compensation
 --------------------
 
@@ -156,6 +164,32 @@ bench stays under 70 s a run. On the schematic at tt, before the layout key
 went in, single runs took: dc 36 s, testmode 17 s, loop_core 15 s,
 loop_vreg 13 s, startup 8 s (before its 1 us and 1 ms ramps), psrr 5 s and
 idle 4 s.
+
+The drawn pre-regulator, shunt OTA and start-up make every whole-circuit run
+slower. Each bench was timed once with `signoff sim signoff/nanbgr.toml BENCH
+--corner tt --samples 0`, one bench after another, before the layout keys
+went in (commit 98ee0c3, only the core extracted) and after (the four blocks
+extracted), the two series side by side on an otherwise idle 8-core machine.
+A bench whose rows name both temperature ends runs twice.
+
+==========  =====  ========  ========
+Bench       Runs   Before    After
+==========  =====  ========  ========
+dc          1      73 s      116 s
+psrr        1      15 s      26 s
+loop_core   2      28 s      42 s
+loop_vreg   2      31 s      45 s
+startup     2      45 s      68 s
+idle        1      11 s      19 s
+ripple      1      73 s      113 s
+testmode    1      60 s      98 s
+low_state   2      no bench  21 s
+==========  =====  ========  ========
+
+The whole of `.ci/run` on a clean clone at commit 9d4b12f, with the four
+drawn blocks and their four configurations, took 23 min 33 s on 8 cores, part
+of it beside other simulations. The sign-off of nanbgr.toml took 931 s for
+its rows and 288 s for its three planted faults.
 
 6. Layout and matching
 ----------------------

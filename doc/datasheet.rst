@@ -65,9 +65,19 @@ below.
           +-pgate, VREF----> [core: Q0 | R2 + 8 x Q1 | R3 + Q2, R4, R5 | R_ptat]--o VREF
                                OTA(A, B) -> ota_out = ngate -> level shift -> pgate
 
-The core with its OTA is drawn and measures 278 by 247 um (68,734 um2). The
-feed, shunt OTA, start-up and test mux are not drawn yet, so the macro's area
-is not known.
+Four blocks are drawn. The table gives their areas from the sign-off run of
+.ci/run at commit 9d4b12f. The test mux is not drawn and the macro is not
+assembled yet, so the macro's own area and pin positions are not known. The
+four blocks alone take 0.178 mm2.
+
+=================  ===========
+Block              Area
+=================  ===========
+nanbgr_core        107,553 um2
+nanbgr_prereg      36,718 um2
+nanbgr_startup     30,641 um2
+nanbgr_shunt_ota   3,259 um2
+=================  ===========
 
 3. Operating conditions
 -----------------------
@@ -103,9 +113,10 @@ low, or VDDL left at 0 V, which keeps every select off.
 
 The tables below are written by doc/datasheet.py from a sign-off run and from
 the noise and supply-current runs of ``make datasheet``. Each row gives its
-source. The whole-circuit benches simulate the extracted core (capacitance
-only) with the feed, shunt OTA, start-up and test mux as schematics, which
-carry estimated wire loads and junction areas.
+source. The whole-circuit benches simulate the core, the pre-regulator, the
+shunt OTA and the start-up extracted from their layouts (capacitance only),
+with the test mux as a schematic, which carries estimated wire loads and
+junction areas.
 
 .. include:: datasheet_figures.rst
 

@@ -644,7 +644,10 @@ to nothing. With the start-up still a schematic and the core extracted,
 `signoff sim signoff/nanbgr.toml low_state --corner CORNER` then read 12.0 to
 18.1 us at the sign-off corners and both temperature ends, startup_time 39.24 us at ss_cold, -40 C
 (39.46 us before), and startup_time_mismatch 43.77 us at most over the fixed
-30 samples (45.81 us before).
+30 samples (45.81 us before). In the clean-clone sign-off run at commit
+9d4b12f, with the core, pre-regulator, shunt OTA and start-up extracted,
+low_state_recovery read 12.0 to 19.5 us, startup_time 40.35 us and
+startup_time_mismatch 44.38 us at most.
 
 The testmode bench was then run at every crossing of
 signoff/crossings/nanbgr_crossings.toml (`signoff sim
@@ -665,3 +668,77 @@ ff_hot_high_rc   0.08572         0.00031
 tt_cold_high_rc  0.01591         0.000339
 sf_cold_high_rc  0.0125          0.000333
 ===============  ==============  ==============
+
+45. 0.35 um resistor units shortened from the wrong library
+----------------------------------------------------------
+
+The drawn start-up and pre-regulator need their res_high_po units under the
+width's own name, sky130_fd_pr__res_high_po_0p35. A check in the kit's
+ngspice library (libs.tech/ngspice) read that model 13 % above the generic
+res_high_po of the same size, so the units were first shortened (XRB from
+100 to 88.25 um, the tap units to 88.24 um, the cascode string to 95.27 um
+and the nulling resistor to 35.49 um). Every sign-off run loads the combined
+library (libs.tech/combined), where the two models agree at the same length
+(100.6 and 100.5 kohm for 100 um at 27 C). The shortened XRB raised the start-up's PTAT current by
+13 %, and startup_overshoot read 8.18 % at tt, 125 C (ramp to 5.0 V), against
+1.22 % with the generic resistor. Every 0.35 um unit is back at its first
+length, in the schematics and in the layout scripts.
+
+46. pgate tracks beside VDD
+---------------------------
+
+With the pre-regulator, shunt OTA and start-up extracted as well as the core,
+psrr_100khz at tt fell from 76.5 dB to 54.4 dB (psrr bench, `signoff sim
+signoff/nanbgr.toml psrr --corner tt --samples 0`). Reruns of that run's deck
+with parts of the extracted wiring removed traced it to pgate: its metal1
+track ran beside the VDD track in one channel of the start-up (3.75 fF to
+VDD) and of the pre-regulator (3.1 fF). pgate is held to VREG only by the
+core's 4 pF, so a few femtofarads from VDD move every mirror current. Taking
+the start-up's pgate wiring out of that deck gave 59.9 dB, and the
+pre-regulator's wiring to VDD 58.1 dB. Each channel now has VREG between
+pgate and VDD (0.81 and 0.30 fF left), and the same run reads 63.4 dB.
+
+47. Layout rule and connection errors while drawing the blocks
+--------------------------------------------------------------
+
+Each was found by the sign-off tool's drc or lvs, or by the layout script's
+own check of its drops, and mended before the block signed off:
+
+- Shunt OTA: two drops of the mirror net met, because the NMOS units stood
+  edge to edge at 3.63 um. They stand at 5.6 um, the right half mirrored.
+- Shunt OTA: the tail units' drains were wired to VSS in the script's net
+  table, which split the tail net (lvs).
+- Start-up: the via stack on XCH1's plates stood 0.45 um from the bottom
+  plate (capm.2b_a, capm.11), from an offset copied from the core's smaller
+  units.
+- Start-up: on the 0.42 um wide units of 1 um length the source and drain
+  via pads came 0.12 um from the gate contacts (m1.2). Those strips have a
+  0.42 um tall metal1 pad.
+- Start-up: the first floor plan was 40.7k um2, set by two long pull-ups in
+  each row. One pull-up a row, back to back in pairs, gave 30.6k um2.
+- Pre-regulator: the gate via pad of a 0.5 um cascode came within 0.14 um of
+  the strip ends (m1.2), and abutted NMOS rings put neighbouring n+ implants
+  too close (hvntm.2). The pad is raised 0.1 um and the nbias units stand
+  2 um apart.
+- Pre-regulator: a metal3 bus under the MIM row counted as unrelated metal3
+  (capm.11). It stands 3 um below the row.
+- Model bench: after dp became a port of the core OTA, benches/model/core_ota.sp
+  still probed v(xota0.dp), so the model bench stopped. It probes the port.
+
+48. Overshoot after a VDD dip with the start-up extracted
+---------------------------------------------------------
+
+In the clean-clone sign-off run with every analog block but the mux
+extracted, the startup bench's dip of VDD from 3.0 to 1.5 V for 10 us gave
+VREF a peak of 1.264 V, 5.50 % above final (ss_cold, 125 C), against 0.63 %
+with the start-up as a schematic. startup_overshoot holds it (at most 10 %).
+The run's own deck, rerun with parts of the start-up's extracted wiring
+removed, showed the cause: while VDD sits at 1.5 V the hold is taken, the
+PTAT bias and the replica have no headroom, and ngate drifts from 1.07 to
+1.11 V, so the core comes back with about 4 % too much current when VDD
+returns. How far ngate drifts depends on when lowreg and the hold nodes
+switch, and no single coupling capacitor explains it (the wiring of lowreg
+alone, removed, gave 1.211 V, and the start-up schematic 1.2006 V). The hold
+is not made to work below the 3.0 V rail, and nothing was changed. The
+figure stays in the README with the other peaks.
+

@@ -1,16 +1,9 @@
 # ------------------------------------------------------------------------------
 # centroid.py: centroid offsets of the matched groups of the drawn core
 # ------------------------------------------------------------------------------
-# python3 -m measure.centroid [PATH]
-#
-# Reads the Magic cell that layout/nanbgr_core.tcl writes (default
-# build/layout/nanbgr_core/nanbgr_core.mag). Every generated device is a use
-# record with its transform and its box in the child's coordinates; the centre
-# of the box, carried through the transform, is the device's position. The
-# PNP array is one arrayed use: element (i, j) sits at i xsep, j ysep in the
-# child's coordinates before the transform, as Magic writes it to GDS. Each
-# row of the table is the centroid of the first set of units less that of the
-# second, in um, every unit weighted alike (the units of one group are alike).
+# The PNP array is one arrayed use, so its units are placed from the array's
+# pitch, element (i, j) at i xsep, j ysep before the transform, as Magic
+# writes it to GDS.
 
 import sys
 from dataclasses import dataclass

@@ -77,10 +77,10 @@ let t = $total + $group
 set total = $&t
 
 set group = 0
-foreach dev xma xmb xmc1 xmc2 xmd xme xmpd
+foreach dev xma_1 xma_2 xmb_1 xmb_2 xmc1_1 xmc1_2 xmc2_1 xmc2_2 xmd_1 xmd_2 xme_1 xme_2 xmpd_1 xmpd_2
   alter @m.xdut.xsplit.xcore.{$dev}.{$pfet}[delvto] = 1m
   op
-  let c = (v(vref) - op1.v(vref)) / 1m * 12m / sqrt(30 * 20)
+  let c = (v(vref) - op1.v(vref)) / 1m * 12m / sqrt(15 * 20)
   let g = $group + c * c
   set group = $&g
   alter @m.xdut.xsplit.xcore.{$dev}.{$pfet}[delvto] = 0
@@ -91,10 +91,10 @@ let t = $total + $group
 set total = $&t
 
 set group = 0
-foreach dev xmac xmbc xmc1c xmc2c xmdc
+foreach dev xmac_1 xmac_2 xmbc_1 xmbc_2 xmc1c_1 xmc1c_2 xmc2c_1 xmc2c_2 xmdc_1 xmdc_2
   alter @m.xdut.xsplit.xcore.{$dev}.{$pfet}[delvto] = 1m
   op
-  let c = (v(vref) - op1.v(vref)) / 1m * 12m / sqrt(30 * 4)
+  let c = (v(vref) - op1.v(vref)) / 1m * 12m / sqrt(15 * 4)
   let g = $group + c * c
   set group = $&g
   alter @m.xdut.xsplit.xcore.{$dev}.{$pfet}[delvto] = 0

@@ -42,93 +42,136 @@ spice/nanbgr.spice. nanbgr_split is the same top level with both loops split
 at their probe points (ota_out to ngate, sgate_ota to sgate) for the loop
 benches.
 
-| Block                | File                               | Contents                                            |
-|----------------------|------------------------------------|-----------------------------------------------------|
-| nanbgr_core          | nanbgr_core.spice                  | PNPs, R2 to R_ptat, cascoded mirrors, level shift, bias |
-| nanbgr_core_ota      | nanbgr_core_ota.spice              | PMOS-input five-transistor OTA                      |
-| nanbgr_prereg        | nanbgr_prereg.spice                | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc, decoupling |
-| nanbgr_shunt_ota     | nanbgr_shunt_ota.spice             | NMOS-input five-transistor OTA                      |
-| nanbgr_startup       | nanbgr_startup.spice               | holds ngate at a replica level and feeds VREG until VREF is up |
-| nanbgr_testmux       | nanbgr_testmux.spice               | transmission gates, filtered well rail              |
-| nanbgr_level_shifter | nanbgr_level_shifter.spice         | VDDL-gated select shifter                           |
+| Block                | File                       | Drawn by                  | Contents                                                  |
+|----------------------|----------------------------|---------------------------|-----------------------------------------------------------|
+| nanbgr_core          | nanbgr_core.spice          | layout/nanbgr_core.tcl    | PNPs, R2 to R_ptat, cascoded mirrors, level shift, bias   |
+| nanbgr_core_ota      | nanbgr_core_ota.spice      | inside nanbgr_core        | PMOS-input five-transistor OTA                            |
+| nanbgr_prereg        | nanbgr_prereg.spice        | layout/nanbgr_prereg.tcl  | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc, decoupling |
+| nanbgr_shunt_ota     | nanbgr_shunt_ota.spice     | layout/nanbgr_shunt_ota.tcl | NMOS-input five-transistor OTA                          |
+| nanbgr_startup       | nanbgr_startup.spice       | layout/nanbgr_startup.tcl | holds ngate at a replica level and feeds VREG until VREF is up and the core OTA works |
+| nanbgr_testmux       | nanbgr_testmux.spice       | not drawn                 | transmission gates, filtered well rail                    |
+| nanbgr_level_shifter | nanbgr_level_shifter.spice | not drawn                 | VDDL-gated select shifter                                 |
 
 ## 3. Results
 
 The figures below come from `signoff run signoff/nanbgr.toml` in the run that
-`.ci/run` made on a clean clone at commit 29aa171, which ended SIGNOFF PASS
-for both configurations. The whole of `.ci/run` took 13 min 20 s on 8 cores.
-Every whole-circuit bench simulates the extracted core (nanbgr_core with its
-OTA, from layout/nanbgr_core.tcl, capacitance extracted) with the other
-blocks as schematics, which carry estimated wire loads and junction areas.
+`.ci/run` made on a clean clone with an empty HOME at commit 9d4b12f, which
+ended SIGNOFF PASS for all five configurations. The whole of `.ci/run` took
+23 min 33 s on 8 cores, part of it beside other simulations. Every
+whole-circuit bench simulates the core, the pre-regulator, the shunt OTA and
+the start-up extracted from their layouts (capacitance only), with the test
+mux as a schematic, which carries estimated wire loads and junction areas.
 Worst is the worst value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V,
 -40 C, high R and C) and ff_hot (5.5 V, 125 C, low R and C), and over both
-temperature ends where a row names them. The mismatch rows draw the
-schematic's devices, which the extracted netlist holds with the extraction's
-capacitors. The model rows compare the Verilog-A model, fitted from block
-runs at each corner, with the whole transistor circuit at that corner. The
-logic rows come from the controller's RTL in Icarus, and the flow rows from
-the routed controller. The last seven rows are the project's own.
+temperature ends where a row names them. The mismatch rows draw every
+device of the simulated netlists. The model rows compare the Verilog-A model, fitted from
+block runs at each corner, with the whole transistor circuit at that corner.
+The logic rows come from the controller's RTL in Icarus, and the flow rows
+from the routed controller, timed with the slow and fast cell libraries
+although the sign-off tool files them under tt. The last eight rows are the
+project's own. In the Source column, "four blocks" means the core,
+pre-regulator, shunt OTA and start-up extracted.
 
 | Row                   | Limit            | Worst       | Where                     | Source             |
 |-----------------------|------------------|-------------|---------------------------|--------------------|
-| vref_typical          | 1.182 to 1.218 V | 1.2011 V    | tt                        | extracted core     |
-| vref_accuracy         | at most 3 %      | 0.35 %      | ff_hot                    | extracted core     |
-| tc                    | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                    | extracted core     |
-| line_regulation       | at most 2 mV     | 0.039 mV    | ff_hot                    | extracted core     |
-| vref_sigma            | at most 12 mV    | 5.98 mV     | tt, 30 samples            | extracted core     |
-| tc_mismatch (stretch) | at most 80 ppm/C | 36.0 ppm/C  | tt, sample 7              | extracted core     |
-| psrr_100hz            | at least 60 dB   | 123.4 dB    | ff_hot                    | extracted core     |
-| psrr_100khz           | at least 35 dB   | 73.0 dB     | ff_hot                    | extracted core     |
-| psrr_1mhz (stretch)   | at least 30 dB   | 60.0 dB     | ff_hot                    | extracted core     |
-| startup_time          | at most 50 us    | 39.46 us    | ss_cold, -40 C            | extracted core     |
-| core_phase_margin     | at least 45 deg  | 58.9 deg    | ff_hot, -40 C             | extracted core     |
-| vreg_phase_margin     | at least 45 deg  | 59.3 deg    | ff_hot, 125 C             | extracted core     |
-| supply_current        | at most 60 uA    | 36.0 uA     | tt, 5.0 V                 | extracted core     |
-| testmode_shift        | at most 1 mV     | 0.064 mV    | ff_hot                    | extracted core     |
-| model_agreement       | at most 2 mV     | 0.83 mV     | ss_cold                   | model, transistors |
+| vref_typical          | 1.182 to 1.218 V | 1.2011 V    | tt                        | four blocks        |
+| vref_accuracy         | at most 3 %      | 0.35 %      | ff_hot                    | four blocks        |
+| tc                    | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                    | four blocks        |
+| line_regulation       | at most 2 mV     | 0.039 mV    | ff_hot                    | four blocks        |
+| vref_sigma            | at most 12 mV    | 8.09 mV     | tt, 30 samples            | four blocks        |
+| tc_mismatch (stretch) | at most 80 ppm/C | 34.0 ppm/C  | tt, sample 2              | four blocks        |
+| psrr_100hz            | at least 60 dB   | 123.2 dB    | ff_hot                    | four blocks        |
+| psrr_100khz           | at least 35 dB   | 62.1 dB     | ss_cold                   | four blocks        |
+| psrr_1mhz (stretch)   | at least 30 dB   | 49.5 dB     | ff_hot                    | four blocks        |
+| startup_time          | at most 50 us    | 40.35 us    | ss_cold, -40 C            | four blocks        |
+| core_phase_margin     | at least 45 deg  | 57.9 deg    | ff_hot, -40 C             | four blocks        |
+| vreg_phase_margin     | at least 45 deg  | 58.2 deg    | ff_hot, 125 C             | four blocks        |
+| supply_current        | at most 60 uA    | 35.9 uA     | tt, 5.0 V                 | four blocks        |
+| testmode_shift        | at most 1 mV     | 0.064 mV    | ff_hot                    | four blocks        |
+| model_agreement       | at most 2 mV     | 0.78 mV     | ss_cold                   | model, transistors |
 | logic_bench           | 0 failures       | 0           | one run                   | controller RTL     |
 | logic_reset           | 0 unknowns       | 0           | one run                   | controller RTL     |
 | flow_setup_slack      | at least 0 ns    | 37.31 ns    | slow and fast, 5 % derate | routed controller  |
 | flow_hold_slack       | at least 0 ns    | 0.098 ns    | slow and fast, 5 % derate | routed controller  |
 | flow_route_violations | 0                | 0           | one run                   | routed controller  |
-| testmode_pin          | at most 5 mV     | 0.00045 mV  | ss_cold                   | extracted core     |
-| ripple_10mhz          | at most 0.5 mV   | 0.0011 mV   | ff_hot                    | extracted core     |
-| ripple_30mhz          | at most 0.5 mV   | 0.0022 mV   | ff_hot                    | extracted core     |
-| startup_overshoot     | at most 10 %     | 1.28 %      | ff_hot, 125 C             | extracted core     |
-| startup_time_mismatch | at most 50 us    | 45.81 us    | ss_cold, -40 C, sample 16 | extracted core     |
-| model_psrr_100khz     | at least 35 dB   | 73.5 dB     | ff_hot                    | model              |
+| testmode_pin          | at most 5 mV     | 0.00049 mV  | ss_cold                   | four blocks        |
+| ripple_10mhz          | at most 0.5 mV   | 0.00054 mV  | tt                        | four blocks        |
+| ripple_30mhz          | at most 0.5 mV   | 0.0025 mV   | tt                        | four blocks        |
+| startup_overshoot     | at most 10 %     | 5.50 %      | ss_cold, 125 C            | four blocks        |
+| startup_time_mismatch | at most 50 us    | 44.38 us    | ss_cold, -40 C, sample 28 | four blocks        |
+| low_state_recovery    | at most 50 us    | 19.49 us    | ss_cold, -40 C            | four blocks        |
+| model_psrr_100khz     | at least 35 dB   | 69.0 dB     | ss_cold                   | model              |
+
+Against the run at commit 29aa171, with only the core extracted, vref_sigma
+moved from 5.98 to 8.09 mV because the split mirror halves and the detector
+halves draw a new set of 30 samples, psrr_100khz fell from 73.0 to 62.1 dB
+with the wiring of the drawn pre-regulator and start-up (Design failures,
+entry 46), and startup_overshoot rose from 1.28 to 5.50 % in the VDD dip
+(entry 48).
 
 The planted faults were each caught in that run: one Miller capacitor unit of
-four (vreg_phase_margin), the Miller units wired to VDD instead of VREG
-(model_psrr_100khz), the key compared on 15 bits (logic_bench), and, in
-signoff/nanbgr_core.toml, one Q1 emitter left open (lvs).
+four (vreg_phase_margin) and the Miller units wired to VDD instead of VREG
+(model_psrr_100khz), each a patch to both the pre-regulator's schematic and
+its layout script, rebuilt with `make layout`; the key compared on 15 bits
+(logic_bench); in signoff/nanbgr_core.toml, one Q1 emitter left open (lvs);
+and in signoff/nanbgr_startup.toml, XMDR's source wired to VSS past the
+detector's foot switches (lvs).
 
-The waveforms of that run show two excursions that no row holds. While the
+The waveforms of that run show excursions that no row holds. While the
 start-up is engaged it holds the shunt off and feeds VREG from VDD, so VREG
-follows VDD until the release: it peaks at 2.9 to 3.0 V in the ramps to
+follows VDD until the release: it peaks at 2.99 to 3.02 V in the ramps to
 3.0 V and at 5.46 V in the 10 us ramp to 5.5 V (ff_hot, -40 C), within the
-rating of the g5v0d10v5 devices that it feeds. VREF peaks at most 1.3 %
-above its final value at the corners and 6.3 % in the worst of the 30
-mismatch samples at ss_cold (sample 3, 1.272 V over 1.196 V). Below the 3.0 V rail VREF
-is not held: in the 1 ms ramp it reaches 1.1 V with VDD at 1.6 to 2.3 V and
-can fall back to 0.57 V (ff_hot, 125 C) before VDD passes 2.4 V, and in the
-10 us dip to 1.5 V it falls to 0.96 V. From VDD = 3.0 V on it is settled in
-every ramp. In the testmode bench a select shares the pin's 20 pF
-with the selected node: from a pin at 5.5 V, VREF rises to 4.02 V and VREG
-to 4.27 V (ff_hot), and from a pin at 0 V, VREF falls to 0.16 V while the
-start-up takes over and VREG rises to 5.44 V (ff_hot). A VREG select from
-a pin at 0 V pulls VREG to 0.83 V and the start-up then carries it to 3.2 V
-(tt). Each recovers
-within the 146 us select phase. Section 8 of the datasheet
-tells the tester to precharge the pin near the node it selects. At one
-crossing (sf, 3.0 V, -40 C with high R and C) a VBE select from a pin at
-0 V left the core in a low state until the next select. It is open in
-signoff/pending (Design failures, entry 42).
+rating of the g5v0d10v5 devices that it feeds. VREF peaks at most 2.1 % above
+its final value in the supply ramps at the corners and 3.9 % in the worst of
+the 30 mismatch samples at ss_cold (sample 18, 1.234 V in the 1 us ramp).
+After the 10 us dip to 1.5 V it peaks at 1.264 V, 5.5 % above final
+(ss_cold, 125 C), and during the dip it falls to 0.99 V. Below the 3.0 V
+rail VREF is not held: in the 1 ms ramp it reaches 1.1 V with VDD at 1.6 to
+2.3 V and can fall back to 0.55 V (ff_hot, 125 C) before VDD passes 2.4 V.
+From VDD = 3.0 V on it is settled in every ramp. When the low state is let
+go, VREF peaks at most 1.219 V (ff_hot, 125 C), and the start-up feeds VREG
+up to 5.47 V from the 5.5 V rail (ff_hot, -40 C) before it releases. In the
+testmode bench a select shares the pin's 20 pF with the selected node: from a
+pin at 5.5 V, VREF rises to 4.01 V and VREG to 4.22 V (ff_hot), and from a
+pin at 0 V, VREF falls to 0.17 V while the start-up takes over and VREG
+rises to 5.44 V (ff_hot). A VREG select from a pin at 0 V pulls VREG to
+0.86 V. Each recovers within the 146 us select phase. Section 8 of the
+datasheet tells the tester to precharge the pin near the node it selects,
+until the mux precharges it itself (signoff/pending).
 
-## 4. Core layout
+## 4. Layout
 
-nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl from the kit's
-Magic device generators (`make layout` writes it to build/layout). The cell is
+Four blocks are drawn, each by a short Magic script in layout/ from the kit's
+device generators. `make layout` runs every script in a folder of its own
+under build/layout and writes each block's GDS there. The test mux is not
+drawn yet, and the macro is not assembled (signoff/pending).
+
+The table gives each drawn block's area and extracted wiring capacitance from
+the clean-clone run at commit 9d4b12f. Together the four blocks take
+0.178 mm2, more than the 0.15 mm2 that the architecture allows the whole
+macro, so the core, the pre-regulator and the start-up must be made smaller
+before the macro is assembled (signoff/pending).
+
+| Block            | Area       | Wiring   | Matching drawn                                                    |
+|------------------|------------|----------|-------------------------------------------------------------------|
+| nanbgr_core      | 107,553 um2 | 4897 fF | PNP 3x3 common-centroid, interleaved resistor row, mirror halves in one mirrored row, OTA cross-quad with dummies |
+| nanbgr_prereg    | 36,718 um2 | 1804 fF  | feed, cascode and bias units in one row about the bias unit, nbias units symmetric with dummies, tap interleaved with dummies |
+| nanbgr_shunt_ota | 3,259 um2  | 156 fF   | input pair and mirror as ABBA rows with dummies                    |
+| nanbgr_startup   | 30,641 um2 | 1423 fF  | PTAT bias common-centroid, replica beside the devices it copies onto ngate, detector halves drawn as the shunt OTA's input |
+
+Each drawn block has a configuration of its own that judges DRC, LVS and
+extraction and one row on the block, from a bench that is the analog top
+level with only that block extracted. All four ended SIGNOFF PASS in that
+run, with these worst figures over the three corners.
+
+| Configuration                   | Row                     | Limit           | Worst      | Where           |
+|---------------------------------|-------------------------|-----------------|------------|-----------------|
+| signoff/nanbgr_core.toml        | core_tc                 | at most 60 ppm/C | 21.9 ppm/C | ff_hot         |
+| signoff/nanbgr_prereg.toml      | prereg_psrr_100khz      | at least 35 dB  | 70.5 dB    | ss_cold         |
+| signoff/nanbgr_shunt_ota.toml   | shunt_ota_phase_margin  | at least 45 deg | 61.3 deg   | ff_hot, 125 C   |
+| signoff/nanbgr_startup.toml     | startup_block_time      | at most 50 us   | 40.0 us    | ss_cold, -40 C  |
+
+nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl. The cell is
 428 by 251 um (107,550 um2). R5, 48 long units with a dummy at each end, stands
 as a column on the right and sets the height. The short resistor units of R2,
 R3, R4 and R_ptat are interleaved in one mirrored row at the bottom, and the
@@ -149,16 +192,26 @@ drawn cell (doc/core.rst, section 6): every one is 0.000 um.
 
 ![nanbgr_core layout](doc/nanbgr_core_layout.png)
 
-signoff/nanbgr_core.toml judges the drawn core alone: DRC, LVS, extraction,
-and the row core_tc from benches/core.sp, which is the analog top level with
-the extracted core. Its planted fault leaves one Q1 emitter unconnected, which
-LVS must refuse. The run of `signoff run signoff/nanbgr_core.toml` on the
-redrawn core ended SIGNOFF PASS with these figures, the same as before the
-redraw.
+The pre-regulator (layout/nanbgr_prereg.tcl) stands its 15 feed units, the
+feed bias unit and the cascode bias unit in one row in a well on VDD, the
+bias units at the centre and a dummy at each end, with the cascodes in a
+second row in the same order. XMcopy has its own well on VREG. The VREG/2
+tap, the cascode-gate string and the nulling resistor are columns of
+0.35 um units with dummies, the tap's upper and lower units interleaved.
+The shunt OTA (layout/nanbgr_shunt_ota.tcl) is two rows, the input halves
+and the mirror halves each in ABBA order between dummies. The start-up
+(layout/nanbgr_startup.tcl) draws the beta multiplier's eight units around
+its single one, the replica beside the follower and sink that it copies onto
+ngate, and the detector's VTAP device as two halves shaped as the shunt
+OTA's input. In the pre-regulator and the start-up the pgate track has VREG,
+not VDD, beside it (Design failures, entry 46).
 
-| Row     | Limit            | tt          | ss_cold     | ff_hot      | Source    |
-|---------|------------------|-------------|-------------|-------------|-----------|
-| core_tc | at most 60 ppm/C | 21.69 ppm/C | 21.70 ppm/C | 21.88 ppm/C | extracted |
+![nanbgr_prereg layout](doc/nanbgr_prereg_layout.png)
+![nanbgr_shunt_ota layout](doc/nanbgr_shunt_ota_layout.png)
+![nanbgr_startup layout](doc/nanbgr_startup_layout.png)
+
+The planted fault of nanbgr_core.toml leaves one Q1 emitter unconnected, and
+that of nanbgr_startup.toml wires XMDR's source to VSS. LVS refuses both.
 
 ## 5. Crossings
 
@@ -170,10 +223,15 @@ fs at -40 C at 5.5 V, the select shifter's crossing (ss, -40 C, 5.5 V, VDDL
 125 C with high R and C), and the start-up's slowest cases (tt and sf at
 -40 C and 3.0 V with high R and C). `make crossings` runs every top-level
 bench and every block bench once at each of them, and the VDDL-first bench at
-the sign-off corners too. doc/crossings.rst records every figure with the
-command that made it, misses included. One is open: at sf, -40 C with high R
-and C, a VBE select from a pin at 0 V leaves the core in a low state, which
-signoff/pending lists (Design failures, entry 42).
+the sign-off corners too. doc/crossings.rst records every figure of that
+run, made with only the core drawn, with the command that made it, misses
+included. Its one miss, a low state after a VBE select from a pin at 0 V at
+sf, -40 C with high R and C, is mended by the start-up's new condition.
+The testmode bench alone was then run again at every crossing, and both
+test-mode rows were met at each (Design failures, entry 44). The other
+benches were not run at the crossings with the four blocks drawn. The block
+benches probe devices by their schematic names, which extraction renumbers,
+so `make block` and `make crossings` run them on the schematics.
 
 ## 6. Use
 
@@ -183,15 +241,17 @@ SKY130 kit under $PDK_ROOT,
 Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. On a fresh
 machine, from a clone:
 
-    make layout     # the drawn core, which every configuration reads
+    make layout     # every drawn block, which every configuration reads
     make results    # every sign-off bench once at tt, then the results table
     make test       # the measurement code's tests
 
 `make results` runs each bench once, without mismatch samples, and took
 about 5 minutes on 8 cores. `make signoff` runs `signoff run
 signoff/nanbgr.toml`, which runs every bench at every corner, the mismatch
-samples and the planted fault, and `signoff run signoff/nanbgr_core.toml`
-judges the drawn core. Only a run whose last line is SIGNOFF PASS is signed
+samples and the planted faults, and `signoff run signoff/nanbgr_core.toml`
+(likewise nanbgr_prereg, nanbgr_shunt_ota and nanbgr_startup) judges one
+drawn block. `make centroids` prints the centroid offset of each matched
+group of the drawn core. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row not yet met and every part not yet
 built.
