@@ -189,7 +189,8 @@ low_state   2      no bench  21 s
 The whole of `.ci/run` on a clean clone at commit 9d4b12f, with the four
 drawn blocks and their four configurations, took 23 min 33 s on 8 cores, part
 of it beside other simulations. The sign-off of nanbgr.toml took 931 s for
-its rows and 288 s for its three planted faults.
+its rows and 288 s for its three planted faults. A second clean-clone run at
+commit ebb764d, on an otherwise idle machine, took 20 min 42 s.
 
 6. Layout and matching
 ----------------------

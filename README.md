@@ -57,7 +57,9 @@ benches.
 The figures below come from `signoff run signoff/nanbgr.toml` in the run that
 `.ci/run` made on a clean clone with an empty HOME at commit 9d4b12f, which
 ended SIGNOFF PASS for all five configurations. The whole of `.ci/run` took
-23 min 33 s on 8 cores, part of it beside other simulations. Every
+23 min 33 s on 8 cores, part of it beside other simulations. A second
+clean-clone run at commit ebb764d, on an otherwise idle machine, gave every
+figure of the table the same and took 20 min 42 s. Every
 whole-circuit bench simulates the core, the pre-regulator, the shunt OTA and
 the start-up extracted from their layouts (capacitance only), with the test
 mux as a schematic, which carries estimated wire loads and junction areas.
