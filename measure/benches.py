@@ -136,23 +136,34 @@ def loop(folder):
 # startup
 # ------------------------------------------------------------------------------
 
+def settled_vref(path, bench, where):
+    """(time, VREF, final VREF) of a transient that ends settled in its working state.
+
+    Otherwise None and the line that says why.
+    """
+    time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
+    with about(path):
+        start, end = last_periods(time, SETTLED_PERIODS)
+
+    state = state_problems(*window_state(time, vref, vreg, current, start, end))
+    if state:
+        return None, state_line(state, where)
+
+    final = window_mean(time, vref, start, end)
+    if not within_band(time, vref, final, start, end):
+        return None, f"{bench}: VREF did not settle ({where})"
+    return (time, vref, final), None
+
+
 def startup(folder):
     settles, peaks, problems = [], [], []
     for name, label in RAMPS:
-        path = folder / name
-        time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
-        with about(path):
-            start, end = last_periods(time, SETTLED_PERIODS)
-
-        state = state_problems(*window_state(time, vref, vreg, current, start, end))
-        if state:
-            problems.append(state_line(state, f"{label}, {name}"))
+        settled, problem = settled_vref(folder / name, "startup", f"{label}, {name}")
+        if problem:
+            problems.append(problem)
             continue
 
-        final = window_mean(time, vref, start, end)
-        if not within_band(time, vref, final, start, end):
-            problems.append(f"startup: VREF did not settle ({label}, {name})")
-            continue
+        time, vref, final = settled
         if name in SETTLE_RAMPS:
             settles.append(figure("settle_us", settle_time(time, vref, final) * 1e6))
         peaks.append(figure("vref_peak_pct", peak_above_pct(vref, final)))
@@ -172,18 +183,11 @@ LOW_STATE_RELEASE = 1e-6
 
 
 def low_state(folder):
-    path = folder / "low_state.txt"
-    time, vref, vreg, current = read_table(path, TRANSIENT, order="nondecreasing")
-    with about(path):
-        start, end = last_periods(time, SETTLED_PERIODS)
+    settled, problem = settled_vref(folder / "low_state.txt", "low_state", "after the low state")
+    if problem:
+        return [problem]
 
-    problems = state_problems(*window_state(time, vref, vreg, current, start, end))
-    if problems:
-        return [state_line(problems, "after the low state")]
-
-    final = window_mean(time, vref, start, end)
-    if not within_band(time, vref, final, start, end):
-        return ["low_state: VREF did not settle"]
+    time, vref, final = settled
     recovery = max(settle_time(time, vref, final) - LOW_STATE_RELEASE, 0.0)
     return [figure("recover_us", recovery * 1e6)]
 
