@@ -4,7 +4,8 @@ Design review
 The findings DR1 to DR13 come from the design review of the architecture,
 made before any design work, and DR14 to DR18 from the review of the plan for
 the drawn core and the model. The cases R1 to R11 came from later readings of
-the architecture, the netlists and the first cut's waveforms. Each finding is listed with its failing
+the architecture, the netlists and the first cut's waveforms, and R12 from
+the areas of the drawn blocks. Each finding is listed with its failing
 case, its severity, the fix built into the circuit or the reason for none, and
 the bench or run that covers it. Figures are from the
 schematic at the sign-off corners, unless the text says otherwise.
@@ -347,6 +348,17 @@ that the plan gives and are not built yet.
      - The netlist now gives the delay of the one-unit hold, about 8.3 us at
        ss_cold, -40 C, from a run that records hold and en.
      - None beyond the start-up rows; the figure is a comment.
+   * - R12
+     - The four drawn blocks alone take 0.178 mm2 (core 107,553 um2,
+       pre-regulator 36,718 um2, start-up 30,641 um2, shunt OTA 3,259 um2 in
+       the clean-clone run at commit 9d4b12f), against the 0.15 mm2 that
+       the architecture allows the whole macro. The split mirror row made
+       the core 346 um wide, and the MIM array no longer lies over it.
+     - medium
+     - Not fixed. The blocks must be made smaller before the macro is
+       assembled, for example MIM units over the resistor and PNP arrays
+       and a denser start-up.
+     - Planned: the macro's area row of the assembly step.
    * - DR19
      - testmode at sf, 3.0 V, -40 C with high R and C: after a VBE select
        from a pin at 0 V the start-up released while node A still charged

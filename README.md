@@ -139,20 +139,21 @@ pin at 0 V, VREF falls to 0.17 V while the start-up takes over and VREG
 rises to 5.44 V (ff_hot). A VREG select from a pin at 0 V pulls VREG to
 0.86 V. Each recovers within the 146 us select phase. Section 8 of the
 datasheet tells the tester to precharge the pin near the node it selects,
-until the mux precharges it itself (signoff/pending).
+until the mux precharges it itself (Design review, DR21).
 
 ## 4. Layout
 
 Four blocks are drawn, each by a short Magic script in layout/ from the kit's
 device generators. `make layout` runs every script in a folder of its own
 under build/layout and writes each block's GDS there. The test mux is not
-drawn yet, and the macro is not assembled (signoff/pending).
+drawn yet, and the macro is not assembled (Design review, DR21, DR22 and
+DR26).
 
 The table gives each drawn block's area and extracted wiring capacitance from
 the clean-clone run at commit 9d4b12f. Together the four blocks take
 0.178 mm2, more than the 0.15 mm2 that the architecture allows the whole
 macro, so the core, the pre-regulator and the start-up must be made smaller
-before the macro is assembled (signoff/pending).
+before the macro is assembled (Design review, R12).
 
 | Block            | Area       | Wiring   | Matching drawn                                                    |
 |------------------|------------|----------|-------------------------------------------------------------------|
