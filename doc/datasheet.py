@@ -98,7 +98,7 @@ def extra_folder(extra, bench, corner, temp=None):
     return found[0]
 
 
-DRAWN = {"nanbgr_core": "core", "nanbgr_prereg": "prereg", "nanbgr_shunt_ota": "shunt OTA",
+BLOCK_NAMES = {"nanbgr_core": "core", "nanbgr_prereg": "prereg", "nanbgr_shunt_ota": "shunt OTA",
          "nanbgr_startup": "start-up", "nanbgr_testmux": "mux"}
 
 
@@ -110,11 +110,11 @@ def netlist_source(folder):
     headings = {}
     for line in path.read_text(errors="replace").splitlines():
         found = re.match(r"^\*\s*(nanbgr_\w+)", line)
-        if found and found.group(1) in DRAWN:
+        if found and found.group(1) in BLOCK_NAMES:
             headings[found.group(1)] = "extracted" in line
     if "nanbgr_core" not in headings:
         raise MeasureError(f"{path}: no nanbgr_core heading")
-    extracted = [DRAWN[name] for name in DRAWN if headings.get(name)]
+    extracted = [BLOCK_NAMES[name] for name in BLOCK_NAMES if headings.get(name)]
     return "extracted " + ", ".join(extracted) if extracted else "schematic"
 
 
