@@ -5,56 +5,13 @@
 # cells in the current folder.
 
 load nanbgr_startup -silent
-snap internal
+source [file join [file dirname [info script]] draw.tcl]
 
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} { square m1 $x $y 0.25; square via1 $x $y 0.15; square m2 $x $y 0.25 }
-proc via2 {x y} { square m2 $x $y 0.3;  square via2 $x $y 0.16; square m3 $x $y 0.3 }
-proc via3 {x y} { square m3 $x $y 0.35; square via3 $x $y 0.18; square m4 $x $y 0.35 }
 # On a strip of a 0.42 um unit the metal1 pad stays 0.42 um tall, clear of the
 # gate contacts
 proc via1_thin {x y} {
     rect m1 [expr {$x - 0.25}] [expr {$y - 0.21}] [expr {$x + 0.25}] [expr {$y + 0.21}]
     square via1 $x $y 0.15; square m2 $x $y 0.25
-}
-proc mcon {x y} { square li $x $y 0.2;  square mcon $x $y 0.1;  square m1 $x $y 0.2 }
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# Place a generated device with the centre of its fixed box at (cx, cy)
-proc place {device name cx cy args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set fixed [cellname property [instance list celldef] FIXED_BBOX]
-    set bbox [box values]
-    set x [expr {($cx * 200 - ([lindex $fixed 2] - [lindex $fixed 0]) / 2.0 + [lindex $bbox 0]) / 200.0}]
-    set y [expr {($cy * 200 - ([lindex $fixed 3] - [lindex $fixed 1]) / 2.0 + [lindex $bbox 1]) / 200.0}]
-    move to [grid $x]um [grid $y]um
-    select clear
 }
 
 # ------------------------------------------------------------------------------
@@ -499,12 +456,7 @@ foreach net $spines {
 
 foreach net $ports {
     set sx $spine_x($net)
-    box [grid [expr {$sx - 0.2}]]um 0um [grid [expr {$sx + 0.2}]]um 0.4um
-    label $net c metal2
-    port make
+    edge_port $net $sx
 }
 
-select top cell
-writeall force
-gds write nanbgr_startup.gds
-quit -noprompt
+finish nanbgr_startup
