@@ -4,6 +4,7 @@ nanbgr idle: settled supply current with ripple
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8
 
@@ -14,14 +15,14 @@ Vsel1   sel1    0 dc 0
 Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 tran 50n 300u 0 200n
-wrdata idle.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata idle.txt v(vref) v(xdut.vreg) i(vsupply)
 .endc
 
 .end

@@ -4,6 +4,7 @@ nanbgr loop_vreg: VREG shunt loop gain by double injection
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8 va=1 ia=0 pin=0
 
@@ -14,7 +15,7 @@ Vsel1   sel1    0 dc {pin*vddl}
 Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate d l nanbgr_split
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate d l nanbgr_loaded
 
 * Injection at the split
 Vmeas d j dc 0

@@ -4,6 +4,7 @@ nanbgr low_state: VREF recovery from the low state
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8
 
@@ -15,7 +16,7 @@ Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
 * ngate is reached through the split top level, joined to ota_out here
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_split
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
 * Low state
 * The levels met after a VBE select from a pin at 0 V (sf, 3.0 V, -40 C, high

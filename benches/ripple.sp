@@ -4,6 +4,7 @@ nanbgr ripple: VREF mean under high-frequency supply ripple
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8 start=4u switch=28u
 
@@ -20,7 +21,7 @@ Vsel1   sel1     0 dc 0
 Vsel2   sel2     0 dc 0
 Vsel3   sel3     0 dc 0
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
 .control
 set wr_singlescale
@@ -41,7 +42,7 @@ echo "10mhz 1e7 $start $switch" >> segments.txt
 echo "30mhz 3e7 $switch $stop" >> segments.txt
 
 tran 1n $stop 0 1n
-wrdata ripple.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata ripple.txt v(vref) v(xdut.vreg) i(vsupply)
 .endc
 
 .end

@@ -28,20 +28,20 @@ alterparam rise = 10e-6
 alterparam high = 0
 reset
 tran 20n 120u 0 100n
-wrdata startup_1.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata startup_1.txt v(vref) v(xdut.vreg) i(vsupply)
 
 * 10 us to the corner VDD
 alterparam high = 1
 reset
 tran 20n 120u 0 100n
-wrdata startup_2.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata startup_2.txt v(vref) v(xdut.vreg) i(vsupply)
 
 * 1 us to 3.0 V
 alterparam rise = 1e-6
 alterparam high = 0
 reset
 tran 20n 111u 0 100n
-wrdata startup_3.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata startup_3.txt v(vref) v(xdut.vreg) i(vsupply)
 
 * 1 ms to 3.0 V
 * The step is capped at 0.5 us, a twentieth of the ripple period, which keeps
@@ -49,7 +49,7 @@ wrdata startup_3.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
 alterparam rise = 1e-3
 reset
 tran 1u 1.12m 0 0.5u
-wrdata startup_4.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata startup_4.txt v(vref) v(xdut.vreg) i(vsupply)
 
 * Dip to 1.5 V at 80 us, from 3.0 V
 alterparam rise = 10e-6
@@ -57,5 +57,5 @@ alterparam dip = 1
 alterparam tdip = 80e-6
 reset
 tran 20n 200u 0 100n
-wrdata startup_5.txt v(vref) v(xdut.xsplit.vreg) i(vsupply)
+wrdata startup_5.txt v(vref) v(xdut.vreg) i(vsupply)
 .endc

@@ -4,6 +4,7 @@ nanbgr testmode: VREF shift and pin voltage in each test setting, controller dri
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8
 
@@ -52,9 +53,9 @@ Vpctl pctl  0 pwl(0 1 5u 1 5.002u 0
 Spre  vtest vpre pctl 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
-.save v(vref) v(xdut.xsplit.vreg) i(vsupply) v(vtest) v(xdut.xsplit.vbe) v(xdut.xsplit.vptat) v(vpre)
+.save v(vref) v(xdut.vreg) i(vsupply) v(vtest) v(xdut.vbe) v(xdut.vptat) v(vpre)
 .save v(tsel0) v(tsel1) v(tsel2) v(tsel3) v(tck) v(rst_n)
 
 .control
@@ -93,11 +94,11 @@ foreach level 0 1
   setplot new
   let time  = {$plot_run}.time[$range] - $offset
   let vref  = {$plot_run}.v(vref)[$range]
-  let vreg  = {$plot_run}.v(xdut.xsplit.vreg)[$range]
+  let vreg  = {$plot_run}.v(xdut.vreg)[$range]
   let isup  = {$plot_run}.i(vsupply)[$range]
   let vtest = {$plot_run}.v(vtest)[$range]
-  let vbe   = {$plot_run}.v(xdut.xsplit.vbe)[$range]
-  let vptat = {$plot_run}.v(xdut.xsplit.vptat)[$range]
+  let vbe   = {$plot_run}.v(xdut.vbe)[$range]
+  let vptat = {$plot_run}.v(xdut.vptat)[$range]
   setscale time
   wrdata testmode_{$pass}.txt vref vreg isup vtest vbe vptat
   echo "$pass off      0   100  none  $precharge" >> phases.txt

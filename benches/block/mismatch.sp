@@ -11,6 +11,7 @@ nanbgr mismatch: VREF sensitivity to each matched device
 * out.
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8
 
@@ -21,7 +22,7 @@ Vsel1   sel1    0 dc 0
 Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
 .control
 * The first operating point is plot op1, the reference of every step

@@ -4,6 +4,7 @@ nanbgr vddl_first: VDD ramps while VDDL is up and a select is held
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8 sel=0 node=0
 
@@ -18,7 +19,7 @@ Vsel1   sel1    0 dc {sel*node*vddl}
 Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
 .control
 set wr_singlescale
@@ -41,14 +42,14 @@ foreach setting 0 1 2
   end
   reset
   tran 20n 160u 0 100n
-  wrdata vddl_first_{$name}.txt v(vref) v(xdut.xsplit.vreg) v(vtest) i(vsupply) i(vvddl)
+  wrdata vddl_first_{$name}.txt v(vref) v(xdut.vreg) v(vtest) i(vsupply) i(vvddl)
 
   meas tran ivddl_before avg i(vvddl) from=2u to=19u
   meas tran ivdd_before avg i(vsupply) from=2u to=19u
   meas tran vref_before max v(vref) from=2u to=19u
   meas tran vtest_before max v(vtest) from=2u to=19u
   meas tran vref_peak max v(vref) from=20u to=160u
-  meas tran vreg_peak max v(xdut.xsplit.vreg) from=20u to=160u
+  meas tran vreg_peak max v(xdut.vreg) from=20u to=160u
   meas tran vref_final avg v(vref) from=140u to=160u
   meas tran vtest_final avg v(vtest) from=140u to=160u
   let settle_level = 0.99*vref_final

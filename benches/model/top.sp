@@ -6,6 +6,7 @@ nanbgr model: transistor VREF over temperature
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/nanbgr.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/harness.spice
 
 Vsupply vsupply 0 dc {vdd}
@@ -15,7 +16,7 @@ Vsel1   sel1    0 dc 0
 Vsel2   sel2    0 dc 0
 Vsel3   sel3    0 dc 0
 
-Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
+Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest ngate ngate sgate sgate nanbgr_loaded
 
 .control
 set wr_singlescale
@@ -24,7 +25,7 @@ option numdgt=9
 
 * Working state, then the sweep only from it
 op
-let vreg_op = v(xdut.xsplit.vreg)
+let vreg_op = v(xdut.vreg)
 let vref_op = v(vref)
 let ivdd_op = abs(i(vsupply))
 echo "vreg $&vreg_op" > state.txt

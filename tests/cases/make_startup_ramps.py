@@ -36,7 +36,7 @@ def write_wrdata(path, names, columns):
 
 
 def main():
-    names = ["time", "v(vref)", "v(xdut.xsplit.vreg)", "i(vsupply)"]
+    names = ["time", "v(vref)", "v(xdut.vreg)", "i(vsupply)"]
     for seed, (name, length_us, step_us, corners) in enumerate(RAMPS, 1):
         # every corner is a sample, so the peak is on the grid
         time = np.union1d(time_grid(length_us * US, step_us * US, seed), [t * US for t, _ in corners])
