@@ -22,6 +22,10 @@ DR22 and DR26 belong to the step that draws the test mux and assembles the
 macro, and DR23 to the step that adds the trim. They are listed with the fix
 that the plan gives and are not built yet.
 
+The review of the trim and power-down plan (architecture, sections 7.6 and
+7.7) gave DR27 to DR32. DR30 and DR31 belong to the power-down and the rest
+to the trim. None is built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28
@@ -436,3 +440,56 @@ that the plan gives and are not built yet.
      - Not built yet. The plan: the top level's wire loads move to a file
        that only the decks include.
      - Planned: lvs of the macro configuration.
+   * - DR27
+     - The upward reach of a trim tapped from today's output string: vbg,
+       its top, is loaded by R4 + R5 (about 5.2 Mohm) through R3, so it
+       sits at 1.2026 V against VREF 1.2011 V (tt, 27 C), and no tap
+       reaches more than 0.13 % above VREF.
+     - high
+     - Not built yet. The plan: a lighter string near 20 Mohm, which put
+       vbg 2.0 to 2.2 % above 1.200 V at 27 C over ff, tt and ss in a
+       schematic run with each R5 unit 3.85 times longer; default code 16.
+     - Planned: the trim's reach row and the trimmed-spread row.
+   * - DR28
+     - Five bits from code 16 give 16 steps down and 15 up, so steps of
+       0.1 % leave code 31 at 1.5 % and the 1.6 % reach fails at every
+       corner.
+     - high
+     - Not built yet. The plan: steps of 0.11 % (1.32 mV), code 0 at
+       1.76 % down and code 31 at 1.65 % up.
+     - Planned: the reach and step rows at every corner.
+   * - DR29
+     - Tree switches gated from VREG have no overdrive at 1.2 V at ss,
+       -40 C, so VREF settles in 8 to 15 us behind the tap and the
+       start-up time fails; in power-down VREF would float.
+     - high
+     - Not built yet. The plan: NMOS gates from an RC-filtered copy of
+       VDD, PMOS wells on the tap side, the gates' coupling budgeted
+       against psrr_100khz at code 0.
+     - Planned: startup_time and psrr_100khz at codes 0 and 31.
+   * - DR30
+     - Power-up with pd already high, or pd raised inside the hold: the
+       start-up's own VREG feed stays on and 30 to 50 uA flow into the
+       VREG clamp at 5.5 V, 125 C, against the 1 uA row.
+     - high
+     - Not built yet. The plan: pd forces the start-up into its released
+       state as well as disarming it.
+     - Planned with the power-down: its current row entered from a
+       power-up with pd high and by pd raised inside the hold.
+   * - DR31
+     - The pd shifter must read on without VDDL, so it conducts for the
+       whole power-down, and the mux's shifter load (1.4 uA at 5 V) would
+       exceed the 1 uA row.
+     - medium
+     - Not built yet. The plan: a load of a few tens of nA with the
+       capacitor to VDD kept, the select shifters cut at their pull-down
+       foot while down.
+     - Planned with the power-down: its current row and its wake-up row.
+   * - DR32
+     - A trim code reset by the start-up's hold is lost at every dip: a
+       part trimmed to code 3 wakes from a 10 us dip at code 16, 15.6 mV
+       high.
+     - medium
+     - Not built yet. The plan: the latch powers up at code 16 by its own
+       asymmetry and nothing else resets it.
+     - Planned: the startup bench's dip at codes 0 and 31.
