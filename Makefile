@@ -33,20 +33,27 @@ signoff: layout
 	signoff run $(CONFIG)
 
 # Layout: each drawn block's script runs in a folder of its own, where Magic
-# writes the cell, its generated devices and the GDS. Magic carries on after an
-# error in a batch script, so the log is checked.
+# writes the cell, its generated devices and the GDS. The macro's script reads
+# the blocks' cells from their folders and adds the LEF. Magic carries on
+# after an error in a batch script, so the log is checked.
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/nanbgr_*.tcl))
+LAYOUT_CELLS  := $(LAYOUT_BLOCKS) nanbgr
 
-.PHONY: $(LAYOUT_BLOCKS:%=layout-%)
-layout: $(LAYOUT_BLOCKS:%=layout-%)
+.PHONY: $(LAYOUT_CELLS:%=layout-%)
+layout: $(LAYOUT_CELLS:%=layout-%)
 
-$(LAYOUT_BLOCKS:%=layout-%): layout-%:
+layout-nanbgr: $(LAYOUT_BLOCKS:%=layout-%)
+
+$(LAYOUT_CELLS:%=layout-%): layout-%:
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q "^Error" build/layout/$*/magic.log || [ ! -s build/layout/$*/$*.gds ]; then \
 	  grep "^Error" build/layout/$*/magic.log; echo "layout: Magic failed, see build/layout/$*/magic.log"; exit 1; \
+	fi
+	@if [ $* = nanbgr ] && [ ! -s build/layout/nanbgr/nanbgr.lef ]; then \
+	  echo "layout: no LEF, see build/layout/nanbgr/magic.log"; exit 1; \
 	fi
 
 # Centroid offsets of the core's matched groups, read from the drawn cell
