@@ -135,21 +135,21 @@ set core_top [lindex [outline Xcore] 3]
 # level, so no VDD metal runs beside, above or below them.
 set levels {
     VDD           2.0
-    VSS           1.5
+    VSS           1.0
     {pgate tsel0} 0.6
-    VREG          1.5
+    VREG          1.0
     {ngate tsel1} 0.6
-    VSS           1.5
+    VSS           1.0
     VREF          0.6
-    VREG          1.5
+    VREG          1.0
     {vtap tsel2}  0.6
-    VSS           1.5
+    VSS           1.0
     {sgate tsel3} 0.6
     {nbias VDDL}  0.6
     {dp VTEST}    0.6
     vbe           0.6
     vptat         0.6
-    VSS           1.5
+    VSS           1.0
 }
 set shields   {VSS VREG}
 set sensitive {pgate ngate VREF vtap}
