@@ -13,7 +13,7 @@ import klayout.lay as lay
 ROOT   = Path(__file__).resolve().parents[1]
 BUILT  = ROOT / "build" / "layout"
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-BLOCKS = ["nanbgr_core", "nanbgr_prereg", "nanbgr_shunt_ota", "nanbgr_startup"]
+BLOCKS = ["nanbgr_core", "nanbgr_prereg", "nanbgr_shunt_ota", "nanbgr_startup", "nanbgr_testmux"]
 WIDTH  = 900
 
 
