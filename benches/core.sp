@@ -12,6 +12,7 @@ nanbgr core: VREF temperature coefficient with the drawn core
 .include $ROOT/spice/nanbgr_shunt_ota.spice
 .include $ROOT/spice/nanbgr_testmux.spice
 .include $ROOT/spice/nanbgr_level_shifter.spice
+.include $ROOT/spice/nanbgr_precharge.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8
 

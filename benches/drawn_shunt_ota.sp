@@ -13,6 +13,7 @@ nanbgr drawn_shunt_ota: VREG shunt loop gain with the drawn shunt OTA
 .include $ROOT/spice/nanbgr_core_ota.spice
 .include $ROOT/spice/nanbgr_testmux.spice
 .include $ROOT/spice/nanbgr_level_shifter.spice
+.include $ROOT/spice/nanbgr_precharge.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8 va=1 ia=0 pin=0
 

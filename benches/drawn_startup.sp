@@ -12,6 +12,7 @@ nanbgr drawn_startup: VREF settling after supply ramps with the drawn start-up
 .include $ROOT/spice/nanbgr_core_ota.spice
 .include $ROOT/spice/nanbgr_testmux.spice
 .include $ROOT/spice/nanbgr_level_shifter.spice
+.include $ROOT/spice/nanbgr_precharge.spice
 .include $ROOT/benches/harness.spice
 .param vdd=5.0 vddl=1.8
 
