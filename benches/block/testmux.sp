@@ -1,9 +1,10 @@
-* testmux: test mux selects, off state, logic rail absent, coupling
+* testmux: test mux selects, precharge, break before make, off state, coupling
 * ------------------------------------------------------------------------------
 * testmux.sp: test mux against stand-ins for the core's nodes
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/nanbgr_level_shifter.spice
+.include $ROOT/spice/nanbgr_precharge.spice
 .include $ROOT/spice/nanbgr_testmux.spice
 
 * ------------------------------------------------------------------------------
@@ -104,6 +105,37 @@ Cramp_pin   ramp_vtest        0          20p
 Xramp ramp_vdd 0 ramp_vddl ramp_tsel0 ramp_tsel1 ramp_tsel2 ramp_tsel3
 +     ramp_vref ramp_vreg ramp_vbe ramp_vptat ramp_vtest nanbgr_testmux
 
+* ------------------------------------------------------------------------------
+* Third mux, overlapping selects
+* ------------------------------------------------------------------------------
+* A controller fault is played here: VREG is requested 300 ns before VREF is
+* dropped, longer than a shifter takes to turn off, and VBE 20 ns before VREG is
+* dropped. Each new gate must wait until the old one is open and its own
+* precharge has run. The mux has a supply of its own, so that the first mux's
+* currents stay its own.
+Vswap_supply swap_source 0        {vdd}
+Rswap_rail   swap_source swap_rail 10
+Lswap_rail   swap_rail   swap_vdd  10n
+Vswap_tsel0 swap_tsel0_drive 0 pwl(0 0 10u 0 10.002u {vddl} 110.3u {vddl} 110.302u 0)
+Vswap_tsel1 swap_tsel1_drive 0 pwl(0 0 110u 0 110.002u {vddl} 210.02u {vddl} 210.022u 0)
+Vswap_tsel2 swap_tsel2_drive 0 pwl(0 0 210u 0 210.002u {vddl} 300u {vddl} 300.002u 0)
+Rswap_tsel0 swap_tsel0_drive swap_tsel0 1k
+Rswap_tsel1 swap_tsel1_drive swap_tsel1 1k
+Rswap_tsel2 swap_tsel2_drive swap_tsel2 1k
+
+Vswap_vref  swap_vref_source  0 1.2
+Rswap_vref  swap_vref_source  swap_vref  110k
+Cswap_vref  swap_vref         0          2p
+Vswap_vreg  swap_vreg_source  0 2.4
+Rswap_vreg  swap_vreg_source  swap_vreg  1k
+Vswap_vbe   swap_vbe_source   0 0.7
+Rswap_vbe   swap_vbe_source   swap_vbe   13k
+Vswap_vptat swap_vptat_source 0 0.54
+Rswap_vptat swap_vptat_source swap_vptat 270k
+Cswap_pin   swap_vtest        0          20p
+
+Xswap swap_vdd 0 VDDL swap_tsel0 swap_tsel1 swap_tsel2 0 swap_vref swap_vreg swap_vbe swap_vptat swap_vtest nanbgr_testmux
+
 .control
 * ------------------------------------------------------------------------------
 * Coupling from VDD into VREF, every gate off
@@ -130,6 +162,7 @@ save v(vtest) v(precharge) v(VDD) v(xmux.vddf) v(VDDL) v(vref) v(vreg) v(vbe) v(
 +    i(vsense_vref) i(vsense_vreg) i(vsense_vbe) i(vsense_vptat)
 +    v(xmux.en_vref) v(xmux.en_vreg) v(xmux.en_vbe) v(xmux.en_vptat)
 +    v(ramp_vtest) v(xramp.en_vref) v(xramp.en_vreg) v(xramp.en_vbe) v(xramp.en_vptat)
++    v(xswap.en_vref) v(xswap.en_vreg) v(xswap.en_vbe) v(xswap.en_vptat) v(swap_vref) v(swap_vtest)
 tran 20n 1440u 0 100n
 
 * References, the first off window of each pass
@@ -148,14 +181,17 @@ let idle_na       = 1e9*abs(idle_current)
 echo "filter_drop_mv = $&filter_drop"
 echo "mux_off_current_na = $&idle_na"
 
-let select_worst   = 0
-let drift_worst    = 0
-let shift_worst    = 0
-let shift_off      = 0
-let leak_worst     = 0
-let shifter_worst  = 0
-let turn_on_worst  = 0
-let turn_off_worst = 0
+let select_worst    = 0
+let drift_worst     = 0
+let shift_worst     = 0
+let shift_off       = 0
+let leak_worst      = 0
+let current_worst   = 0
+let close_worst     = 0
+let close_first     = 1000
+let turn_off_worst  = 0
+let precharge_worst = 0
+let kick_worst      = 0
 
 let slot = 0
 foreach node vref vreg vbe vptat
@@ -163,7 +199,7 @@ foreach node vref vreg vbe vptat
   let shift_node   = 0
   let leak_node    = 0
   let drift_node   = 0
-  let shifter_node = 0
+  let current_node = 0
 
   let pass = 0
   foreach level low high
@@ -201,24 +237,44 @@ foreach node vref vreg vbe vptat
     meas tran sel_idd_$tag    avg i(vsupply)        from=$&from to=$&to > /dev/null
     let error   = 1000*abs(sel_pin_$tag - sel_source_$tag)
     let shift   = 1000*abs(sel_vref_$tag - reference)
-    let shifter = 1e6*(abs(sel_idd_$tag) - abs(off_idd_$tag))
+    let current = 1e6*(abs(sel_idd_$tag) - abs(off_idd_$tag))
     if error > error_node
       let error_node = error
     end
     if shift > shift_node
       let shift_node = shift
     end
-    if shifter > shifter_node
-      let shifter_node = shifter
+    if current > current_node
+      let current_node = current
     end
 
-    * Gate delays from the select edges
+    * Gate closing after the precharge, and the pin against the node then
     let edge = start + 30e-6
-    meas tran on_time_$tag when v(xmux.en_$node)=$&gate_half rise=1 td=$&edge > /dev/null
-    let delay = 1e9*(on_time_$tag - edge)
-    if delay > turn_on_worst
-      let turn_on_worst = delay
+    meas tran close_time_$tag when v(xmux.en_$node)=$&gate_half rise=1 td=$&edge > /dev/null
+    let delay = 1e6*(close_time_$tag - edge)
+    if delay > close_worst
+      let close_worst = delay
     end
+    if delay < close_first
+      let close_first = delay
+    end
+    let before = close_time_$tag - 20e-9
+    meas tran close_pin_$tag  find v(vtest)  at=$&before > /dev/null
+    meas tran close_node_$tag find v($node) at=$&before > /dev/null
+    let gap = 1000*abs(close_pin_$tag - close_node_$tag)
+    if gap > precharge_worst
+      let precharge_worst = gap
+    end
+
+    * Largest move of the VREF stand-in from the select edge on
+    let to = start + 130e-6
+    meas tran kick_max_$tag max v(vref) from=$&edge to=$&to > /dev/null
+    meas tran kick_min_$tag min v(vref) from=$&edge to=$&to > /dev/null
+    let kick = 1000*max(kick_max_$tag - reference, reference - kick_min_$tag)
+    if kick > kick_worst
+      let kick_worst = kick
+    end
+
     let edge = start + 130e-6
     meas tran off_time_$tag when v(xmux.en_$node)=$&gate_half fall=1 td=$&edge > /dev/null
     let delay = 1e9*(off_time_$tag - edge)
@@ -259,8 +315,8 @@ foreach node vref vreg vbe vptat
   if leak_node > leak_worst
     let leak_worst = leak_node
   end
-  if shifter_node > shifter_worst
-    let shifter_worst = shifter_node
+  if current_node > current_worst
+    let current_worst = current_node
   end
   let slot = slot + 1
 end
@@ -293,6 +349,19 @@ foreach node vref vreg vbe vptat
 end
 let ramp_pin_mv = 1000*ramp_pin
 
+* Overlapping selects: the next gate closes only after the last one has opened
+let swap_half = supply_level/2
+meas tran swap_vref_open  when v(xswap.en_vref)=$&swap_half  fall=1 > /dev/null
+meas tran swap_vreg_close when v(xswap.en_vreg)=$&swap_half  rise=1 > /dev/null
+meas tran swap_vreg_open  when v(xswap.en_vreg)=$&swap_half  fall=1 > /dev/null
+meas tran swap_vbe_close  when v(xswap.en_vbe)=$&swap_half   rise=1 > /dev/null
+let swap_break = 1e6*min(swap_vreg_close - swap_vref_open, swap_vbe_close - swap_vreg_open)
+let both_vref_vreg = min(v(xswap.en_vref), v(xswap.en_vreg))
+let both_vreg_vbe  = min(v(xswap.en_vreg), v(xswap.en_vbe))
+meas tran swap_both_a max both_vref_vreg from=0 to=300u > /dev/null
+meas tran swap_both_b max both_vreg_vbe  from=0 to=300u > /dev/null
+let swap_both = max(swap_both_a, swap_both_b)
+
 * ------------------------------------------------------------------------------
 * Summary
 * ------------------------------------------------------------------------------
@@ -315,6 +384,21 @@ end
 if ramp_gate > 0.5
   let failures = failures + 1
 end
+if precharge_worst > 20
+  let failures = failures + 1
+end
+if close_first < 5
+  let failures = failures + 1
+end
+if current_worst > 100
+  let failures = failures + 1
+end
+if swap_break < 1
+  let failures = failures + 1
+end
+if swap_both > 0.5
+  let failures = failures + 1
+end
 echo "select_error_mv = $&select_worst"
 echo "off_drift_mv = $&drift_worst"
 echo "logic_off_drift_mv = $&vddl_drift"
@@ -323,9 +407,14 @@ echo "ramp_pin_max_mv = $&ramp_pin_mv"
 echo "ramp_gate_max_v = $&ramp_gate"
 echo "vref_shift_mv = $&shift_worst"
 echo "leak_max_na = $&leak_worst"
-echo "shifter_current_ua = $&shifter_worst"
-echo "turn_on_ns = $&turn_on_worst"
+echo "select_current_ua = $&current_worst"
+echo "close_delay_us = $&close_worst"
+echo "close_delay_min_us = $&close_first"
 echo "turn_off_ns = $&turn_off_worst"
+echo "precharge_error_mv = $&precharge_worst"
+echo "vref_kick_mv = $&kick_worst"
+echo "swap_break_us = $&swap_break"
+echo "swap_both_max_v = $&swap_both"
 echo "failures = $&failures"
 .endc
 .end
