@@ -10,18 +10,19 @@ nanbgr testmode: VREF shift and pin voltage in each test setting, controller dri
 Vsupply vsupply 0 dc {vdd} sin({vdd} 50m 100k)
 
 * Phases of one pass, in us: off 0, wrong key 100, VREF 150, VREG 300, VBE 450,
-* VPTAT 600, rst_n in mid-frame 750, long frame 800, VDDL absent with a frame
-* under reset 900 to 1050. The pass
-* with the pin precharged low runs first and the one precharged to VDD from
-* 1050 us, in one transient, because the Icarus engine of d_cosim cannot be
-* started a second time in one ngspice process.
+* VPTAT 600, swap from VREF to VREG 750, long frame 900, VDDL absent with a
+* frame under reset 950 to 1050. The pass with the pin precharged low runs
+* first and the one precharged to VDD from 1050 us, in one transient, because
+* the Icarus engine of d_cosim cannot be started a second time in one ngspice
+* process.
 *
 * Each phase opens with the tester precharging the pin for 4 us, and its frame
 * starts 1 us after the precharge switch has opened. A select lands about
 * 2.9 us into its frame and is dropped by a one-bit frame 3.4 us before the
-* phase ends. A pin precharged to 0 V pulls the VBE node down, and the core takes
-* about 65 us at ss, -40 C to recover, so each select is held 140 us.
-Vvddl vddl 0 pwl(0 {vddl} 900u {vddl} 901u 0 1050u 0 1051u {vddl} 1950u {vddl} 1951u 0)
+* phase ends, so each select is held 140 us. In the swap phase VREF is selected
+* at 759 us, VREG takes over at 808.5 us after an all-low break of runt tck
+* edges, and rst_n drops VREG at 897.5 us in the middle of a frame.
+Vvddl vddl 0 pwl(0 {vddl} 950u {vddl} 951u 0 1050u 0 1051u {vddl} 2000u {vddl} 2001u 0)
 
 * Tester
 * tck runs at 10 MHz in bursts around each frame, and tdi, ten and rst_n
@@ -46,8 +47,8 @@ Vpctl pctl  0 pwl(0 1 5u 1 5.002u 0
 + 451u 0 451.002u 1 455u 1 455.002u 0
 + 601u 0 601.002u 1 605u 1 605.002u 0
 + 751u 0 751.002u 1 755u 1 755.002u 0
-+ 801u 0 801.002u 1 805u 1 805.002u 0
 + 901u 0 901.002u 1 905u 1 905.002u 0
++ 951u 0 951.002u 1 955u 1 955.002u 0
 + 1049.998u 0 1050u 1) r=0
 Spre  vtest vpre pctl 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=100 roff=1e13
@@ -55,7 +56,9 @@ Spre  vtest vpre pctl 0 precharge
 Xdut vdd 0 vddl tsel0 tsel1 tsel2 tsel3 vref vtest nanbgr
 
 .save v(vref) v(xdut.xsplit.vreg) i(vsupply) v(vtest) v(xdut.xsplit.vbe) v(xdut.xsplit.vptat) v(vpre)
-.save v(tsel0) v(tsel1) v(tsel2) v(tsel3) v(tck) v(rst_n)
+.save v(tsel0) v(tsel1) v(tsel2) v(tsel3) v(tck) v(rst_n) v(vdd)
+.save v(xdut.xsplit.xmux.en_vref) v(xdut.xsplit.xmux.enb_vref) v(xdut.xsplit.xmux.en_vreg) v(xdut.xsplit.xmux.enb_vreg)
+.save v(xdut.xsplit.xmux.en_vbe) v(xdut.xsplit.xmux.enb_vbe) v(xdut.xsplit.xmux.en_vptat) v(xdut.xsplit.xmux.enb_vptat)
 
 .control
 set wr_singlescale
@@ -98,17 +101,31 @@ foreach level 0 1
   let vtest = {$plot_run}.v(vtest)[$range]
   let vbe   = {$plot_run}.v(xdut.xsplit.vbe)[$range]
   let vptat = {$plot_run}.v(xdut.xsplit.vptat)[$range]
+  let tsel0 = {$plot_run}.v(tsel0)[$range]
+  let tsel1 = {$plot_run}.v(tsel1)[$range]
+  let tsel2 = {$plot_run}.v(tsel2)[$range]
+  let tsel3 = {$plot_run}.v(tsel3)[$range]
+  let vdd       = {$plot_run}.v(vdd)[$range]
+  let en_vref   = {$plot_run}.v(xdut.xsplit.xmux.en_vref)[$range]
+  let enb_vref  = {$plot_run}.v(xdut.xsplit.xmux.enb_vref)[$range]
+  let en_vreg   = {$plot_run}.v(xdut.xsplit.xmux.en_vreg)[$range]
+  let enb_vreg  = {$plot_run}.v(xdut.xsplit.xmux.enb_vreg)[$range]
+  let en_vbe    = {$plot_run}.v(xdut.xsplit.xmux.en_vbe)[$range]
+  let enb_vbe   = {$plot_run}.v(xdut.xsplit.xmux.enb_vbe)[$range]
+  let en_vptat  = {$plot_run}.v(xdut.xsplit.xmux.en_vptat)[$range]
+  let enb_vptat = {$plot_run}.v(xdut.xsplit.xmux.enb_vptat)[$range]
   setscale time
-  wrdata testmode_{$pass}.txt vref vreg isup vtest vbe vptat
+  wrdata testmode_{$pass}.txt vref vreg isup vtest vbe vptat tsel0 tsel1 tsel2 tsel3
+  wrdata testmode_gates_{$pass}.txt vdd en_vref enb_vref en_vreg enb_vreg en_vbe enb_vbe en_vptat enb_vptat
   echo "$pass off      0   100  none  $precharge" >> phases.txt
   echo "$pass wrongkey 100 150  none  $precharge" >> phases.txt
   echo "$pass vref     150 296  vref  $precharge" >> phases.txt
   echo "$pass vreg     300 446  vreg  $precharge" >> phases.txt
   echo "$pass vbe      450 596  vbe   $precharge" >> phases.txt
   echo "$pass vptat    600 746  vptat $precharge" >> phases.txt
-  echo "$pass reset    750 800  none  $precharge" >> phases.txt
-  echo "$pass long     800 900  none  $precharge" >> phases.txt
-  echo "$pass vddl0    900 1050 none  $precharge" >> phases.txt
+  echo "$pass swap     750 896  vreg  $precharge" >> phases.txt
+  echo "$pass long     900 950  none  $precharge" >> phases.txt
+  echo "$pass vddl0    950 1050 none  $precharge" >> phases.txt
   setplot $plot_run
 end
 .endc

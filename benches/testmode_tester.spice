@@ -107,28 +107,57 @@ Vtck tck 0 pwl(
 + 807.802u 0 807.85u 0 807.852u {vddl} 807.9u {vddl} 807.902u 0 807.95u 0 807.952u {vddl} 808u {vddl}
 + 808.002u 0 808.05u 0 808.052u {vddl} 808.1u {vddl} 808.102u 0 808.15u 0 808.152u {vddl} 808.2u {vddl}
 + 808.202u 0 808.25u 0 808.252u {vddl} 808.3u {vddl} 808.302u 0 808.35u 0 808.352u {vddl} 808.4u {vddl}
-+ 808.402u 0 808.45u 0 808.452u {vddl} 808.5u {vddl} 808.502u 0 808.55u 0 808.552u {vddl} 808.6u {vddl}
-+ 808.602u 0 808.65u 0 808.652u {vddl} 808.7u {vddl} 808.702u 0 808.75u 0 808.752u {vddl} 808.8u {vddl}
-+ 808.802u 0 808.85u 0 808.852u {vddl} 808.9u {vddl} 808.902u 0 808.95u 0 808.952u {vddl} 809u {vddl}
-+ 809.002u 0 809.05u 0 809.052u {vddl} 809.1u {vddl} 809.102u 0 809.15u 0 809.152u {vddl} 809.2u {vddl}
-+ 809.202u 0 809.25u 0 809.252u {vddl} 809.3u {vddl} 809.302u 0 809.35u 0 809.352u {vddl} 809.4u {vddl}
-+ 809.402u 0 809.45u 0 809.452u {vddl} 809.5u {vddl} 809.502u 0 809.55u 0 809.552u {vddl} 809.6u {vddl}
-+ 809.602u 0 809.65u 0 809.652u {vddl} 809.7u {vddl} 809.702u 0 906.05u 0 906.052u {vddl} 906.1u {vddl}
-+ 906.102u 0 906.15u 0 906.152u {vddl} 906.2u {vddl} 906.202u 0 906.25u 0 906.252u {vddl} 906.3u {vddl}
-+ 906.302u 0 906.35u 0 906.352u {vddl} 906.4u {vddl} 906.402u 0 906.45u 0 906.452u {vddl} 906.5u {vddl}
-+ 906.502u 0 906.55u 0 906.552u {vddl} 906.6u {vddl} 906.602u 0 906.65u 0 906.652u {vddl} 906.7u {vddl}
-+ 906.702u 0 906.75u 0 906.752u {vddl} 906.8u {vddl} 906.802u 0 906.85u 0 906.852u {vddl} 906.9u {vddl}
-+ 906.902u 0 906.95u 0 906.952u {vddl} 907u {vddl} 907.002u 0 907.05u 0 907.052u {vddl} 907.1u {vddl}
-+ 907.102u 0 907.15u 0 907.152u {vddl} 907.2u {vddl} 907.202u 0 907.25u 0 907.252u {vddl} 907.3u {vddl}
-+ 907.302u 0 907.35u 0 907.352u {vddl} 907.4u {vddl} 907.402u 0 907.45u 0 907.452u {vddl} 907.5u {vddl}
-+ 907.502u 0 907.55u 0 907.552u {vddl} 907.6u {vddl} 907.602u 0 907.65u 0 907.652u {vddl} 907.7u {vddl}
-+ 907.702u 0 907.75u 0 907.752u {vddl} 907.8u {vddl} 907.802u 0 907.85u 0 907.852u {vddl} 907.9u {vddl}
-+ 907.902u 0 907.95u 0 907.952u {vddl} 908u {vddl} 908.002u 0 908.05u 0 908.052u {vddl} 908.1u {vddl}
-+ 908.102u 0 908.15u 0 908.152u {vddl} 908.2u {vddl} 908.202u 0 908.25u 0 908.252u {vddl} 908.3u {vddl}
-+ 908.302u 0 908.35u 0 908.352u {vddl} 908.4u {vddl} 908.402u 0 908.45u 0 908.452u {vddl} 908.5u {vddl}
-+ 908.502u 0 908.55u 0 908.552u {vddl} 908.6u {vddl} 908.602u 0 908.65u 0 908.652u {vddl} 908.7u {vddl}
-+ 908.702u 0 908.75u 0 908.752u {vddl} 908.8u {vddl} 908.802u 0 908.85u 0 908.852u {vddl} 908.9u {vddl}
-+ 908.902u 0 1050u 0
++ 808.402u 0 808.45u 0 808.452u {vddl} 808.455u {vddl} 808.457u 0 808.46u 0 808.462u {vddl} 808.465u {vddl}
++ 808.467u 0 808.47u 0 808.472u {vddl} 808.475u {vddl} 808.477u 0 808.48u 0 808.482u {vddl} 808.485u {vddl}
++ 808.487u 0 808.49u 0 808.492u {vddl} 808.495u {vddl} 808.497u 0 896.55u 0 896.552u {vddl} 896.6u {vddl}
++ 896.602u 0 896.65u 0 896.652u {vddl} 896.7u {vddl} 896.702u 0 896.75u 0 896.752u {vddl} 896.8u {vddl}
++ 896.802u 0 896.85u 0 896.852u {vddl} 896.9u {vddl} 896.902u 0 896.95u 0 896.952u {vddl} 897u {vddl}
++ 897.002u 0 897.05u 0 897.052u {vddl} 897.1u {vddl} 897.102u 0 897.15u 0 897.152u {vddl} 897.2u {vddl}
++ 897.202u 0 897.25u 0 897.252u {vddl} 897.3u {vddl} 897.302u 0 897.35u 0 897.352u {vddl} 897.4u {vddl}
++ 897.402u 0 897.45u 0 897.452u {vddl} 897.5u {vddl} 897.502u 0 897.55u 0 897.552u {vddl} 897.6u {vddl}
++ 897.602u 0 897.65u 0 897.652u {vddl} 897.7u {vddl} 897.702u 0 897.75u 0 897.752u {vddl} 897.8u {vddl}
++ 897.802u 0 897.85u 0 897.852u {vddl} 897.9u {vddl} 897.902u 0 897.95u 0 897.952u {vddl} 898u {vddl}
++ 898.002u 0 898.05u 0 898.052u {vddl} 898.1u {vddl} 898.102u 0 898.15u 0 898.152u {vddl} 898.2u {vddl}
++ 898.202u 0 898.25u 0 898.252u {vddl} 898.3u {vddl} 898.302u 0 898.35u 0 898.352u {vddl} 898.4u {vddl}
++ 898.402u 0 898.45u 0 898.452u {vddl} 898.5u {vddl} 898.502u 0 898.55u 0 898.552u {vddl} 898.6u {vddl}
++ 898.602u 0 898.65u 0 898.652u {vddl} 898.7u {vddl} 898.702u 0 898.75u 0 898.752u {vddl} 898.8u {vddl}
++ 898.802u 0 898.85u 0 898.852u {vddl} 898.9u {vddl} 898.902u 0 898.95u 0 898.952u {vddl} 899u {vddl}
++ 899.002u 0 899.05u 0 899.052u {vddl} 899.1u {vddl} 899.102u 0 899.15u 0 899.152u {vddl} 899.2u {vddl}
++ 899.202u 0 899.25u 0 899.252u {vddl} 899.3u {vddl} 899.302u 0 899.35u 0 899.352u {vddl} 899.4u {vddl}
++ 899.402u 0 906.05u 0 906.052u {vddl} 906.1u {vddl} 906.102u 0 906.15u 0 906.152u {vddl} 906.2u {vddl}
++ 906.202u 0 906.25u 0 906.252u {vddl} 906.3u {vddl} 906.302u 0 906.35u 0 906.352u {vddl} 906.4u {vddl}
++ 906.402u 0 906.45u 0 906.452u {vddl} 906.5u {vddl} 906.502u 0 906.55u 0 906.552u {vddl} 906.6u {vddl}
++ 906.602u 0 906.65u 0 906.652u {vddl} 906.7u {vddl} 906.702u 0 906.75u 0 906.752u {vddl} 906.8u {vddl}
++ 906.802u 0 906.85u 0 906.852u {vddl} 906.9u {vddl} 906.902u 0 906.95u 0 906.952u {vddl} 907u {vddl}
++ 907.002u 0 907.05u 0 907.052u {vddl} 907.1u {vddl} 907.102u 0 907.15u 0 907.152u {vddl} 907.2u {vddl}
++ 907.202u 0 907.25u 0 907.252u {vddl} 907.3u {vddl} 907.302u 0 907.35u 0 907.352u {vddl} 907.4u {vddl}
++ 907.402u 0 907.45u 0 907.452u {vddl} 907.5u {vddl} 907.502u 0 907.55u 0 907.552u {vddl} 907.6u {vddl}
++ 907.602u 0 907.65u 0 907.652u {vddl} 907.7u {vddl} 907.702u 0 907.75u 0 907.752u {vddl} 907.8u {vddl}
++ 907.802u 0 907.85u 0 907.852u {vddl} 907.9u {vddl} 907.902u 0 907.95u 0 907.952u {vddl} 908u {vddl}
++ 908.002u 0 908.05u 0 908.052u {vddl} 908.1u {vddl} 908.102u 0 908.15u 0 908.152u {vddl} 908.2u {vddl}
++ 908.202u 0 908.25u 0 908.252u {vddl} 908.3u {vddl} 908.302u 0 908.35u 0 908.352u {vddl} 908.4u {vddl}
++ 908.402u 0 908.45u 0 908.452u {vddl} 908.5u {vddl} 908.502u 0 908.55u 0 908.552u {vddl} 908.6u {vddl}
++ 908.602u 0 908.65u 0 908.652u {vddl} 908.7u {vddl} 908.702u 0 908.75u 0 908.752u {vddl} 908.8u {vddl}
++ 908.802u 0 908.85u 0 908.852u {vddl} 908.9u {vddl} 908.902u 0 908.95u 0 908.952u {vddl} 909u {vddl}
++ 909.002u 0 909.05u 0 909.052u {vddl} 909.1u {vddl} 909.102u 0 909.15u 0 909.152u {vddl} 909.2u {vddl}
++ 909.202u 0 909.25u 0 909.252u {vddl} 909.3u {vddl} 909.302u 0 909.35u 0 909.352u {vddl} 909.4u {vddl}
++ 909.402u 0 909.45u 0 909.452u {vddl} 909.5u {vddl} 909.502u 0 909.55u 0 909.552u {vddl} 909.6u {vddl}
++ 909.602u 0 909.65u 0 909.652u {vddl} 909.7u {vddl} 909.702u 0 956.05u 0 956.052u {vddl} 956.1u {vddl}
++ 956.102u 0 956.15u 0 956.152u {vddl} 956.2u {vddl} 956.202u 0 956.25u 0 956.252u {vddl} 956.3u {vddl}
++ 956.302u 0 956.35u 0 956.352u {vddl} 956.4u {vddl} 956.402u 0 956.45u 0 956.452u {vddl} 956.5u {vddl}
++ 956.502u 0 956.55u 0 956.552u {vddl} 956.6u {vddl} 956.602u 0 956.65u 0 956.652u {vddl} 956.7u {vddl}
++ 956.702u 0 956.75u 0 956.752u {vddl} 956.8u {vddl} 956.802u 0 956.85u 0 956.852u {vddl} 956.9u {vddl}
++ 956.902u 0 956.95u 0 956.952u {vddl} 957u {vddl} 957.002u 0 957.05u 0 957.052u {vddl} 957.1u {vddl}
++ 957.102u 0 957.15u 0 957.152u {vddl} 957.2u {vddl} 957.202u 0 957.25u 0 957.252u {vddl} 957.3u {vddl}
++ 957.302u 0 957.35u 0 957.352u {vddl} 957.4u {vddl} 957.402u 0 957.45u 0 957.452u {vddl} 957.5u {vddl}
++ 957.502u 0 957.55u 0 957.552u {vddl} 957.6u {vddl} 957.602u 0 957.65u 0 957.652u {vddl} 957.7u {vddl}
++ 957.702u 0 957.75u 0 957.752u {vddl} 957.8u {vddl} 957.802u 0 957.85u 0 957.852u {vddl} 957.9u {vddl}
++ 957.902u 0 957.95u 0 957.952u {vddl} 958u {vddl} 958.002u 0 958.05u 0 958.052u {vddl} 958.1u {vddl}
++ 958.102u 0 958.15u 0 958.152u {vddl} 958.2u {vddl} 958.202u 0 958.25u 0 958.252u {vddl} 958.3u {vddl}
++ 958.302u 0 958.35u 0 958.352u {vddl} 958.4u {vddl} 958.402u 0 958.45u 0 958.452u {vddl} 958.5u {vddl}
++ 958.502u 0 958.55u 0 958.552u {vddl} 958.6u {vddl} 958.602u 0 958.65u 0 958.652u {vddl} 958.7u {vddl}
++ 958.702u 0 958.75u 0 958.752u {vddl} 958.8u {vddl} 958.802u 0 958.85u 0 958.852u {vddl} 958.9u {vddl}
++ 958.902u 0 1050u 0
 + ) r=0
 
 Vtdi tdi 0 pwl(
@@ -149,13 +178,19 @@ Vtdi tdi 0 pwl(
 + 607.402u 0 608.1u 0 608.102u {vddl} 608.2u {vddl} 608.202u 0 756u 0 756.002u {vddl} 756.1u {vddl}
 + 756.102u 0 756.2u 0 756.202u {vddl} 756.3u {vddl} 756.302u 0 756.5u 0 756.502u {vddl} 756.6u {vddl}
 + 756.602u 0 756.7u 0 756.702u {vddl} 756.8u {vddl} 756.802u 0 757u 0 757.002u {vddl} 757.4u {vddl}
-+ 757.402u 0 758.2u 0 758.202u {vddl} 758.3u {vddl} 758.302u 0 806u 0 806.002u {vddl} 806.9u {vddl}
-+ 806.902u 0 807u 0 807.002u {vddl} 807.1u {vddl} 807.102u 0 807.3u 0 807.302u {vddl} 807.4u {vddl}
-+ 807.402u 0 807.5u 0 807.502u {vddl} 807.6u {vddl} 807.602u 0 807.8u 0 807.802u {vddl} 808.2u {vddl}
-+ 808.202u 0 809.1u 0 809.102u {vddl} 809.2u {vddl} 809.202u 0 906u 0 906.002u {vddl} 906.1u {vddl}
-+ 906.102u 0 906.2u 0 906.202u {vddl} 906.3u {vddl} 906.302u 0 906.5u 0 906.502u {vddl} 906.6u {vddl}
-+ 906.602u 0 906.7u 0 906.702u {vddl} 906.8u {vddl} 906.802u 0 907u 0 907.002u {vddl} 907.4u {vddl}
-+ 907.402u 0 908.3u 0 908.302u {vddl} 908.4u {vddl} 908.402u 0 1050u 0
++ 757.402u 0 758.3u 0 758.302u {vddl} 758.4u {vddl} 758.402u 0 806u 0 806.002u {vddl} 806.1u {vddl}
++ 806.102u 0 806.2u 0 806.202u {vddl} 806.3u {vddl} 806.302u 0 806.5u 0 806.502u {vddl} 806.6u {vddl}
++ 806.602u 0 806.7u 0 806.702u {vddl} 806.8u {vddl} 806.802u 0 807u 0 807.002u {vddl} 807.4u {vddl}
++ 807.402u 0 808.2u 0 808.202u {vddl} 808.3u {vddl} 808.302u 0 896.5u 0 896.502u {vddl} 896.6u {vddl}
++ 896.602u 0 896.7u 0 896.702u {vddl} 896.8u {vddl} 896.802u 0 897u 0 897.002u {vddl} 897.1u {vddl}
++ 897.102u 0 897.2u 0 897.202u {vddl} 897.3u {vddl} 897.302u 0 897.5u 0 897.502u {vddl} 897.9u {vddl}
++ 897.902u 0 898.7u 0 898.702u {vddl} 898.9u {vddl} 898.902u 0 906u 0 906.002u {vddl} 906.9u {vddl}
++ 906.902u 0 907u 0 907.002u {vddl} 907.1u {vddl} 907.102u 0 907.3u 0 907.302u {vddl} 907.4u {vddl}
++ 907.402u 0 907.5u 0 907.502u {vddl} 907.6u {vddl} 907.602u 0 907.8u 0 907.802u {vddl} 908.2u {vddl}
++ 908.202u 0 909.1u 0 909.102u {vddl} 909.2u {vddl} 909.202u 0 956u 0 956.002u {vddl} 956.1u {vddl}
++ 956.102u 0 956.2u 0 956.202u {vddl} 956.3u {vddl} 956.302u 0 956.5u 0 956.502u {vddl} 956.6u {vddl}
++ 956.602u 0 956.7u 0 956.702u {vddl} 956.8u {vddl} 956.802u 0 957u 0 957.002u {vddl} 957.4u {vddl}
++ 957.402u 0 958.3u 0 958.302u {vddl} 958.4u {vddl} 958.402u 0 1050u 0
 + ) r=0
 
 Vten ten 0 pwl(
@@ -164,11 +199,12 @@ Vten ten 0 pwl(
 + 308.402u 0 446.5u 0 446.502u {vddl} 446.6u {vddl} 446.602u 0 456u 0 456.002u {vddl} 458.4u {vddl}
 + 458.402u 0 596.5u 0 596.502u {vddl} 596.6u {vddl} 596.602u 0 606u 0 606.002u {vddl} 608.4u {vddl}
 + 608.402u 0 746.5u 0 746.502u {vddl} 746.6u {vddl} 746.602u 0 756u 0 756.002u {vddl} 758.4u {vddl}
-+ 758.402u 0 806u 0 806.002u {vddl} 809.2u {vddl} 809.202u 0 906u 0 906.002u {vddl} 908.4u {vddl}
-+ 908.402u 0 1050u 0
++ 758.402u 0 806u 0 806.002u {vddl} 808.4u {vddl} 808.402u 0 896.5u 0 896.502u {vddl} 898.9u {vddl}
++ 898.902u 0 906u 0 906.002u {vddl} 909.2u {vddl} 909.202u 0 956u 0 956.002u {vddl} 958.4u {vddl}
++ 958.402u 0 1050u 0
 + ) r=0
 
 Vrst_n rst_n 0 pwl(
-+ 0u 0 0.2u 0 0.202u {vddl} 0.3u {vddl} 0.302u 0 2u 0 2.002u {vddl} 757.025u {vddl}
-+ 757.027u 0 757.225u 0 757.227u {vddl} 900u {vddl} 900.002u 0 1050u 0
++ 0u 0 0.2u 0 0.202u {vddl} 0.3u {vddl} 0.302u 0 2u 0 2.002u {vddl} 897.525u {vddl}
++ 897.527u 0 897.725u 0 897.727u {vddl} 950u {vddl} 950.002u 0 1050u 0
 + ) r=0

@@ -283,8 +283,9 @@ def testmode_table(sheet):
         phases = read_phases(folder / "phases.txt")
         for pass_name in ("low", "high"):
             time, signals = testmode_pass(folder, pass_name)
+            # The swap phase selects VREG from VREF, not from a precharged pin.
             for phase in phases:
-                if phase.pass_name != pass_name or phase.node == "none":
+                if phase.pass_name != pass_name or phase.node == "none" or phase.name != phase.node:
                     continue
                 try:
                     result = settling(time, signals, phase)

@@ -17,12 +17,14 @@ from .settle import peak_above_pct, settle_time, within_band
 from .state import state_line, state_problems
 from .supply import supply_current, window_state
 from .tc import tc_ppm, vref_error_pct
-from .testmode import mux_error, phase_means, pin_error_mv, vref_shift_mv
+from .testmode import gate_overlap_ns, mux_error, phase_means, pin_error_mv, vref_excursion_mv, vref_shift_mv
 from .window import last_periods, window_mean
 
 TRANSIENT     = (REAL, REAL, REAL, REAL)
-TESTMODE      = (REAL, REAL, REAL, REAL, REAL, REAL, REAL)
-TESTMODE_NAME = ("vref", "vreg", "isupply", "vtest", "vbe", "vptat")
+TESTMODE      = (REAL,) * 11
+TESTMODE_NAME = ("vref", "vreg", "isupply", "vtest", "vbe", "vptat", "tsel0", "tsel1", "tsel2", "tsel3")
+GATES         = (REAL,) * 10
+GATES_NAME    = ("vdd", "en_vref", "enb_vref", "en_vreg", "enb_vreg", "en_vbe", "enb_vbe", "en_vptat", "enb_vptat")
 AC_PAIR       = (REAL, COMPLEX, COMPLEX)
 SWEEP         = (REAL, REAL)
 
@@ -246,7 +248,7 @@ def testmode(folder):
     phases_path = folder / "phases.txt"
     phases = read_phases(phases_path)
 
-    passes = []
+    passes, runs, gate_runs = [], [], []
     for pass_name in PASSES:
         own = [phase for phase in phases if phase.pass_name == pass_name]
         if not own:
@@ -256,6 +258,11 @@ def testmode(folder):
         signals = dict(zip(TESTMODE_NAME, columns))
         with about(path):
             passes.append([(phase, phase_means(time, signals, phase)) for phase in own])
+        runs.append((passes[-1], time, signals))
+
+        path = folder / f"testmode_gates_{pass_name}.txt"
+        time, *columns = read_table(path, GATES, order="nondecreasing")
+        gate_runs.append((pass_name, time, dict(zip(GATES_NAME, columns))))
 
     # state on each pass's first phase
     lines = []
@@ -267,16 +274,21 @@ def testmode(folder):
     if lines:
         return lines
 
-    # mux on every phase
+    # mux on every phase, and no two gates closed together
     with about(phases_path):
         lines = [figure("pin_error_mv", pin_error_mv(passes))]
+    with about(folder / "testmode_gates_*.txt"):
+        lines.append(figure("gate_overlap_ns", gate_overlap_ns(gate_runs)))
     errors = [error for measured in passes for phase, means in measured
               if (error := mux_error(phase, means))]
     if errors:
         return lines + errors
 
     with about(phases_path):
-        return lines + [figure("vref_shift_mv", vref_shift_mv(passes))]
+        lines.append(figure("vref_shift_mv", vref_shift_mv(passes)))
+    with about(folder / "testmode_*.txt"):
+        lines.append(figure("vref_excursion_mv", vref_excursion_mv(runs)))
+    return lines
 
 
 # ------------------------------------------------------------------------------
