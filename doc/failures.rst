@@ -742,3 +742,49 @@ alone, removed, gave 1.211 V, and the start-up schematic 1.2006 V). The hold
 is not made to work below the 3.0 V rail, and nothing was changed. The
 figure stays in the README with the other peaks.
 
+
+49. Mux buffer on a well of its own sources
+-------------------------------------------
+
+The lower follower of the precharge buffer first had its input pair in a well
+tied to the pair's sources. In a VREG select that follower is off, its sources
+float, and the upper follower holds drive near 2.4 V. The drain junction of
+XPL2 then conducted into the well and XPL1 passed the current to VSS, so the
+pin stood 78 mV below VREG when the buffer let go (mux block on stand-in nodes,
+ff_hot). The well now hangs on the tail above the tail switch, which the tail
+device pulls to VDD while the follower is off. The same run then read 8.5 mV,
+the upper follower's own offset.
+
+50. Stale close at a change of owner
+------------------------------------
+
+The first owner latches accepted a new select as soon as the first timer ramp
+was empty. The later stages reset through long inverters and still stood high
+for tens of nanoseconds, so in the testmode bench's swap from VREF to VREG,
+with runt tck edges in the break, the VREG gate closed for a moment onto a pin
+at VREF's level. VREG fell to 2.249 V and VREF by 5.1 mV (tt). idle now also
+waits for sense and close to fall. The same swap then moved VREF by 0.50 mV.
+
+51. Sense switch charge on VBE and VPTAT
+----------------------------------------
+
+With one preset level (nbias, 1.07 to 1.27 V) for all three low nodes, the sense
+switch met VBE 0.75 V away at ff_hot, where VBE is 0.52 V. Node A of the core
+answers a few femtocoulombs with millivolts at VREF, and the VBE select carried
+VREF 12.0 mV above its value (vref_excursion_mv 11.99 at ff_hot, `signoff sim
+signoff/nanbgr.toml testmode --corner ff_hot --samples 0`). A VPTAT select
+lifted VPTAT by 0.28 V and VREF by 4.3 mV. A wide diode in weak inversion now
+lowers nbias to about one NMOS threshold for VBE and VPTAT selects, and the
+same run reads 7.4 mV for VBE and 0.2 mV for VPTAT.
+
+52. Slow lower follower, and its tails switched off at close
+------------------------------------------------------------
+
+The first lower follower had a 4/4 input pair, at strong inversion and about
+28 uS, and 5 us between sense and hold. At tt the pin still stood 9 mV above
+VBE when the gate closed, and VREF rose 5.9 mV. The pair is 8/2 and the window
+10 us, which leaves 2 mV. The buffer's tails were also first switched off at
+close: through the gate's on-resistance the tail's collapse reached VREF's
+2.2 pF before the pin could take it, 1.6 mV at tt on stand-in nodes. The
+buffer now stays biased until the select ends, and the sense switch opens 1 us
+after the gate has closed.
