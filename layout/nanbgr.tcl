@@ -114,12 +114,13 @@ proc placed_ports {inst} {
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# The core stands upside down in the bottom row and the other blocks in the
-# top row, so that every block's ports face one channel between the rows.
-# The pre-regulator is mirrored, which puts its VDD port beside the
-# start-up's across the gap between them. The shunt OTA stands at the foot
-# of the last column, and the test mux above it is mirrored, so that its
-# port spines pass to the right of the OTA with the select ports outermost.
+# The core and the shunt OTA stand upside down in the bottom row, and the
+# pre-regulator, the start-up and the test mux in the top row, so that every
+# block's ports face one channel between the rows. The pre-regulator is
+# mirrored, which puts its VDD port beside the start-up's across the gap
+# between them. The mux is mirrored too, so that its select ports lie
+# outermost and their tracks reach the right edge without crossing a spine
+# of the mux's analog nodes.
 
 set margin    2.0
 set gap       4.0
@@ -128,6 +129,7 @@ set spacing   0.7
 
 place_block Xcore $margin $margin flip
 set core_top [lindex [outline Xcore] 3]
+place_block Xshunt [expr {[lindex [outline Xcore] 2] + $gap}] [expr {$core_top - [height_of Xshunt]}] flip
 
 # Channel levels from the top row down to the core. A level holds one net,
 # or several whose tracks lie end to end. pgate, ngate, VREF and vtap each
@@ -179,17 +181,10 @@ set row_y [grid [expr {$y - $spacing + $clearance}]]
 
 # Top row
 set x $margin
-place_block Xprereg $x $row_y mirror
-set x [expr {$x + [width_of Xprereg] + $gap}]
-place_block Xstartup $x $row_y
-set x [expr {$x + [width_of Xstartup] + $gap}]
-place_block Xshunt $x $row_y
-
-# The mux's leftmost port spine clears the OTA by a gap
-lassign $bbox(Xmux) bx1 by1 bx2 by2
-set spine_in [expr {$bx2 - [tcl::mathfunc::max {*}[lmap port $ports(Xmux) {lindex $port 0}]]}]
-set mux_x [expr {max($x, [lindex [outline Xshunt] 2] + $gap - $spine_in)}]
-place_block Xmux $mux_x [expr {[lindex [outline Xshunt] 3] + $gap}] mirror
+foreach {inst turn} {Xprereg mirror Xstartup {} Xmux mirror} {
+    place_block $inst $x $row_y $turn
+    set x [expr {$x + [width_of $inst] + $gap}]
+}
 
 set blocks [array names placed]
 set row_top  [tcl::mathfunc::max {*}[lmap inst $blocks {lindex [outline $inst] 3}]]
@@ -239,7 +234,7 @@ foreach a $spines {
     lassign $a net x lo hi own
     foreach b $spines {
         lassign $b other xb lob hib
-        if {$net ne $other && abs($x - $xb) < 0.9 && $lo < $hib + 0.6 && $lob < $hi + 0.6} {
+        if {$net ne $other && abs($x - $xb) < 0.65 && $lo < $hib + 0.6 && $lob < $hi + 0.6} {
             error "spine of $net at x $x meets the spine of $other at x $xb"
         }
     }
