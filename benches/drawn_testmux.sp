@@ -21,7 +21,7 @@ Vvddl   vddl    0 dc {vddl}
 * Phases of 160 us from 20 us on: VREF, VREG, VBE and VPTAT from a pin
 * precharged to 0 V, then the same from a pin precharged to VDD. In each
 * phase the tester holds the pin from 1 to 5 us, the select rises at 20 us
-* and falls at 150 us.
+* and falls at 150 us, and the pin floats for the last 10 us.
 Vsel0 sel0 0 pwl(0 0 40u 0 40.002u {vddl} 170u {vddl} 170.002u 0
 +   680u 0 680.002u {vddl} 810u {vddl} 810.002u 0)
 Vsel1 sel1 0 pwl(0 0 200u 0 200.002u {vddl} 330u {vddl} 330.002u 0
@@ -59,8 +59,9 @@ echo "vreg $&state_vreg" > state.txt
 echo "vref $&state_vref" >> state.txt
 
 * Each phase: VREF's mean over the ripple period before the select, its
-* extremes from the select edge to 10 us before the select falls, and the
-* pin's settled gap to the node over the last ripple period
+* extremes from the select edge to 10 us before the select falls and over the
+* ripple period after it falls, and the pin's settled gap to the node over the
+* last ripple period of the select
 let excursion = 0
 let gap = 0
 let phase = 0
@@ -69,16 +70,21 @@ foreach level low high
     let edge = 40u + 160u * phase
     let before = edge - 10u
     let settled = edge + 120u
-    let last = edge + 130u
+    let fall = edge + 130u
+    let after = fall + 10u
     set tag = "$&phase"
-    meas tran ref_{$tag}  avg v(vref)  from=$&before  to=$&edge    > /dev/null
-    meas tran top_{$tag}  max v(vref)  from=$&edge    to=$&settled > /dev/null
-    meas tran bot_{$tag}  min v(vref)  from=$&edge    to=$&settled > /dev/null
-    meas tran pin_{$tag}  avg v(vtest) from=$&settled to=$&last    > /dev/null
-    meas tran node_{$tag} avg v($node) from=$&settled to=$&last    > /dev/null
-    let rise = top_{$tag} - ref_{$tag}
-    let fall = ref_{$tag} - bot_{$tag}
-    let swing = 1e3 * (rise gt fall ? rise : fall)
+    meas tran ref_{$tag}   avg v(vref)  from=$&before  to=$&edge    > /dev/null
+    meas tran top_{$tag}   max v(vref)  from=$&edge    to=$&settled > /dev/null
+    meas tran bot_{$tag}   min v(vref)  from=$&edge    to=$&settled > /dev/null
+    meas tran ftop_{$tag}  max v(vref)  from=$&fall    to=$&after   > /dev/null
+    meas tran fbot_{$tag}  min v(vref)  from=$&fall    to=$&after   > /dev/null
+    meas tran pin_{$tag}   avg v(vtest) from=$&settled to=$&fall    > /dev/null
+    meas tran node_{$tag}  avg v($node) from=$&settled to=$&fall    > /dev/null
+    let top = top_{$tag} gt ftop_{$tag} ? top_{$tag} : ftop_{$tag}
+    let bot = bot_{$tag} lt fbot_{$tag} ? bot_{$tag} : fbot_{$tag}
+    let rise = top - ref_{$tag}
+    let drop = ref_{$tag} - bot
+    let swing = 1e3 * (rise gt drop ? rise : drop)
     let miss = 1e3 * abs(pin_{$tag} - node_{$tag})
     let excursion = swing gt excursion ? swing : excursion
     let gap = miss gt gap ? miss : gap

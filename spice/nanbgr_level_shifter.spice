@@ -33,12 +33,4 @@ XP2  enb   en   VDDF  VDDF sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.2
 XN2  enb   en   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, drives one small gate
 XCB  VDD   enb  sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, several times the rest of enb
 
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-Cw_load1 load1 VSS 2f
-Cw_load2 load2 VSS 2f
-Cw_x     x     VSS 3f
-Cw_foot  foot  VSS 1f
-
 .ends nanbgr_level_shifter

@@ -54,17 +54,4 @@ XPHU mirror_high upper       VDD        VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 
 XNO vtest drive_on  drive VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3 $ far below the follower's output resistance
 XPO vtest drive_onb drive VDDF sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3 $ well and off state on the filtered rail, as the gates
 
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-Cw_pbias       pbias       VSS 10f
-Cw_nbias       nbias       VSS 5f
-Cw_sense_low   sense_low   VSS 10f
-Cw_sense_high  sense_high  VSS 5f
-Cw_drive       drive       VSS 10f
-Cw_mirror_low  mirror_low  VSS 2f
-Cw_mirror_high mirror_high VSS 2f
-Cw_tail_low    tail_low    VSS 2f
-Cw_tail_high   tail_high   VSS 2f
-
 .ends nanbgr_precharge

@@ -243,21 +243,4 @@ XPG_vbe   vtest enb_vbe   vbe   vddf sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 n
 XNG_vptat vtest en_vptat  vptat VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, least overlap
 XPG_vptat vtest enb_vptat vptat vddf sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, least overlap
 
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-Cw_filter1   filter1   VSS 5f
-Cw_vddf      vddf      VSS 20f
-Cw_release1  release1  VSS 2f
-Cw_release2  release2  VSS 2f
-Cw_release   release   VSS 3f
-Cw_en_vref   en_vref   VSS 3f
-Cw_enb_vref  enb_vref  VSS 3f
-Cw_en_vreg   en_vreg   VSS 3f
-Cw_enb_vreg  enb_vreg  VSS 3f
-Cw_en_vbe    en_vbe    VSS 3f
-Cw_enb_vbe   enb_vbe   VSS 3f
-Cw_en_vptat  en_vptat  VSS 3f
-Cw_enb_vptat enb_vptat VSS 3f
-
 .ends nanbgr_testmux
