@@ -117,20 +117,17 @@ proc strip_point {name k} {
 # that runs down to the bottom edge. VSS separates the spines of the logic
 # and the rails from those of the pin, the buffer's inputs and the nodes,
 # which stand at the right, so that no track of another net crosses a node
-# spine.
+# spine. Nets whose spines never meet in height share a column; the node and
+# buffer-input columns carry sequencing nets only far above the node channel.
 
 set nodes {vref vreg vbe vptat}
 set ports {VDD VDDL tsel0 tsel1 tsel2 tsel3 VSS vtest vreg vref vbe vptat}
 set spines {
     VDD vddf VDDL tsel0 tsel1 tsel2 tsel3
-    idle ownerb_vref ownerb_vreg ownerb_vbe ownerb_vptat owner_vreg owner_vbe owner_vptat
-    closeb sensingb sensing
-    {en_vref ramp_sense} {enb_vref ramp_hold} {sense_vref release}
-    {en_vreg holdb} {enb_vreg doneb} {sense_vregb close}
-    {en_vbe active} {enb_vbe sense} {sense_vbe senseb}
-    {en_vptat pbias} {enb_vptat bias2} {sense_vptat hold}
-    drive_on drive_onb
-    VSS vtest drive sense_high sense_low vreg vref vbe vptat
+    ownerb_vref ownerb_vreg ownerb_vbe ownerb_vptat owner_vreg
+    closeb sensingb sensing {active ramp_hold} pbias bias2 drive_on drive_onb
+    VSS {vtest senseb} {drive close} {sense_high release} {sense_low sense}
+    {vreg ramp_sense holdb} {vref idle} {vbe owner_vbe} {vptat owner_vptat}
 }
 set pitch 0.8
 array set spine_x {}
@@ -216,8 +213,10 @@ proc reach {chan net x} {
     }
 }
 
-# Drop from a terminal to a track: via, metal2 and via
+# Drop from a terminal to a track: via, metal2 and via. A drop that lands
+# beside one of its own net on the track takes that one's via.
 proc to {chan net point} {
+    global drops
     lassign $point x y pad
     set ty [tracky $chan $net]
     switch $pad {
@@ -225,8 +224,15 @@ proc to {chan net point} {
         none    {}
         default { via1 $x $y }
     }
+    set shared 0
+    foreach other $drops {
+        lassign $other ox oy1 oy2 onet
+        if {$onet eq $net && abs($ox - $x) < 0.635 && (abs($oy1 - $ty) < 0.01 || abs($oy2 - $ty) < 0.01)} {
+            set shared 1
+        }
+    }
     claim $net $x $y $ty
-    via1 $x $ty
+    if {!$shared} { via1 $x $ty }
     reach $chan $net $x
 }
 
@@ -261,32 +267,50 @@ proc land {net y} {
 # is not its source names its well last, with its way; the ring's top side
 # then reaches past the unit's right side and drops there. Other entries: a
 # MIM unit (cap: name, size, top and bottom nets, way of its stubs), a riser
-# (net), and a gap that sets the space before the next unit, so that units
-# of one well abut and share a ring side.
+# of a net from the channel below to the one above, a slot (at) that the next
+# unit may not start before, and a gap that sets the space before the next
+# unit, so that units of one well abut and share a ring side.
 
 proc row {cy below above units} {
     global x0
 
-    # Blocks: a cap alone, or units that abut
+    # Blocks: a cap or a riser alone, or units that abut, each with the slot
+    # it may not start before
     set blocks {}
     set block {}
     set joined 0
+    set slot 0.0
     foreach unit $units {
         if {[lindex $unit 0] eq "gap"} { set joined 1; continue }
-        if {!$joined && [llength $block]} { lappend blocks $block; set block {} }
+        if {[lindex $unit 0] eq "at"} { set slot [lindex $unit 1]; continue }
+        if {!$joined && [llength $block]} { lappend blocks [list $start $block]; set block {} }
+        if {![llength $block]} { set start $slot }
         lappend block $unit
         set joined 0
     }
-    if {[llength $block]} { lappend blocks $block }
+    if {[llength $block]} { lappend blocks [list $start $block] }
 
     set x $x0
     set last_kind ""
-    foreach block $blocks {
+    foreach item $blocks {
+        lassign $item start block
         set first [lindex $block 0]
-        set kind [expr {[lindex $first 0] eq "cap" ? "c" : [lindex $first 1]}]
-        if {$last_kind ne ""} {
-            set x [expr {$x + ($kind eq "n" && $last_kind eq "n" ? 2.0 : ($kind eq "c" || $last_kind eq "c" ? 1.5 : 3.0))}]
+        switch [lindex $first 0] {
+            cap     { set kind c }
+            riser   { set kind r }
+            default { set kind [lindex $first 1] }
         }
+        if {$last_kind ne ""} {
+            if {$kind eq "r" || $last_kind eq "r"} {
+                set step 1.0
+            } elseif {$kind eq "c" || $last_kind eq "c"} {
+                set step 1.5
+            } else {
+                set step [expr {$kind eq "n" && $last_kind eq "n" ? 2.0 : 3.0}]
+            }
+            set x [expr {$x + $step}]
+        }
+        set x [expr {max($x, $x0 + $start)}]
 
         # Slide the block right until no drop meets a line already drawn
         for {set step 0} {1} {incr step} {
@@ -305,6 +329,10 @@ proc row {cy below above units} {
         # Draw it
         set ux $x
         foreach unit $block {
+            if {[lindex $unit 0] eq "riser"} {
+                riser [lindex $unit 1] $below $above $ux
+                continue
+            }
             if {[lindex $unit 0] eq "cap"} {
                 lassign $unit - name size top bottom way
                 set cx [expr {$ux + 0.2 + $size / 2.0}]
@@ -331,7 +359,7 @@ proc row {cy below above units} {
             set ux [expr {$ux + $width}]
         }
         set x [lindex $plans 1]
-        set last_kind [expr {$kind eq "c" ? "c" : [lindex [lindex $block end] 1]}]
+        set last_kind [expr {$kind eq "c" || $kind eq "r" ? $kind : [lindex [lindex $block end] 1]}]
     }
     return $x
 }
@@ -360,6 +388,11 @@ proc crowd {block x cy} {
 proc place_block {block x cy below above} {
     set all {}
     foreach unit $block {
+        if {[lindex $unit 0] eq "riser"} {
+            set net [lindex $unit 1]
+            lappend all [list $below $net [list $x [tracky $above $net]]]
+            continue
+        }
         if {[lindex $unit 0] eq "cap"} {
             lassign $unit - name size top bottom way
             set cx [expr {$x + 0.2 + $size / 2.0}]
@@ -435,12 +468,19 @@ proc plan {name style nets ways below above well x width} {
 proc half {units} {
     set tallest 0.42
     foreach unit $units {
-        if {[lsearch -exact {gap riser cap} [lindex $unit 0]] >= 0} { continue }
+        if {[lsearch -exact {gap riser cap at} [lindex $unit 0]] >= 0} { continue }
         lassign $unit name kind w l nf style
         set finger [expr {$style eq "fingers" ? $w / double($nf) : $w}]
         set tallest [expr {max($tallest, $finger)}]
     }
     return [expr {$tallest / 2.0 + 2.4}]
+}
+
+# Width of a row entry
+proc entry_width {unit} {
+    if {[lindex $unit 0] eq "cap"} { return [expr {[lindex $unit 2] + 1.86}] }
+    lassign $unit name kind w l nf
+    return [unit_width $l $nf]
 }
 
 # ------------------------------------------------------------------------------
@@ -479,13 +519,71 @@ proc small_cap {name size cx cy chan top bottom way} {
 # Units
 # ------------------------------------------------------------------------------
 
+# Gate and sense drives, one group a node facing the drive channel, each
+# group's selects rising from the select channel below by risers of their own
+proc drive_groups {node} {
+    set sense [expr {$node eq "vreg" ? "sense_vregb" : "sense_$node"}]
+    set low [list \
+        [list XNGE1_$node n 0.42 0.5 1 single [list VSS closeb en_$node] uuu] \
+        [list XNGE2_$node n 0.42 0.5 1 single [list VSS ownerb_$node en_$node] uuu] \
+        [list XNGB_$node  n 0.42 0.5 1 single [list VSS en_$node enb_$node] uuu]]
+    set high [list \
+        [list XPGE_$node p 0.42 0.5 2 series [list VDD closeb ownerb_$node en_$node] dddd] \
+        [list XPGB_$node p 0.42 0.5 1 single [list vddf en_$node enb_$node] ddd]]
+    if {$node eq "vreg"} {
+        lappend low  {XNSE_vreg n 0.42 0.5 2 series {VSS owner_vreg sensing sense_vregb} uuuu}
+        lappend high {XPSE1_vreg p 0.42 0.5 1 single {VDD sensing sense_vregb} ddd} \
+                     {XPSE2_vreg p 0.42 0.5 1 single {VDD owner_vreg sense_vregb} ddd}
+    } else {
+        lappend low \
+            [list XNSE1_$node n 0.42 0.5 1 single [list VSS sensingb sense_$node] uuu] \
+            [list XNSE2_$node n 0.42 0.5 1 single [list VSS ownerb_$node sense_$node] uuu]
+        lappend high [list XPSE_$node p 0.42 0.5 2 series [list VDD sensingb ownerb_$node sense_$node] dddd]
+    }
+    lappend low [list riser en_$node] [list riser enb_$node] [list riser $sense]
+    lappend high [list cap XCE_$node 4 VDD enb_$node d]
+    return [list $low $high]
+}
+
+# Width of a list of row entries, with the gaps that row puts between them
+proc row_width {entries} {
+    set x 0.0
+    set last ""
+    foreach unit $entries {
+        switch [lindex $unit 0] {
+            cap     { set kind c }
+            riser   { set kind r }
+            default { set kind [lindex $unit 1] }
+        }
+        if {$last ne ""} {
+            if {$kind eq "r" || $last eq "r"} {
+                set x [expr {$x + 1.0}]
+            } elseif {$kind eq "c" || $last eq "c"} {
+                set x [expr {$x + 1.5}]
+            } else {
+                set x [expr {$x + ($kind eq "n" && $last eq "n" ? 2.0 : 3.0)}]
+            }
+        }
+        if {$kind ne "r"} { set x [expr {$x + [entry_width $unit]}] }
+        set last $kind
+    }
+    return $x
+}
+
 # Match: the eight transmission gates in one row, each an NMOS and a PMOS of
 # minimum size side by side, all four pairs alike and oriented alike, each
-# with its node's sense switch beside it. Their strips fall to the node
-# channel, their gates rise to the select channel. The buffer's output switch
-# closes the row.
+# with its node's sense switch beside it and below its drive group. Their
+# strips fall to the node channel, their gates rise to the select channel.
+# The buffer's output switch closes the row.
 set gates {}
+set drive_low {}
+set drive_high {}
+set slot 0.0
 foreach node $nodes {
+    lassign [drive_groups $node] group_low group_high
+    lappend drive_low  [list at $slot] {*}$group_low
+    lappend drive_high [list at $slot] {*}$group_high
+    lappend gates [list at $slot]
     lappend gates [list XNG_$node n 0.42 0.5 1 single [list $node en_$node vtest] dud]
     lappend gates [list XPG_$node p 0.42 0.5 1 single [list $node enb_$node vtest] dudu vddf]
     if {$node eq "vreg"} {
@@ -493,35 +591,10 @@ foreach node $nodes {
     } else {
         lappend gates [list XNS_$node n 0.42 0.5 1 single [list $node sense_$node sense_low] dud]
     }
+    set slot [expr {$slot + max([row_width $group_low], [row_width $group_high]) + 2.0}]
 }
 lappend gates {XNO n 1 0.5 1 single {drive drive_on vtest} dud}
 lappend gates {XPO p 1 0.5 1 single {drive drive_onb vtest} dudu vddf}
-
-# Gate and sense drives, one group a node, facing the drive channel. The
-# selects reach the gates by short spines.
-set drive_low {}
-set drive_high {}
-foreach node $nodes {
-    lappend drive_low \
-        [list XNGE1_$node n 0.42 0.5 1 single [list VSS closeb en_$node] uuu] \
-        [list XNGE2_$node n 0.42 0.5 1 single [list VSS ownerb_$node en_$node] uuu] \
-        [list XNGB_$node  n 0.42 0.5 1 single [list VSS en_$node enb_$node] uuu]
-    lappend drive_high \
-        [list XPGE_$node p 0.42 0.5 2 series [list VDD closeb ownerb_$node en_$node] dddd] \
-        [list XPGB_$node p 0.42 0.5 1 single [list vddf en_$node enb_$node] ddd]
-    if {$node eq "vreg"} {
-        lappend drive_low  {XNSE_vreg n 0.42 0.5 2 series {VSS owner_vreg sensing sense_vregb} uuuu}
-        lappend drive_high {XPSE1_vreg p 0.42 0.5 1 single {VDD sensing sense_vregb} ddd} \
-                           {XPSE2_vreg p 0.42 0.5 1 single {VDD owner_vreg sense_vregb} ddd}
-    } else {
-        lappend drive_low \
-            [list XNSE1_$node n 0.42 0.5 1 single [list VSS sensingb sense_$node] uuu] \
-            [list XNSE2_$node n 0.42 0.5 1 single [list VSS ownerb_$node sense_$node] uuu]
-        lappend drive_high [list XPSE_$node p 0.42 0.5 2 series [list VDD sensingb ownerb_$node sense_$node] dddd]
-    }
-}
-lappend drive_low  {cap XCE_vref 4 VDD enb_vref u} {cap XCE_vreg 4 VDD enb_vreg u}
-lappend drive_high {cap XCE_vbe 4 VDD enb_vbe d} {cap XCE_vptat 4 VDD enb_vptat d}
 
 # Precharge buffer. Match: both input pairs (XPL1 with XPL2, XNH1 with XNH2)
 # split in halves and drawn ABBA with a dummy at each end; each mirror as two
@@ -548,7 +621,6 @@ set buffer_low {
 set buffer_high {
     {XPBB   p 2    2   1 single  {VDD pbias pbias}                   ddd}
     {XPBN   p 2    2   1 single  {VDD pbias nbias}                   ddd}
-    {XPBU   p 0.42 4   1 single  {VDD active pbias}                  ddd}
     {XPPH   p 0.42 0.5 1 single  {pbias sense sense_high}            dddd VDD}
     {XPLT   p 8    2   2 fingers {VDD pbias tail_low1}               ddd}
     {XPLU   p 2    0.5 1 single  {tail_low1 owner_vreg tail_low}     dddd VDD}
@@ -599,6 +671,7 @@ set logic_high {
     {XPH2   p 0.42 2   1 single {VDD holdb hold}             ddd}
     {XPDO   p 0.42 0.5 2 series {VDD activeb hold drive_on}  dddd}
     {XPDB   p 0.42 0.5 1 single {vddf drive_on drive_onb}    ddd}
+    {XPBU   p 0.42 4   1 single {VDD active pbias}           ddd}
 }
 set timer_low {
     {XPTC   p 0.42 8   1 single {VDD pbias ramp_close}       uuu}
@@ -659,10 +732,14 @@ proc shifter_high {node tsel} {
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
 
+# The selects of all four nodes share three tracks
 set selects {}
-foreach node $nodes {
-    set sense [expr {$node eq "vreg" ? "sense_vregb" : "sense_$node"}]
-    lappend selects en_$node enb_$node $sense
+foreach prefix {en enb sense} {
+    set track {}
+    foreach node $nodes {
+        lappend track [expr {$prefix eq "sense" && $node eq "vreg" ? "sense_vregb" : "${prefix}_$node"}]
+    }
+    lappend selects $track
 }
 
 # Rows back to back stand this far apart, so that their wells keep 2 um
@@ -675,7 +752,7 @@ set y [expr {$ring_bottom + 1.2}]
 set y [channel ch0 {vptat vbe vref vreg VSS sense_low sense_high drive vtest} $y]
 foreach {name below above tracks} [list \
     gates       ch0  ch1  [concat vddf VDD $selects drive_on drive_onb] \
-    drive_low   -    chD  [concat VSS closeb sensingb sensing owner_vreg \
+    drive_low   ch1  chD  [concat VSS closeb sensingb sensing owner_vreg \
                               ownerb_vref ownerb_vreg ownerb_vbe ownerb_vptat $selects VDD vddf] \
     drive_high  chD  -    {} \
     buffer_low  -    chB  {VSS active bias2 lowered owner_vbe owner_vptat nbias senseb sense_low owner_vreg \
@@ -725,7 +802,7 @@ set ring_top [expr {$y + 1.0}]
 # ------------------------------------------------------------------------------
 
 set right 0
-foreach name {gates drive_low drive_high buffer_low buffer_high logic_low logic_high timer_low timer_high} {
+foreach name {drive_low drive_high gates buffer_high buffer_low logic_high logic_low timer_low timer_high} {
     lassign $faces($name) below above
     set end($name) [row $center($name) $below $above [set $name]]
     set right [expr {max($right, $end($name))}]
