@@ -106,7 +106,6 @@ proc strip_point {name k} {
     return $point
 }
 
-
 # ------------------------------------------------------------------------------
 # Channels, tracks and spines
 # ------------------------------------------------------------------------------
@@ -267,33 +266,28 @@ proc land {net y} {
 # is not its source names its well last, with its way; the ring's top side
 # then reaches past the unit's right side and drops there. Other entries: a
 # MIM unit (cap: name, size, top and bottom nets, way of its stubs), a riser
-# of a net from the channel below to the one above, a slot (at) that the next
-# unit may not start before, and a gap that sets the space before the next
-# unit, so that units of one well abut and share a ring side.
+# of a net from the channel below to the one above, and a slot (at) that the
+# next unit may not start before. Each unit slides right until none of its
+# drops meets a line already drawn, so rows placed later give way.
 
 proc row {cy below above units} {
     global x0
 
-    # Blocks: a cap or a riser alone, or units that abut, each with the slot
-    # it may not start before
+    # Each entry with the slot it may not start before
     set blocks {}
-    set block {}
-    set joined 0
     set slot 0.0
     foreach unit $units {
-        if {[lindex $unit 0] eq "gap"} { set joined 1; continue }
-        if {[lindex $unit 0] eq "at"} { set slot [lindex $unit 1]; continue }
-        if {!$joined && [llength $block]} { lappend blocks [list $start $block]; set block {} }
-        if {![llength $block]} { set start $slot }
-        lappend block $unit
-        set joined 0
+        if {[lindex $unit 0] eq "at"} {
+            set slot [lindex $unit 1]
+        } else {
+            lappend blocks [list $slot [list $unit]]
+        }
     }
-    if {[llength $block]} { lappend blocks [list $start $block] }
 
     set x $x0
     set last_kind ""
-    foreach item $blocks {
-        lassign $item start block
+    foreach entry $blocks {
+        lassign $entry start block
         set first [lindex $block 0]
         switch [lindex $first 0] {
             cap     { set kind c }
@@ -302,23 +296,23 @@ proc row {cy below above units} {
         }
         if {$last_kind ne ""} {
             if {$kind eq "r" || $last_kind eq "r"} {
-                set step 1.0
+                set space 1.0
             } elseif {$kind eq "c" || $last_kind eq "c"} {
-                set step 1.5
+                set space 1.5
             } else {
-                set step [expr {$kind eq "n" && $last_kind eq "n" ? 2.0 : 3.0}]
+                set space [expr {$kind eq "n" && $last_kind eq "n" ? 2.0 : 3.0}]
             }
-            set x [expr {$x + $step}]
+            set x [expr {$x + $space}]
         }
         set x [expr {max($x, $x0 + $start)}]
 
-        # Slide the block right until no drop meets a line already drawn
+        # Slide right until no drop meets a line already drawn
         for {set step 0} {1} {incr step} {
             set plans [place_block $block $x $cy $below $above]
             set clash [crowd $block $x $cy]
-            foreach item [lindex $plans 0] {
+            foreach drop [lindex $plans 0] {
                 if {$clash ne ""} { break }
-                lassign $item chan net point
+                lassign $drop chan net point
                 set clash [meets $net {*}[lrange $point 0 1] [tracky $chan $net]]
             }
             if {$clash eq ""} { break }
@@ -348,8 +342,8 @@ proc row {cy below above units} {
             define $name $kind $w $l $cx $cy $nf $style
             set plan [plan $name $style $nets $ways $below $above $well $ux $width]
             mos $name $kind $w $l $cx $cy $nf $style [expr {$well eq ""}]
-            foreach item $plan {
-                lassign $item chan net point from
+            foreach drop $plan {
+                lassign $drop chan net point from
                 if {$from ne ""} {
                     lassign $point px py
                     hwire m1 [lindex $from 0] $px $py [lindex $from 1]
@@ -384,7 +378,7 @@ proc crowd {block x cy} {
     return ""
 }
 
-# Drops of a block placed from x, and its right end, without drawing
+# Drops of an entry placed from x, and its right end, without drawing
 proc place_block {block x cy below above} {
     set all {}
     foreach unit $block {
@@ -468,7 +462,7 @@ proc plan {name style nets ways below above well x width} {
 proc half {units} {
     set tallest 0.42
     foreach unit $units {
-        if {[lsearch -exact {gap riser cap at} [lindex $unit 0]] >= 0} { continue }
+        if {[lsearch -exact {riser cap at} [lindex $unit 0]] >= 0} { continue }
         lassign $unit name kind w l nf style
         set finger [expr {$style eq "fingers" ? $w / double($nf) : $w}]
         set tallest [expr {max($tallest, $finger)}]
