@@ -788,3 +788,41 @@ close: through the gate's on-resistance the tail's collapse reached VREF's
 2.2 pF before the pin could take it, 1.6 mV at tt on stand-in nodes. The
 buffer now stays biased until the select ends, and the sense switch opens 1 us
 after the gate has closed.
+
+53. Layout rule, connection and area errors while drawing the test mux
+-----------------------------------------------------------------------
+
+Each was found by Magic's full DRC, by `signoff extract
+signoff/nanbgr_testmux.toml`, or by the layout script's own check of its
+metal2 lines, and mended before the mux signed off:
+
+- On a 0.5 um gate the gate's via pad came 0.125 um from the strip metal of
+  a 2 um NMOS (met1.2), and on a 0.42 um unit it overlapped the strip pads.
+  The pad now stands at least 0.42 um beyond the diffusion and 0.65 um from
+  the unit's centre.
+- PMOS units that abutted to share a ring side put their ring contacts
+  0.17 um apart where their sizes differed, or their width was 0.42 um
+  (mcon.2, met1.2). No unit abuts another; PMOS units stand 3 um apart.
+- Two PMOS rows back to back left their wells 1.83 um apart (nwell.8 asks
+  2.0 um). Rows without a channel between them stand 0.6 um further apart.
+- The 7 um timer capacitors in the row below a shifter came within 0.84 um
+  of the shifter's own MIM units (capm.2a). Every MIM unit in a row is now
+  checked against those already placed and moves right until clear.
+- Two drops of one net 0.35 um apart put their via cuts 0.05 um apart
+  (via.2). A drop that lands beside one of its own net on a track now takes
+  that one's via.
+- The first column of the capacitor array joined its two release units on a
+  metal4 strip through the gap that the second column's ramp_hold strap
+  crosses, which shorted ramp_hold to release (lvs). Each release unit has a
+  strap of its own.
+- The metal3 of the array's first column stood 0.47 um from the second
+  column's MIM (capm.11). The two columns' bottom plates join on metal3 over
+  the whole gap.
+- The first complete floor plan was 159 by 252 um (40,164 um2): every node's
+  selects ran on spines, each drive row slid right past the drops of the row
+  it faced, and the buffer's bias devices widened its upper row. With each
+  node's drive group standing over its gates, joined to them by risers of its
+  own, the twelve selects share three tracks; the upper row of each pair is
+  placed first, the weak bias pull-up moved to the logic row, and spines that
+  never meet in height share a column. The cell is 132 by 238 um
+  (31,414 um2).

@@ -49,8 +49,9 @@ benches.
 | nanbgr_prereg        | nanbgr_prereg.spice        | layout/nanbgr_prereg.tcl  | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc, decoupling |
 | nanbgr_shunt_ota     | nanbgr_shunt_ota.spice     | layout/nanbgr_shunt_ota.tcl | NMOS-input five-transistor OTA                          |
 | nanbgr_startup       | nanbgr_startup.spice       | layout/nanbgr_startup.tcl | holds ngate at a replica level and feeds VREG until VREF is up and the core OTA works |
-| nanbgr_testmux       | nanbgr_testmux.spice       | not drawn                 | transmission gates, filtered well rail                    |
-| nanbgr_level_shifter | nanbgr_level_shifter.spice | not drawn                 | VDDL-gated select shifter                                 |
+| nanbgr_testmux       | nanbgr_testmux.spice       | layout/nanbgr_testmux.tcl | transmission gates, filtered well rail, owner latches, timer, gate and sense drives |
+| nanbgr_level_shifter | nanbgr_level_shifter.spice | inside nanbgr_testmux     | VDDL-gated select shifter                                 |
+| nanbgr_precharge     | nanbgr_precharge.spice     | inside nanbgr_testmux     | precharge buffer of the test pin                          |
 
 ## 3. Results
 
@@ -111,6 +112,15 @@ with the wiring of the drawn pre-regulator and start-up (Design failures,
 entry 46), and startup_overshoot rose from 1.28 to 5.50 % in the VDD dip
 (entry 48).
 
+Since that run the test mux has gained its precharge buffer and sequencing,
+it is drawn, and nanbgr.toml simulates it from its layout, so every
+whole-circuit bench now runs on all five blocks extracted. The whole-circuit
+sign-off has not been run again. At tt, `signoff sim signoff/nanbgr.toml
+psrr --corner tt --samples 0` read 127.2, 63.9 and 50.2 dB at 100 Hz,
+100 kHz and 1 MHz, and the testmode bench (same command) read a VREF
+excursion of 2.41 mV, a VREF shift of 0.0044 mV, a pin error of 0.0002 mV
+and no gate overlap.
+
 The planted faults were each caught in that run: one Miller capacitor unit of
 four (vreg_phase_margin) and the Miller units wired to VDD instead of VREG
 (model_psrr_100khz), each a patch to both the pre-regulator's schematic and
@@ -143,17 +153,17 @@ until the mux precharges it itself (Design review, DR21).
 
 ## 4. Layout
 
-Four blocks are drawn, each by a short Magic script in layout/ from the kit's
+Every block is drawn, each by a short Magic script in layout/ from the kit's
 device generators. `make layout` runs every script in a folder of its own
-under build/layout and writes each block's GDS there. The test mux is not
-drawn yet, and the macro is not assembled (Design review, DR21, DR22 and
-DR26).
+under build/layout and writes each block's GDS there. The macro is not
+assembled yet.
 
-The table gives each drawn block's area and extracted wiring capacitance from
-the clean-clone run at commit 9d4b12f. Together the four blocks take
-0.178 mm2, more than the 0.15 mm2 that the architecture allows the whole
-macro, so the core, the pre-regulator and the start-up must be made smaller
-before the macro is assembled (Design review, R12).
+The table gives each drawn block's area and extracted wiring capacitance, from
+the clean-clone run at commit 9d4b12f for the first four and from
+`signoff run signoff/nanbgr_testmux.toml` for the test mux. Together the five
+blocks take 0.209 mm2, more than the 0.15 mm2 that the architecture allows the
+whole macro, so the core, the pre-regulator and the start-up must be made
+smaller before the macro is assembled (Design review, R12).
 
 | Block            | Area       | Wiring   | Matching drawn                                                    |
 |------------------|------------|----------|-------------------------------------------------------------------|
@@ -161,11 +171,12 @@ before the macro is assembled (Design review, R12).
 | nanbgr_prereg    | 36,718 um2 | 1804 fF  | feed, cascode and bias units in one row about the bias unit, nbias units symmetric with dummies, tap interleaved with dummies |
 | nanbgr_shunt_ota | 3,259 um2  | 156 fF   | input pair and mirror as ABBA rows with dummies                    |
 | nanbgr_startup   | 30,641 um2 | 1423 fF  | PTAT bias common-centroid, replica beside the devices it copies onto ngate, detector halves drawn as the shunt OTA's input |
+| nanbgr_testmux   | 31,414 um2 | 3423 fF  | four shifters alike, eight gates alike in one row, buffer input pairs ABBA with dummies, resistor units in one column with dummies, MIM array |
 
 Each drawn block has a configuration of its own that judges DRC, LVS and
 extraction and one row on the block, from a bench that is the analog top
-level with only that block extracted. All four ended SIGNOFF PASS in that
-run, with these worst figures over the three corners.
+level with only that block extracted. All five ended SIGNOFF PASS, with
+these worst figures over the three corners.
 
 | Configuration                   | Row                     | Limit           | Worst      | Where           |
 |---------------------------------|-------------------------|-----------------|------------|-----------------|
@@ -173,6 +184,7 @@ run, with these worst figures over the three corners.
 | signoff/nanbgr_prereg.toml      | prereg_psrr_100khz      | at least 35 dB  | 70.5 dB    | ss_cold         |
 | signoff/nanbgr_shunt_ota.toml   | shunt_ota_phase_margin  | at least 45 deg | 61.3 deg   | ff_hot, 125 C   |
 | signoff/nanbgr_startup.toml     | startup_block_time      | at most 50 us   | 40.0 us    | ss_cold, -40 C  |
+| signoff/nanbgr_testmux.toml     | testmux_excursion       | at most 12 mV   | 5.49 mV    | ss_cold         |
 
 nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl. The cell is
 428 by 251 um (107,550 um2). R5, 48 long units with a dummy at each end, stands
@@ -213,6 +225,28 @@ not VDD, beside it (Design failures, entry 46).
 ![nanbgr_shunt_ota layout](doc/nanbgr_shunt_ota_layout.png)
 ![nanbgr_startup layout](doc/nanbgr_startup_layout.png)
 
+The test mux (layout/nanbgr_testmux.tcl) is 132 by 238 um. Its rows face
+their channels in pairs. From the bottom stand the node channel, the eight
+transmission gates in one row with each node's sense switch beside its gates
+and the buffer's output switch at the end, each node's gate and sense drive
+above its own gates, the precharge buffer, the sequencing logic with the
+timer and the ramp bypass, and the four shifters one above another, each with
+its node's owner latch. The four shifters are identical and oriented alike.
+Both input pairs of the buffer are split in halves and drawn ABBA with a
+dummy at each end. The filter and bias resistors are 0.35 um units of
+83.33 um in one column with a dummy at each end, and the eight filter units,
+the two release units and the first two timer ramps form one array of equal
+pitch over the shifters, every bottom plate on VSS. The node tracks lie at
+the foot of the node channel with VSS between them and the buffer's inputs
+and the pin. No rail or select track runs in that channel, and no other
+track crosses a node spine. Its bench (benches/drawn_testmux.sp) selects each
+node from a pin precharged to 0 V and then to VDD, with only the mux
+extracted. VREF moved by at most 2.02 mV at tt, 5.49 mV at ss_cold and
+4.55 mV at ff_hot, and every select brought the pin within 0.001 mV of its
+node.
+
+![nanbgr_testmux layout](doc/nanbgr_testmux_layout.png)
+
 The planted fault of nanbgr_core.toml leaves one Q1 emitter unconnected, and
 that of nanbgr_startup.toml wires XMDR's source to VSS. LVS refuses both.
 
@@ -252,8 +286,9 @@ machine, from a clone:
 about 5 minutes on 8 cores. `make signoff` runs `signoff run
 signoff/nanbgr.toml`, which runs every bench at every corner, the mismatch
 samples and the planted faults, and `signoff run signoff/nanbgr_core.toml`
-(likewise nanbgr_prereg, nanbgr_shunt_ota and nanbgr_startup) judges one
-drawn block. `make centroids` prints the centroid offset of each matched
+(likewise nanbgr_prereg, nanbgr_shunt_ota, nanbgr_startup and
+nanbgr_testmux) judges one drawn block. `make centroids` prints the centroid
+offset of each matched
 group of the drawn core. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row not yet met and every part not yet
