@@ -114,13 +114,14 @@ proc placed_ports {inst} {
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# The core and the shunt OTA stand upside down in the bottom row, and the
-# pre-regulator, the start-up and the test mux in the top row, so that every
-# block's ports face one channel between the rows. The pre-regulator is
-# mirrored, which puts its VDD port beside the start-up's across the gap
-# between them. The mux is mirrored too, so that its select ports lie
-# outermost and their tracks reach the right edge without crossing a spine
-# of the mux's analog nodes.
+# The core stands upside down in the bottom row, and the pre-regulator, the
+# start-up and the test mux in the top row, so that every block's ports face
+# one channel between the rows. The shunt OTA stands under the right end of
+# the start-up, which is the shortest block of the row, and the start-up's
+# spines pass it on the left. The pre-regulator is mirrored, which puts its
+# VDD port beside the start-up's across the gap between them. The mux is
+# mirrored too, so that its select ports lie outermost and their tracks reach
+# the right edge without crossing a spine of the mux's analog nodes.
 
 set margin    2.0
 set gap       4.0
@@ -129,7 +130,6 @@ set spacing   0.7
 
 place_block Xcore $margin $margin flip
 set core_top [lindex [outline Xcore] 3]
-place_block Xshunt [expr {[lindex [outline Xcore] 2] + $gap}] [expr {$core_top - [height_of Xshunt]}] flip
 
 # Channel levels from the top row down to the core. A level holds one net,
 # or several whose tracks lie end to end. pgate, ngate, VREF and vtap each
@@ -181,10 +181,12 @@ set row_y [grid [expr {$y - $spacing + $clearance}]]
 
 # Top row
 set x $margin
-foreach {inst turn} {Xprereg mirror Xstartup {} Xmux mirror} {
-    place_block $inst $x $row_y $turn
-    set x [expr {$x + [width_of $inst] + $gap}]
-}
+place_block Xprereg $x $row_y mirror
+set x [expr {$x + [width_of Xprereg] + $gap}]
+place_block Xshunt [expr {$x + [width_of Xstartup] - [width_of Xshunt]}] $row_y
+place_block Xstartup $x [expr {$row_y + [height_of Xshunt] + $gap}]
+set x [expr {$x + [width_of Xstartup] + $gap}]
+place_block Xmux $x $row_y mirror
 
 set blocks [array names placed]
 set row_top  [tcl::mathfunc::max {*}[lmap inst $blocks {lindex [outline $inst] 3}]]
