@@ -25,7 +25,8 @@ tester pin.
 - test mux for VREF, VREG, VBE and VPTAT, driven from 1.8 V logic and off
   while the logic rail is absent, and a serial test-mode controller with a
   16-bit unlock key on the tester's clock
-- drawn core of 278 by 247 um (68,734 um2)
+- hard macro of 478.6 by 521.5 um, pins on metal3 at three edges, with its
+  LEF abstract
 
 The figures above are the worst of the sign-off run over the corners tt,
 ss_cold and ff_hot. Section 5 gives every figure with its corner, source and
@@ -65,16 +66,43 @@ below.
           +-pgate, VREF----> [core: Q0 | R2 + 8 x Q1 | R3 + Q2, R4, R5 | R_ptat]--o VREF
                                OTA(A, B) -> ota_out = ngate -> level shift -> pgate
 
-Four blocks are drawn. The table gives their areas from the sign-off run of
-.ci/run at commit 9d4b12f. The test mux is not drawn and the macro is not
-assembled yet, so the macro's own area and pin positions are not known. The
-four blocks alone take 0.178 mm2.
+The macro is 478.6 by 521.5 um (249,565 um2), with its origin at the lower
+left corner. Every pin is a metal3 rectangle that reaches the macro's edge,
+and the LEF abstract gives each pin and one obstruction rectangle for each
+layer. The table gives each pin's edge, its centre along that edge and its
+width.
+
+=====  ======  ==========  ========
+Pin    Edge    Centre      Width
+=====  ======  ==========  ========
+VDD    top     x 167.9 um  2.0 um
+VSS    left    y 269.5 um  1.0 um
+VREF   left    y 268.0 um  0.6 um
+tsel0  right   y 274.0 um  0.6 um
+tsel1  right   y 271.0 um  0.6 um
+tsel2  right   y 265.0 um  0.6 um
+tsel3  right   y 262.0 um  0.6 um
+VDDL   right   y 260.7 um  0.6 um
+VTEST  right   y 259.4 um  0.6 um
+=====  ======  ==========  ========
+
+VREF leaves beside VSS so that the two can be routed on as a pair. The pins
+of the right edge stand at the metal3 pitch of 1.3 um where they are
+closest. VDD reaches every block from the top edge and never runs under or
+beside the nets that carry the reference between the blocks.
+
+.. image:: nanbgr_layout.png
+
+The five blocks alone take 0.210 mm2, more than the 0.15 mm2 that the
+architecture allows the macro, so the macro's area waits on their
+compaction. The table gives each block's area.
 
 =================  ===========
 Block              Area
 =================  ===========
 nanbgr_core        107,553 um2
 nanbgr_prereg      36,718 um2
+nanbgr_testmux     31,414 um2
 nanbgr_startup     30,641 um2
 nanbgr_shunt_ota   3,259 um2
 =================  ===========

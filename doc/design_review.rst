@@ -17,10 +17,10 @@ the requirements, the architecture and the changed netlists, and its
 findings SR1 to SR4 follow them.
 
 The review of the signed-off design and of the plan beyond it (architecture,
-section 7) gave DR19 to DR26. DR19, DR20, DR24 and DR25 are built. DR21,
-DR22 and DR26 belong to the step that draws the test mux and assembles the
-macro, and DR23 to the step that adds the trim. They are listed with the fix
-that the plan gives and are not built yet.
+section 7) gave DR19 to DR26. DR19, DR20, DR24, DR25 and DR26 are built.
+DR21 and DR22 belong to the step that draws the test mux, and DR23 to the
+step that adds the trim. They are listed with the fix that the plan gives and
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +355,11 @@ that the plan gives and are not built yet.
        the architecture allows the whole macro. The split mirror row made
        the core 346 um wide, and the MIM array no longer lies over it.
      - medium
-     - Not fixed. The blocks must be made smaller before the macro is
-       assembled, for example MIM units over the resistor and PNP arrays
-       and a denser start-up.
-     - Planned: the macro's area row of the assembly step.
+     - Not fixed. The assembled macro is 478.6 by 521.5 um (249,565 um2),
+       and with the test mux the five blocks take 0.210 mm2. The blocks
+       must be made smaller, for example MIM units over the resistor and PNP
+       arrays and a denser start-up.
+     - Own row area of signoff/nanbgr_macro.toml, on the pending list.
    * - DR19
      - testmode at sf, 3.0 V, -40 C with high R and C: after a VBE select
        from a pin at 0 V the start-up released while node A still charged
@@ -433,6 +434,8 @@ that the plan gives and are not built yet.
      - nanbgr_split holds nine ideal wire-load capacitors, which the
        macro's LVS refuses.
      - medium
-     - Not built yet. The plan: the top level's wire loads move to a file
-       that only the decks include.
-     - Planned: lvs of the macro configuration.
+     - Built. spice/nanbgr.spice holds no ideal element. The top level's
+       wire-load estimates stand in benches/wire_loads.spice, which only the
+       decks of signoff/nanbgr.toml include, and the macro's benches
+       simulate its extraction, which holds the real wiring.
+     - lvs of signoff/nanbgr_macro.toml.

@@ -826,3 +826,25 @@ metal2 lines, and mended before the mux signed off:
   placed first, the weak bias pull-up moved to the logic row, and spines that
   never meet in height share a column. The cell is 132 by 238 um
   (31,414 um2).
+
+54. Assembling the macro
+------------------------
+
+Each was met while layout/nanbgr.tcl was written and mended before the macro
+passed drc and lvs:
+
+- The script first joined each block's ports to the macro's nets by their
+  order. The mux's labels are not in the order of its subcircuit (VSS
+  follows the selects), so its wiring table now names every port, and the
+  script stops on a port that the table does not name or a named port that
+  the cell lacks.
+- The first floor plan stood the shunt OTA under the mux in the last column
+  of the top row. The mux with its precharge buffer was 252 um tall, and the
+  column grew to 301 um against the pre-regulator's 224 um. The OTA then
+  stood upside down beside the core (271,911 um2), and once the mux was
+  compacted to 132 by 238 um that made the bottom row the wider one. The
+  OTA now stands under the right end of the start-up, the row's shortest
+  block, with the start-up's spines passing it on the left (249,565 um2).
+- The mux's spines stand 0.8 um apart, which the script's own spacing check
+  (0.9 um) refused. A via pad next to a spine needs 0.64 um, and the check
+  now uses that.

@@ -153,17 +153,18 @@ until the mux precharges it itself (Design review, DR21).
 
 ## 4. Layout
 
-Every block is drawn, each by a short Magic script in layout/ from the kit's
+Every block is drawn by a short Magic script in layout/ from the kit's
 device generators. `make layout` runs every script in a folder of its own
-under build/layout and writes each block's GDS there. The macro is not
-assembled yet.
+under build/layout and writes each block's GDS there, and then
+layout/nanbgr.tcl assembles the macro from the blocks' cells (see the end of
+this section).
 
 The table gives each drawn block's area and extracted wiring capacitance, from
 the clean-clone run at commit 9d4b12f for the first four and from
 `signoff run signoff/nanbgr_testmux.toml` for the test mux. Together the five
-blocks take 0.209 mm2, more than the 0.15 mm2 that the architecture allows the
+blocks take 0.210 mm2, more than the 0.15 mm2 that the architecture allows the
 whole macro, so the core, the pre-regulator and the start-up must be made
-smaller before the macro is assembled (Design review, R12).
+smaller (Design review, R12).
 
 | Block            | Area       | Wiring   | Matching drawn                                                    |
 |------------------|------------|----------|-------------------------------------------------------------------|
@@ -250,6 +251,71 @@ node.
 The planted fault of nanbgr_core.toml leaves one Q1 emitter unconnected, and
 that of nanbgr_startup.toml wires XMDR's source to VSS. LVS refuses both.
 
+The macro, nanbgr, is assembled by layout/nanbgr.tcl. The script reads each
+block's outline and port labels from its cell, so a block that is redrawn
+smaller still assembles, and joins the ports as spice/nanbgr.spice joins
+them. The core stands upside down in the bottom row, and the pre-regulator,
+the start-up and the test mux stand in the top row, the pre-regulator and the
+mux mirrored. The shunt OTA stands under the right end of the start-up, the
+shortest block of that row. Every block's ports then face one channel
+between the rows, where each port's metal2 spine runs on to a metal3 track
+of its net.
+
+The channel has 16 track levels. pgate, ngate, VREF and vtap each run
+between a VSS and a VREG track, and the VSS and VREG tracks, 1 um wide, run
+the channel's whole length as straps and shields. No VDD metal lies below
+the channel's first level. The VDD ports of the pre-regulator and the
+start-up face each other across a gap of the top row, and that of the mux
+lies at the right edge. A 2 um riser from each takes VDD to a strap along
+the top edge. The selects share levels with tracks that end before the mux.
+The script stops with an error if a sensitive track has another neighbour,
+if a VDD stub would cross another net's spine, if a spine would cross a
+block, or if two spines come too close for their via pads.
+
+The macro is 478.6 by 521.5 um (249,565 um2), with its pins on metal3 at
+three edges: VDD at the top, VSS and VREF side by side at the left, and the
+selects, VDDL and VTEST at the right. `make layout` also writes its LEF
+abstract, build/layout/nanbgr/nanbgr.lef, with the pins and one obstruction
+rectangle for each layer. The area is far over the architecture's 0.15 mm2,
+because the five blocks alone take 0.210 mm2. The 27.9 um channel takes
+13,350 um2, and most of the rest lies beside the core and beside the shunt
+OTA. The area row stays on the pending list until the blocks are compacted
+(Design review, R12).
+
+![nanbgr layout](doc/nanbgr_layout.png)
+
+signoff/nanbgr_macro.toml judges the macro's DRC, LVS, extraction and LEF,
+and rows of its own: psrr_100hz, psrr_100khz and tc at the specification's
+limits on the whole extracted macro, and the area at the architecture's
+budget. Its benches (benches/macro_psrr.sp and benches/macro_tc.sp) add no
+wire load, because the extraction holds the wiring between the blocks. The
+table gives the figures of `signoff run signoff/nanbgr_macro.toml -j 2` at
+commit e9b99ae, which ended SIGNOFF OPEN with only the area row failed and
+its planted fault caught.
+
+| Row         | Limit               | tt          | ss_cold    | ff_hot     |
+|-------------|---------------------|-------------|------------|------------|
+| psrr_100hz  | at least 60 dB      | 127.0 dB    | 124.5 dB   | 114.3 dB   |
+| psrr_100khz | at least 35 dB      | 62.7 dB     | 61.5 dB    | 65.1 dB    |
+| tc          | at most 60 ppm/C    | 21.6 ppm/C  | 21.6 ppm/C | 21.9 ppm/C |
+| area        | at most 150,000 um2 | 249,565 um2 |            |            |
+
+The whole run took 5 min 4 s on two cores. Run alone at each corner with
+`signoff sim`, the psrr bench took 35 to 38 s and the tc bench 103 to 117 s,
+each with about 16 s of extraction, on a machine shared with other
+simulations.
+
+The macro's own wiring adds 0.13 fF between VDD and pgate, 0.17 fF between
+VDD and vtap, 0.07 fF between VDD and VREF and 0.02 fF between VDD and ngate
+to the coupling inside the blocks. The psrr deck of that run at ss_cold,
+rerun with these four capacitors cut back to the blocks' own, read
+61.55 dB at 100 kHz against 61.47 dB. Rerun with all of one net's extracted
+capacitance to VDD removed, it read 63.6 dB for pgate (1.24 fF), 58.6 dB for
+ngate (1.58 fF), 61.1 dB for VREF (0.51 fF) and 61.4 dB for vtap (0.91 fF),
+so the pgate coupling inside the start-up and the pre-regulator costs about
+2 dB, and that of ngate partly cancels it. The planted fault joins the shunt
+OTA's inputs crosswise in the script's wiring table, and LVS refuses it.
+
 ## 5. Crossings
 
 The crossings that the sign-off corners leave out are corners of
@@ -278,7 +344,7 @@ SKY130 kit under $PDK_ROOT,
 Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. On a fresh
 machine, from a clone:
 
-    make layout     # every drawn block, which every configuration reads
+    make layout     # every drawn block and the macro, which the configurations read
     make results    # every sign-off bench once at tt, then the results table
     make test       # the measurement code's tests
 
