@@ -290,7 +290,7 @@ limits on the whole extracted macro, and the area at the architecture's
 budget. Its benches (benches/macro_psrr.sp and benches/macro_tc.sp) add no
 wire load, because the extraction holds the wiring between the blocks. The
 table gives the figures of `signoff run signoff/nanbgr_macro.toml -j 2` at
-commit e9b99ae, which ended SIGNOFF OPEN with only the area row failed and
+commit e231025, which ended SIGNOFF OPEN with only the area row failed and
 its planted fault caught.
 
 | Row         | Limit               | tt          | ss_cold    | ff_hot     |
