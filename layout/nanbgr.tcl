@@ -257,6 +257,7 @@ foreach a $spines {
 # its riser beside the outer side of its block.
 
 set vdd_level [levels_of VDD]
+if {$vdd_level != 0} { error "VDD must keep the first level, above every track of the channel" }
 set vdd_y $level_y($vdd_level)
 set vdd_spines [lsort -real -index 1 [lmap spine $spines {
     if {[lindex $spine 0] ne "VDD"} continue
