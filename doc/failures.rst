@@ -742,3 +742,109 @@ alone, removed, gave 1.211 V, and the start-up schematic 1.2006 V). The hold
 is not made to work below the 3.0 V rail, and nothing was changed. The
 figure stays in the README with the other peaks.
 
+
+49. Mux buffer on a well of its own sources
+-------------------------------------------
+
+The lower follower of the precharge buffer first had its input pair in a well
+tied to the pair's sources. In a VREG select that follower is off, its sources
+float, and the upper follower holds drive near 2.4 V. The drain junction of
+XPL2 then conducted into the well and XPL1 passed the current to VSS, so the
+pin stood 78 mV below VREG when the buffer let go (mux block on stand-in nodes,
+ff_hot). The well now hangs on the tail above the tail switch, which the tail
+device pulls to VDD while the follower is off. The same run then read 8.5 mV,
+the upper follower's own offset.
+
+50. Stale close at a change of owner
+------------------------------------
+
+The first owner latches accepted a new select as soon as the first timer ramp
+was empty. The later stages reset through long inverters and still stood high
+for tens of nanoseconds, so in the testmode bench's swap from VREF to VREG,
+with runt tck edges in the break, the VREG gate closed for a moment onto a pin
+at VREF's level. VREG fell to 2.249 V and VREF by 5.1 mV (tt). idle now also
+waits for sense and close to fall. The same swap then moved VREF by 0.50 mV.
+
+51. Sense switch charge on VBE and VPTAT
+----------------------------------------
+
+With one preset level (nbias, 1.07 to 1.27 V) for all three low nodes, the sense
+switch met VBE 0.75 V away at ff_hot, where VBE is 0.52 V. Node A of the core
+answers a few femtocoulombs with millivolts at VREF, and the VBE select carried
+VREF 12.0 mV above its value (vref_excursion_mv 11.99 at ff_hot, `signoff sim
+signoff/nanbgr.toml testmode --corner ff_hot --samples 0`). A VPTAT select
+lifted VPTAT by 0.28 V and VREF by 4.3 mV. A wide diode in weak inversion now
+lowers nbias to about one NMOS threshold for VBE and VPTAT selects, and the
+same run reads 7.4 mV for VBE and 0.2 mV for VPTAT.
+
+52. Slow lower follower, and its tails switched off at close
+------------------------------------------------------------
+
+The first lower follower had a 4/4 input pair, at strong inversion and about
+28 uS, and 5 us between sense and hold. At tt the pin still stood 9 mV above
+VBE when the gate closed, and VREF rose 5.9 mV. The pair is 8/2 and the window
+10 us, which leaves 2 mV. The buffer's tails were also first switched off at
+close: through the gate's on-resistance the tail's collapse reached VREF's
+2.2 pF before the pin could take it, 1.6 mV at tt on stand-in nodes. The
+buffer now stays biased until the select ends, and the sense switch opens 1 us
+after the gate has closed.
+
+53. Layout rule, connection and area errors while drawing the test mux
+-----------------------------------------------------------------------
+
+Each was found by Magic's full DRC, by `signoff extract
+signoff/nanbgr_testmux.toml`, or by the layout script's own check of its
+metal2 lines, and mended before the mux signed off:
+
+- On a 0.5 um gate the gate's via pad came 0.125 um from the strip metal of
+  a 2 um NMOS (met1.2), and on a 0.42 um unit it overlapped the strip pads.
+  The pad now stands at least 0.42 um beyond the diffusion and 0.65 um from
+  the unit's centre.
+- PMOS units that abutted to share a ring side put their ring contacts
+  0.17 um apart where their sizes differed, or their width was 0.42 um
+  (mcon.2, met1.2). No unit abuts another; PMOS units stand 3 um apart.
+- Two PMOS rows back to back left their wells 1.83 um apart (nwell.8 asks
+  2.0 um). Rows without a channel between them stand 0.6 um further apart.
+- The 7 um timer capacitors in the row below a shifter came within 0.84 um
+  of the shifter's own MIM units (capm.2a). Every MIM unit in a row is now
+  checked against those already placed and moves right until clear.
+- Two drops of one net 0.35 um apart put their via cuts 0.05 um apart
+  (via.2). A drop that lands beside one of its own net on a track now takes
+  that one's via.
+- The first column of the capacitor array joined its two release units on a
+  metal4 strip through the gap that the second column's ramp_hold strap
+  crosses, which shorted ramp_hold to release (lvs). Each release unit has a
+  strap of its own.
+- The metal3 of the array's first column stood 0.47 um from the second
+  column's MIM (capm.11). The two columns' bottom plates join on metal3 over
+  the whole gap.
+- The first complete floor plan was 159 by 252 um (40,164 um2): every node's
+  selects ran on spines, each drive row slid right past the drops of the row
+  it faced, and the buffer's bias devices widened its upper row. With each
+  node's drive group standing over its gates, joined to them by risers of its
+  own, the twelve selects share three tracks; the upper row of each pair is
+  placed first, the weak bias pull-up moved to the logic row, and spines that
+  never meet in height share a column. The cell is 132 by 238 um
+  (31,414 um2).
+
+54. Assembling the macro
+------------------------
+
+Each was met while layout/nanbgr.tcl was written and mended before the macro
+passed drc and lvs:
+
+- The script first joined each block's ports to the macro's nets by their
+  order. The mux's labels are not in the order of its subcircuit (VSS
+  follows the selects), so its wiring table now names every port, and the
+  script stops on a port that the table does not name or a named port that
+  the cell lacks.
+- The first floor plan stood the shunt OTA under the mux in the last column
+  of the top row. The mux with its precharge buffer was 252 um tall, and the
+  column grew to 301 um against the pre-regulator's 224 um. The OTA then
+  stood upside down beside the core (271,911 um2), and once the mux was
+  compacted to 132 by 238 um that made the bottom row the wider one. The
+  OTA now stands under the right end of the start-up, the row's shortest
+  block, with the start-up's spines passing it on the left (249,565 um2).
+- The mux's spines stand 0.8 um apart, which the script's own spacing check
+  (0.9 um) refused. A via pad next to a spine needs 0.64 um, and the check
+  now uses that.

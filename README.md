@@ -49,8 +49,9 @@ benches.
 | nanbgr_prereg        | nanbgr_prereg.spice        | layout/nanbgr_prereg.tcl  | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc, decoupling |
 | nanbgr_shunt_ota     | nanbgr_shunt_ota.spice     | layout/nanbgr_shunt_ota.tcl | NMOS-input five-transistor OTA                          |
 | nanbgr_startup       | nanbgr_startup.spice       | layout/nanbgr_startup.tcl | holds ngate at a replica level and feeds VREG until VREF is up and the core OTA works |
-| nanbgr_testmux       | nanbgr_testmux.spice       | not drawn                 | transmission gates, filtered well rail                    |
-| nanbgr_level_shifter | nanbgr_level_shifter.spice | not drawn                 | VDDL-gated select shifter                                 |
+| nanbgr_testmux       | nanbgr_testmux.spice       | layout/nanbgr_testmux.tcl | transmission gates, filtered well rail, owner latches, timer, gate and sense drives |
+| nanbgr_level_shifter | nanbgr_level_shifter.spice | inside nanbgr_testmux     | VDDL-gated select shifter                                 |
+| nanbgr_precharge     | nanbgr_precharge.spice     | inside nanbgr_testmux     | precharge buffer of the test pin                          |
 
 ## 3. Results
 
@@ -111,6 +112,15 @@ with the wiring of the drawn pre-regulator and start-up (Design failures,
 entry 46), and startup_overshoot rose from 1.28 to 5.50 % in the VDD dip
 (entry 48).
 
+Since that run the test mux has gained its precharge buffer and sequencing,
+it is drawn, and nanbgr.toml simulates it from its layout, so every
+whole-circuit bench now runs on all five blocks extracted. The whole-circuit
+sign-off has not been run again. At tt, `signoff sim signoff/nanbgr.toml
+psrr --corner tt --samples 0` read 127.2, 63.9 and 50.2 dB at 100 Hz,
+100 kHz and 1 MHz, and the testmode bench (same command) read a VREF
+excursion of 2.41 mV, a VREF shift of 0.0044 mV, a pin error of 0.0002 mV
+and no gate overlap.
+
 The planted faults were each caught in that run: one Miller capacitor unit of
 four (vreg_phase_margin) and the Miller units wired to VDD instead of VREG
 (model_psrr_100khz), each a patch to both the pre-regulator's schematic and
@@ -143,17 +153,18 @@ until the mux precharges it itself (Design review, DR21).
 
 ## 4. Layout
 
-Four blocks are drawn, each by a short Magic script in layout/ from the kit's
+Every block is drawn by a short Magic script in layout/ from the kit's
 device generators. `make layout` runs every script in a folder of its own
-under build/layout and writes each block's GDS there. The test mux is not
-drawn yet, and the macro is not assembled (Design review, DR21, DR22 and
-DR26).
+under build/layout and writes each block's GDS there, and then
+layout/nanbgr.tcl assembles the macro from the blocks' cells (see the end of
+this section).
 
-The table gives each drawn block's area and extracted wiring capacitance from
-the clean-clone run at commit 9d4b12f. Together the four blocks take
-0.178 mm2, more than the 0.15 mm2 that the architecture allows the whole
-macro, so the core, the pre-regulator and the start-up must be made smaller
-before the macro is assembled (Design review, R12).
+The table gives each drawn block's area and extracted wiring capacitance, from
+the clean-clone run at commit 9d4b12f for the first four and from
+`signoff run signoff/nanbgr_testmux.toml` for the test mux. Together the five
+blocks take 0.210 mm2, more than the 0.15 mm2 that the architecture allows the
+whole macro, so the core, the pre-regulator and the start-up must be made
+smaller (Design review, R12).
 
 | Block            | Area       | Wiring   | Matching drawn                                                    |
 |------------------|------------|----------|-------------------------------------------------------------------|
@@ -161,11 +172,12 @@ before the macro is assembled (Design review, R12).
 | nanbgr_prereg    | 36,718 um2 | 1804 fF  | feed, cascode and bias units in one row about the bias unit, nbias units symmetric with dummies, tap interleaved with dummies |
 | nanbgr_shunt_ota | 3,259 um2  | 156 fF   | input pair and mirror as ABBA rows with dummies                    |
 | nanbgr_startup   | 30,641 um2 | 1423 fF  | PTAT bias common-centroid, replica beside the devices it copies onto ngate, detector halves drawn as the shunt OTA's input |
+| nanbgr_testmux   | 31,414 um2 | 3423 fF  | four shifters alike, eight gates alike in one row, buffer input pairs ABBA with dummies, resistor units in one column with dummies, MIM array |
 
 Each drawn block has a configuration of its own that judges DRC, LVS and
 extraction and one row on the block, from a bench that is the analog top
-level with only that block extracted. All four ended SIGNOFF PASS in that
-run, with these worst figures over the three corners.
+level with only that block extracted. All five ended SIGNOFF PASS, with
+these worst figures over the three corners.
 
 | Configuration                   | Row                     | Limit           | Worst      | Where           |
 |---------------------------------|-------------------------|-----------------|------------|-----------------|
@@ -173,6 +185,7 @@ run, with these worst figures over the three corners.
 | signoff/nanbgr_prereg.toml      | prereg_psrr_100khz      | at least 35 dB  | 70.5 dB    | ss_cold         |
 | signoff/nanbgr_shunt_ota.toml   | shunt_ota_phase_margin  | at least 45 deg | 61.3 deg   | ff_hot, 125 C   |
 | signoff/nanbgr_startup.toml     | startup_block_time      | at most 50 us   | 40.0 us    | ss_cold, -40 C  |
+| signoff/nanbgr_testmux.toml     | testmux_excursion       | at most 12 mV   | 5.49 mV    | ss_cold         |
 
 nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl. The cell is
 428 by 251 um (107,550 um2). R5, 48 long units with a dummy at each end, stands
@@ -213,8 +226,95 @@ not VDD, beside it (Design failures, entry 46).
 ![nanbgr_shunt_ota layout](doc/nanbgr_shunt_ota_layout.png)
 ![nanbgr_startup layout](doc/nanbgr_startup_layout.png)
 
+The test mux (layout/nanbgr_testmux.tcl) is 132 by 238 um. Its rows face
+their channels in pairs. From the bottom stand the node channel, the eight
+transmission gates in one row with each node's sense switch beside its gates
+and the buffer's output switch at the end, each node's gate and sense drive
+above its own gates, the precharge buffer, the sequencing logic with the
+timer and the ramp bypass, and the four shifters one above another, each with
+its node's owner latch. The four shifters are identical and oriented alike.
+Both input pairs of the buffer are split in halves and drawn ABBA with a
+dummy at each end. The filter and bias resistors are 0.35 um units of
+83.33 um in one column with a dummy at each end, and the eight filter units,
+the two release units and the first two timer ramps form one array of equal
+pitch over the shifters, every bottom plate on VSS. The node tracks lie at
+the foot of the node channel with VSS between them and the buffer's inputs
+and the pin. No rail or select track runs in that channel, and no other
+track crosses a node spine. Its bench (benches/drawn_testmux.sp) selects each
+node from a pin precharged to 0 V and then to VDD, with only the mux
+extracted. VREF moved by at most 2.02 mV at tt, 5.49 mV at ss_cold and
+4.55 mV at ff_hot, and every select brought the pin within 0.001 mV of its
+node.
+
+![nanbgr_testmux layout](doc/nanbgr_testmux_layout.png)
+
 The planted fault of nanbgr_core.toml leaves one Q1 emitter unconnected, and
 that of nanbgr_startup.toml wires XMDR's source to VSS. LVS refuses both.
+
+The macro, nanbgr, is assembled by layout/nanbgr.tcl. The script reads each
+block's outline and port labels from its cell, so a block that is redrawn
+smaller still assembles, and joins the ports as spice/nanbgr.spice joins
+them. The core stands upside down in the bottom row, and the pre-regulator,
+the start-up and the test mux stand in the top row, the pre-regulator and the
+mux mirrored. The shunt OTA stands under the right end of the start-up, the
+shortest block of that row. Every block's ports then face one channel
+between the rows, where each port's metal2 spine runs on to a metal3 track
+of its net.
+
+The channel has 16 track levels. pgate, ngate, VREF and vtap each run
+between a VSS and a VREG track, and the VSS and VREG tracks, 1 um wide, run
+the channel's whole length as straps and shields. No VDD metal lies below
+the channel's first level. The VDD ports of the pre-regulator and the
+start-up face each other across a gap of the top row, and that of the mux
+lies at the right edge. A 2 um riser from each takes VDD to a strap along
+the top edge. The selects share levels with tracks that end before the mux.
+The script stops with an error if a sensitive track has another neighbour,
+if a VDD stub would cross another net's spine, if a spine would cross a
+block, or if two spines come too close for their via pads.
+
+The macro is 478.6 by 521.5 um (249,565 um2), with its pins on metal3 at
+three edges: VDD at the top, VSS and VREF side by side at the left, and the
+selects, VDDL and VTEST at the right. `make layout` also writes its LEF
+abstract, build/layout/nanbgr/nanbgr.lef, with the pins and one obstruction
+rectangle for each layer. The area is far over the architecture's 0.15 mm2,
+because the five blocks alone take 0.210 mm2. The 27.9 um channel takes
+13,350 um2, and most of the rest lies beside the core and beside the shunt
+OTA. The area row stays on the pending list until the blocks are compacted
+(Design review, R12).
+
+![nanbgr layout](doc/nanbgr_layout.png)
+
+signoff/nanbgr_macro.toml judges the macro's DRC, LVS, extraction and LEF,
+and rows of its own: psrr_100hz, psrr_100khz and tc at the specification's
+limits on the whole extracted macro, and the area at the architecture's
+budget. Its benches (benches/macro_psrr.sp and benches/macro_tc.sp) add no
+wire load, because the extraction holds the wiring between the blocks. The
+table gives the figures of `signoff run signoff/nanbgr_macro.toml -j 2` at
+commit e231025, which ended SIGNOFF OPEN with only the area row failed and
+its planted fault caught.
+
+| Row         | Limit               | tt          | ss_cold    | ff_hot     |
+|-------------|---------------------|-------------|------------|------------|
+| psrr_100hz  | at least 60 dB      | 127.0 dB    | 124.5 dB   | 114.3 dB   |
+| psrr_100khz | at least 35 dB      | 62.7 dB     | 61.5 dB    | 65.1 dB    |
+| tc          | at most 60 ppm/C    | 21.6 ppm/C  | 21.6 ppm/C | 21.9 ppm/C |
+| area        | at most 150,000 um2 | 249,565 um2 |            |            |
+
+The whole run took 5 min 4 s on two cores. Run alone at each corner with
+`signoff sim`, the psrr bench took 35 to 38 s and the tc bench 103 to 117 s,
+each with about 16 s of extraction, on a machine shared with other
+simulations.
+
+The macro's own wiring adds 0.13 fF between VDD and pgate, 0.17 fF between
+VDD and vtap, 0.07 fF between VDD and VREF and 0.02 fF between VDD and ngate
+to the coupling inside the blocks. The psrr deck of that run at ss_cold,
+rerun with these four capacitors cut back to the blocks' own, read
+61.55 dB at 100 kHz against 61.47 dB. Rerun with all of one net's extracted
+capacitance to VDD removed, it read 63.6 dB for pgate (1.24 fF), 58.6 dB for
+ngate (1.58 fF), 61.1 dB for VREF (0.51 fF) and 61.4 dB for vtap (0.91 fF),
+so the pgate coupling inside the start-up and the pre-regulator costs about
+2 dB, and that of ngate partly cancels it. The planted fault joins the shunt
+OTA's inputs crosswise in the script's wiring table, and LVS refuses it.
 
 ## 5. Crossings
 
@@ -244,7 +344,7 @@ SKY130 kit under $PDK_ROOT,
 Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. On a fresh
 machine, from a clone:
 
-    make layout     # every drawn block, which every configuration reads
+    make layout     # every drawn block and the macro, which the configurations read
     make results    # every sign-off bench once at tt, then the results table
     make test       # the measurement code's tests
 
@@ -252,8 +352,9 @@ machine, from a clone:
 about 5 minutes on 8 cores. `make signoff` runs `signoff run
 signoff/nanbgr.toml`, which runs every bench at every corner, the mismatch
 samples and the planted faults, and `signoff run signoff/nanbgr_core.toml`
-(likewise nanbgr_prereg, nanbgr_shunt_ota and nanbgr_startup) judges one
-drawn block. `make centroids` prints the centroid offset of each matched
+(likewise nanbgr_prereg, nanbgr_shunt_ota, nanbgr_startup and
+nanbgr_testmux) judges one drawn block. `make centroids` prints the centroid
+offset of each matched
 group of the drawn core. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which holds every row not yet met and every part not yet
