@@ -10,21 +10,18 @@ SIGNOFF_CORNERS := tt ss_cold ff_hot
 CORNERS         := ss_hot_3v0 ff_cold_3v0 sf_hot_3v0 fs_cold_5v5 ss_cold_5v5 ss_cold_low_rc ff_hot_high_rc tt_cold_high_rc sf_cold_high_rc
 PYTHON          ?= python3
 CORNER          ?= tt
+JOBS            ?= $(shell nproc)
 
 .PHONY: setup results test signoff layout centroids block crossings mismatch datasheet spectrum logic flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Every sign-off bench once at one corner, then one table
+# Every sign-off bench once at one corner, side by side, then one table
 results: setup layout
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out build/results/$$bench || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/results
 	@echo
-	@head -n 2 build/results/dc/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/results/$$bench/spec/table.md; done
+	@cat build/results/spec/table.md
 
 test: setup
 	$(PYTHON) -m pytest -q
