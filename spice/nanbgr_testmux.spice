@@ -164,7 +164,7 @@ XNDB  drive_onb drive_on VSS       VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.
 XCDB VDD drive_onb sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                  $ 32 fF, carries drive_onb up in a ramp
 
 * Precharge buffer
-Xbuffer VDD vddf VSS active owner_vreg owner_vbe owner_vptat sense senseb drive_on drive_onb
+Xbuffer VDD vddf VSS active activeb owner_vreg owner_vbe owner_vptat sense senseb drive_on drive_onb
 +       sense_low sense_high vtest pbias nanbgr_precharge
 
 * ------------------------------------------------------------------------------

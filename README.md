@@ -49,8 +49,9 @@ benches.
 | nanbgr_prereg        | nanbgr_prereg.spice        | layout/nanbgr_prereg.tcl  | feed and its bias, shunt NMOS, VREG/2 tap, Miller Cc, decoupling |
 | nanbgr_shunt_ota     | nanbgr_shunt_ota.spice     | layout/nanbgr_shunt_ota.tcl | NMOS-input five-transistor OTA                          |
 | nanbgr_startup       | nanbgr_startup.spice       | layout/nanbgr_startup.tcl | holds ngate at a replica level and feeds VREG until VREF is up and the core OTA works |
-| nanbgr_testmux       | nanbgr_testmux.spice       | not drawn                 | transmission gates, filtered well rail                    |
+| nanbgr_testmux       | nanbgr_testmux.spice       | not drawn                 | transmission gates, filtered well rail, owner latches and the timer that sequences precharge and gate |
 | nanbgr_level_shifter | nanbgr_level_shifter.spice | not drawn                 | VDDL-gated select shifter                                 |
+| nanbgr_precharge     | nanbgr_precharge.spice     | not drawn                 | precharge buffer: bias, one follower for VREF, VBE and VPTAT and one for VREG, input presets, output switch |
 
 ## 3. Results
 
