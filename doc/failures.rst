@@ -788,3 +788,16 @@ close: through the gate's on-resistance the tail's collapse reached VREF's
 2.2 pF before the pin could take it, 1.6 mV at tt on stand-in nodes. The
 buffer now stays biased until the select ends, and the sense switch opens 1 us
 after the gate has closed.
+
+53. Idle sense node on a floating bias
+--------------------------------------
+
+While no select is active the lower follower's preset holds sense_low on
+nbias, and nbias first had no path of its own to VSS: with the bias off it sat
+on the junctions of the off PMOS copy and of the pair's well, which follow
+VDD. The mux block bench at ff_hot (`signoff sim
+signoff/crossings/nanbgr_crossings.toml testmux --corner ff_hot --samples 0
+--schematic`) read the VDD-to-VREF coupling at 100 kHz 14 dB above the mux
+without the buffer (-94.9 against -109.0 dB), and VPTAT's 11 dB above. An NMOS
+now holds nbias at VSS while enable is low, and the same run reads -109.1 dB
+for VREF and -101.4 dB for VPTAT, as before.
