@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# testmode.py: VREF shift and mux check over the test phases
+# testmode.py: VREF shift, excursion and mux checks of the test phases
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -71,7 +71,7 @@ FINAL_PERIODS   = 2
 SHORTEST_WINDOW = RIPPLE_PERIOD
 
 
-def rising_runs(time, margin):
+def positive_runs(time, margin):
     """Intervals in which margin is positive, with both ends interpolated on the time grid."""
     above = margin > 0
     runs = []
@@ -96,7 +96,7 @@ def select_edges(time, selects):
         raise MeasureError("no select ever rises, so there is no select edge")
     edges = []
     for values in selects.values():
-        for start, end in rising_runs(time, values - top / 2):
+        for start, end in positive_runs(time, values - top / 2):
             edges += [edge for edge in (start, end) if time[0] < edge < time[-1]]
     if not edges:
         raise MeasureError("no select crosses half its highest level, so there is no select edge")
@@ -170,14 +170,14 @@ def vref_excursion_mv(passes):
 # Gates conducting together
 # ------------------------------------------------------------------------------
 
-GATE_NODES = ("vref", "vreg", "vbe", "vptat")
+GATE_NODES    = ("vref", "vreg", "vbe", "vptat")
 GATE_MARGIN_V = 0.5
 
 
 def conducting(time, vdd, en, enb):
     """Intervals in which a gate counts as conducting: en above 0.5 V, or enb more
     than 0.5 V below VDD. Both lie inside every device threshold of the kit."""
-    runs = rising_runs(time, en - GATE_MARGIN_V) + rising_runs(time, (vdd - GATE_MARGIN_V) - enb)
+    runs = positive_runs(time, en - GATE_MARGIN_V) + positive_runs(time, (vdd - GATE_MARGIN_V) - enb)
     merged = []
     for start, end in sorted(runs):
         if merged and start <= merged[-1][1]:

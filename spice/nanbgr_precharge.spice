@@ -39,7 +39,7 @@ XPPH sense_high sense  pbias VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 
 * a VREG select the pin holds drive near 2.4 V while the sources float, and a
 * well on the sources would be forward biased from drive and leak through XPL1,
 * 76 mV of error at ff_hot. Above XPLU the well is pulled to VDD then.
-XPLT tail_low1  pbias      VDD       VDD       sky130_fd_pr__pfet_g5v0d10v5 w=8    l=2   nf=1 ad=4    as=4    pd=17   ps=17   $ four times XPB, slews the pin in 3 us at tt
+XPLT tail_low1  pbias      VDD       VDD       sky130_fd_pr__pfet_g5v0d10v5 w=6    l=2   nf=1 ad=3    as=3    pd=13   ps=13   $ three times XPB, slews the pin in 4.5 us at tt
 XPLU tail_low   upper      tail_low1 VDD       sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=1    as=1    pd=5    ps=5    $ off for a VREG select
 XPL1 mirror_low sense_low  tail_low  tail_low1 sky130_fd_pr__pfet_g5v0d10v5 w=8    l=2   nf=1 ad=4    as=4    pd=17   ps=17   $ 16 um2, 3-sigma offset near 13 mV
 XPL2 drive      drive      tail_low  tail_low1 sky130_fd_pr__pfet_g5v0d10v5 w=8    l=2   nf=1 ad=4    as=4    pd=17   ps=17   $ matched to XPL1

@@ -117,34 +117,34 @@ XNID4 idle    ramp_sense   VSS     VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
 XPTS ramp_sense pbias      VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 0.22 uA at tt, 0.12 uA at ss_cold
 XNTS ramp_sense activeb    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ empties the ramp in nanoseconds
 XCTS ramp_sense VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                          $ 1 pF, preset about 10 us at tt
-XPS1 senseb     ramp_sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XNS1 senseb     ramp_sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XPS2 sense      senseb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
-XNS2 sense      senseb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XPS1 senseb     ramp_sense VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XNS1 senseb     ramp_sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XPS2 sense      senseb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XNS2 sense      senseb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
 
 XPTH ramp_hold pbias     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ as XPTS
 XNTH ramp_hold senseb    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ empties the ramp in nanoseconds
 XCTH ramp_hold VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                         $ 1 pF, pin settles on the node for 10 us at tt
-XPH1 holdb     ramp_hold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XNH1 holdb     ramp_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XPH2 hold      holdb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
-XNH2 hold      holdb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XPH1 holdb     ramp_hold VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XNH1 holdb     ramp_hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XPH2 hold      holdb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XNH2 hold      holdb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
 
 XPTC ramp_close pbias      VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ as XPTS
 XNTC ramp_close holdb      VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ empties the ramp in nanoseconds
 XCTC ramp_close VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                            $ 0.1 pF, 1 us from letting go to closing
-XPC1 closeb     ramp_close VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XNC1 closeb     ramp_close VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XPC2 close      closeb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
-XNC2 close      closeb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XPC1 closeb     ramp_close VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XNC1 closeb     ramp_close VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XPC2 close      closeb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XNC2 close      closeb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
 
 XPTD ramp_done pbias     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ as XPTS
 XNTD ramp_done closeb    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ empties the ramp in nanoseconds
 XCTD ramp_done VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                           $ 0.1 pF, sense switch open 1 us after the gate has closed
-XPD1 doneb     ramp_done VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XND1 doneb     ramp_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
-XPD2 done      doneb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
-XND2 done      doneb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XPD1 doneb     ramp_done VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XND1 doneb     ramp_done VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, little current on the ramp
+XPD2 done      doneb     VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
+XND2 done      doneb     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, its input still slow
 
 * Sense window, from the end of the preset until after the gate has closed
 XPSW1 sensingb sense    VDD      VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic

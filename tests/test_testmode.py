@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_testmode.py: VREF shift and mux check over the test phases
+# test_testmode.py: VREF shift, excursion and mux checks of the test phases
 # ------------------------------------------------------------------------------
 
 import importlib.util
