@@ -51,7 +51,7 @@ benches.
 | nanbgr_startup       | nanbgr_startup.spice       | layout/nanbgr_startup.tcl | holds ngate at a replica level and feeds VREG until VREF is up and the core OTA works |
 | nanbgr_testmux       | nanbgr_testmux.spice       | layout/nanbgr_testmux.tcl | transmission gates, filtered well rail, owner latches, timer, gate and sense drives |
 | nanbgr_level_shifter | nanbgr_level_shifter.spice | inside nanbgr_testmux     | VDDL-gated select shifter                                 |
-| nanbgr_precharge     | nanbgr_precharge.spice     | inside nanbgr_testmux     | precharge buffer of the test pin                          |
+| nanbgr_precharge     | nanbgr_precharge.spice     | inside nanbgr_testmux     | precharge buffer: bias, one follower for VREF, VBE and VPTAT and one for VREG, input presets, output switch |
 
 ## 3. Results
 
