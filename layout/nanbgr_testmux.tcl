@@ -126,7 +126,7 @@ set spines {
     ownerb_vref ownerb_vreg ownerb_vbe ownerb_vptat owner_vreg
     closeb sensingb sensing {active ramp_hold} pbias bias2 drive_on drive_onb
     VSS {vtest senseb} {drive close} {sense_high release} {sense_low sense}
-    {vreg ramp_sense holdb} {vref idle} {vbe owner_vbe} {vptat owner_vptat}
+    {vreg ramp_sense holdb} {vref activeb idle} {vbe owner_vbe} {vptat owner_vptat}
 }
 set pitch 0.8
 array set spine_x {}
@@ -594,39 +594,40 @@ lappend gates {XPO p 1 0.5 1 single {drive drive_onb vtest} dudu vddf}
 # split in halves and drawn ABBA with a dummy at each end; each mirror as two
 # fingered units side by side.
 set buffer_low {
-    {XNBE   n 0.42 0.5 1 single  {VSS active bias2}                  uuu}
-    {XNBD   n 1    1   1 single  {VSS nbias nbias}                   uuu}
-    {XNBW   n 40   0.5 8 fingers {lowered nbias nbias}               uuu}
-    {XNBV   n 4    0.5 1 single  {VSS owner_vbe lowered}             uuu}
-    {XNBP   n 4    0.5 1 single  {VSS owner_vptat lowered}           uuu}
-    {XNPL   n 0.42 0.5 1 single  {nbias senseb sense_low}            uuu}
-    {XNLD   n 0.42 0.5 1 single  {VSS owner_vreg mirror_low}         uuu}
-    {XNL3   n 8    2   2 fingers {VSS mirror_low mirror_low}         uuu}
-    {XNL4   n 8    2   2 fingers {VSS mirror_low drive}              uuu}
-    {XNHT   n 2    1   1 single  {VSS nbias tail_high1}              uuu}
-    {XNHU   n 2    0.5 1 single  {tail_high1 owner_vreg tail_high}   uuu}
-    {DH1    n 2    2   1 single  {VSS VSS VSS}                       uuu}
-    {XNH1_a n 2    2   1 single  {tail_high sense_high mirror_high}  uuu}
-    {XNH2_a n 2    2   1 single  {tail_high drive drive}             uuu}
-    {XNH2_b n 2    2   1 single  {drive drive tail_high}             uuu}
-    {XNH1_b n 2    2   1 single  {mirror_high sense_high tail_high}  uuu}
-    {DH2    n 2    2   1 single  {VSS VSS VSS}                       uuu}
+    {XNBE   n 0.42 0.5 1  single  {VSS active bias2}                 uuu}
+    {XNBD   n 1.2  1   1  single  {VSS nbias nbias}                  uuu}
+    {XNBX   n 0.42 0.5 1  single  {VSS activeb nbias}                uuu}
+    {XNBW   n 80   0.5 16 fingers {lowered nbias nbias}              uuu}
+    {XNBV   n 4    0.5 1  single  {VSS owner_vbe lowered}            uuu}
+    {XNBP   n 4    0.5 1  single  {VSS owner_vptat lowered}          uuu}
+    {XNPL   n 0.42 0.5 1  single  {nbias senseb sense_low}           uuu}
+    {XNLD   n 0.42 0.5 1  single  {VSS owner_vreg mirror_low}        uuu}
+    {XNL3   n 8    2   2  fingers {VSS mirror_low mirror_low}        uuu}
+    {XNL4   n 8    2   2  fingers {VSS mirror_low drive}             uuu}
+    {XNHT   n 2    1   1  single  {VSS nbias tail_high1}             uuu}
+    {XNHU   n 2    0.5 1  single  {tail_high1 owner_vreg tail_high}  uuu}
+    {DH1    n 2    2   1  single  {VSS VSS VSS}                      uuu}
+    {XNH1_a n 2    2   1  single  {tail_high sense_high mirror_high} uuu}
+    {XNH2_a n 2    2   1  single  {tail_high drive drive}            uuu}
+    {XNH2_b n 2    2   1  single  {drive drive tail_high}            uuu}
+    {XNH1_b n 2    2   1  single  {mirror_high sense_high tail_high} uuu}
+    {DH2    n 2    2   1  single  {VSS VSS VSS}                      uuu}
 }
 set buffer_high {
-    {XPBB   p 2    2   1 single  {VDD pbias pbias}                   ddd}
-    {XPBN   p 2    2   1 single  {VDD pbias nbias}                   ddd}
-    {XPPH   p 0.42 0.5 1 single  {pbias sense sense_high}            dddd VDD}
-    {XPLT   p 8    2   2 fingers {VDD pbias tail_low1}               ddd}
-    {XPLU   p 2    0.5 1 single  {tail_low1 owner_vreg tail_low}     dddd VDD}
-    {DL1    p 4    2   1 single  {tail_low1 tail_low1 tail_low1}     ddd}
-    {XPL1_a p 4    2   1 single  {tail_low sense_low mirror_low}     dddd tail_low1}
-    {XPL2_a p 4    2   1 single  {tail_low drive drive}              dddd tail_low1}
-    {XPL2_b p 4    2   1 single  {tail_low drive drive}              dddd tail_low1}
-    {XPL1_b p 4    2   1 single  {tail_low sense_low mirror_low}     dddd tail_low1}
-    {DL2    p 4    2   1 single  {tail_low1 tail_low1 tail_low1}     ddd}
-    {XPH3   p 8    4   2 fingers {VDD mirror_high mirror_high}       ddd}
-    {XPH4   p 8    4   2 fingers {VDD mirror_high drive}             ddd}
-    {XPHU   p 0.42 0.5 1 single  {VDD owner_vreg mirror_high}        ddd}
+    {XPBB   p 2    2   1  single  {VDD pbias pbias}                  ddd}
+    {XPBN   p 2    2   1  single  {VDD pbias nbias}                  ddd}
+    {XPPH   p 0.42 0.5 1  single  {pbias sense sense_high}           dddd VDD}
+    {XPLT   p 6    2   2  fingers {VDD pbias tail_low1}              ddd}
+    {XPLU   p 2    0.5 1  single  {tail_low1 owner_vreg tail_low}    dddd VDD}
+    {DL1    p 4    2   1  single  {tail_low1 tail_low1 tail_low1}    ddd}
+    {XPL1_a p 4    2   1  single  {tail_low sense_low mirror_low}    dddd tail_low1}
+    {XPL2_a p 4    2   1  single  {tail_low drive drive}             dddd tail_low1}
+    {XPL2_b p 4    2   1  single  {tail_low drive drive}             dddd tail_low1}
+    {XPL1_b p 4    2   1  single  {tail_low sense_low mirror_low}    dddd tail_low1}
+    {DL2    p 4    2   1  single  {tail_low1 tail_low1 tail_low1}    ddd}
+    {XPH3   p 8    4   2  fingers {VDD mirror_high mirror_high}      ddd}
+    {XPH4   p 8    4   2  fingers {VDD mirror_high drive}            ddd}
+    {XPHU   p 0.42 0.5 1  single  {VDD owner_vreg mirror_high}       ddd}
 }
 
 # Sequencing: the active and idle gates, the buffer's output drive and the
@@ -640,15 +641,16 @@ set logic_low {
     {XNID3  n 0.42 0.5 1 single {VSS close idle}             uuu}
     {XNID4  n 0.84 0.5 1 single {VSS ramp_sense idle}        uuu}
     {XNTS   n 0.42 0.5 1 single {VSS activeb ramp_sense}     uuu}
-    {XNS1   n 0.42 2   1 single {VSS ramp_sense senseb}      uuu}
-    {XNS2   n 0.42 2   1 single {VSS senseb sense}           uuu}
+    {XNS1   n 0.42 4   1 single {VSS ramp_sense senseb}      uuu}
+    {XNS2   n 0.42 4   1 single {VSS senseb sense}           uuu}
     {XNTH   n 0.42 0.5 1 single {VSS senseb ramp_hold}       uuu}
-    {XNH1   n 0.42 2   1 single {VSS ramp_hold holdb}        uuu}
-    {XNH2   n 0.42 2   1 single {VSS holdb hold}             uuu}
+    {XNH1   n 0.42 4   1 single {VSS ramp_hold holdb}        uuu}
+    {XNH2   n 0.42 4   1 single {VSS holdb hold}             uuu}
     {XNDO1  n 0.42 0.5 1 single {VSS activeb drive_on}       uuu}
     {XNDO2  n 0.42 0.5 1 single {VSS hold drive_on}          uuu}
     {XNDB   n 0.42 0.5 1 single {VSS drive_on drive_onb}     uuu}
     {cap XCDB 4 VDD drive_onb u}
+    {XPBU   p 0.42 4   1 single {VDD active pbias}           uuu}
 }
 set logic_high {
     {XPAC1  p 0.42 0.5 1 single {VDD ownerb_vref active}     ddd}
@@ -658,30 +660,27 @@ set logic_high {
     {XPAB   p 0.42 0.5 1 single {VDD active activeb}         ddd}
     {XPID   p 0.84 0.5 4 series {VDD active sense close ramp_sense idle} dddddd}
     {XPTS   p 0.42 8   1 single {VDD pbias ramp_sense}       ddd}
-    {XPS1   p 0.42 2   1 single {VDD ramp_sense senseb}      ddd}
-    {XPS2   p 0.42 2   1 single {VDD senseb sense}           ddd}
+    {XPS1   p 0.42 4   1 single {VDD ramp_sense senseb}      ddd}
+    {XPS2   p 0.42 4   1 single {VDD senseb sense}           ddd}
     {XPTH   p 0.42 8   1 single {VDD pbias ramp_hold}        ddd}
-    {XPH1   p 0.42 2   1 single {VDD ramp_hold holdb}        ddd}
-    {XPH2   p 0.42 2   1 single {VDD holdb hold}             ddd}
+    {XPH1   p 0.42 4   1 single {VDD ramp_hold holdb}        ddd}
+    {XPH2   p 0.42 4   1 single {VDD holdb hold}             ddd}
     {XPDO   p 0.42 0.5 2 series {VDD activeb hold drive_on}  dddd}
     {XPDB   p 0.42 0.5 1 single {vddf drive_on drive_onb}    ddd}
-    {XPBU   p 0.42 4   1 single {VDD active pbias}           ddd}
 }
 set timer_low {
     {XPTC   p 0.42 8   1 single {VDD pbias ramp_close}       uuu}
-    {XPC1   p 0.42 2   1 single {VDD ramp_close closeb}      uuu}
-    {XPC2   p 0.42 2   1 single {VDD closeb close}           uuu}
+    {XPC1   p 0.42 4   1 single {VDD ramp_close closeb}      uuu}
+    {XPC2   p 0.42 4   1 single {VDD closeb close}           uuu}
     {XPTD   p 0.42 8   1 single {VDD pbias ramp_done}        uuu}
-    {XPD1   p 0.42 2   1 single {VDD ramp_done doneb}        uuu}
-    {XPD2   p 0.42 2   1 single {VDD doneb done}             uuu}
+    {XPD1   p 0.42 4   1 single {VDD ramp_done doneb}        uuu}
+    {XPD2   p 0.42 4   1 single {VDD doneb done}             uuu}
     {XNTC   n 0.42 0.5 1 single {VSS holdb ramp_close}       uuu}
-    {XNC1   n 0.42 2   1 single {VSS ramp_close closeb}      uuu}
-    {XNC2   n 0.42 2   1 single {VSS closeb close}           uuu}
+    {XNC1   n 0.42 4   1 single {VSS ramp_close closeb}      uuu}
+    {XNC2   n 0.42 4   1 single {VSS closeb close}           uuu}
     {XNTD   n 0.42 0.5 1 single {VSS closeb ramp_done}       uuu}
-    {XND1   n 0.42 2   1 single {VSS ramp_done doneb}        uuu}
-    {XND2   n 0.42 2   1 single {VSS doneb done}             uuu}
-    {cap XCTC 7 ramp_close VSS u}
-    {cap XCTD 7 ramp_done VSS u}
+    {XND1   n 0.42 4   1 single {VSS ramp_done doneb}        uuu}
+    {XND2   n 0.42 4   1 single {VSS doneb done}             uuu}
 }
 set timer_high {
     {XPR    p 0.42 20  3 stack  {VDD VSS release}            ddd}
@@ -692,6 +691,14 @@ set timer_high {
     {XPSWB  p 0.42 0.5 1 single {VDD sensingb sensing}       ddd}
     {XNSW   n 0.42 0.5 2 series {VSS doneb sense sensingb}   dddd}
     {XNSWB  n 0.42 0.5 1 single {VSS sensingb sensing}       ddd}
+}
+
+# The last two ramps stand over the lower timer row, right of the array,
+# their plates dropping to the timer channel as a row's units do
+set timer_caps {
+    {at 56.0}
+    {cap XCTC 7 ramp_close VSS u}
+    {cap XCTD 7 ramp_done VSS u}
 }
 
 # Match: the four select shifters identical and oriented alike, one above
@@ -749,12 +756,12 @@ foreach {name below above tracks} [list \
     drive_low   ch1  chD  [concat VSS closeb sensingb sensing owner_vreg \
                               ownerb_vref ownerb_vreg ownerb_vbe ownerb_vptat $selects VDD vddf] \
     drive_high  chD  -    {} \
-    buffer_low  -    chB  {VSS active bias2 lowered owner_vbe owner_vptat nbias senseb sense_low owner_vreg \
+    buffer_low  -    chB  {VSS active bias2 {lowered activeb} owner_vbe owner_vptat nbias senseb sense_low owner_vreg \
                               mirror_low drive tail_high1 tail_high sense_high mirror_high \
                               VDD pbias tail_low1 sense tail_low vddf} \
     buffer_high chB  -    {} \
     logic_low   -    chL  {VSS ownerb_vptat ownerb_vbe ownerb_vreg ownerb_vref active activeb \
-                              idle sense close ramp_sense senseb ramp_hold holdb hold drive_on drive_onb \
+                              sense close idle ramp_sense senseb ramp_hold holdb hold drive_on drive_onb \
                               VDD pbias vddf} \
     logic_high  chL  -    {} \
     timer_low   -    chM  {VSS VDD pbias holdb ramp_close closeb close ramp_done doneb done \
@@ -795,12 +802,15 @@ set ring_top [expr {$y + 1.0}]
 # Devices
 # ------------------------------------------------------------------------------
 
+# The buffer's lower row is placed before its upper one, which has the room
+# to give way, so that neither ends past the resistor column
 set right 0
-foreach name {drive_low drive_high gates buffer_high buffer_low logic_high logic_low timer_low timer_high} {
+foreach name {drive_low drive_high gates buffer_low buffer_high logic_high logic_low timer_low timer_high} {
     lassign $faces($name) below above
     set end($name) [row $center($name) $below $above [set $name]]
     set right [expr {max($right, $end($name))}]
 }
+set right [expr {max($right, [row $center(timer_low) - chM $timer_caps])}]
 set tiles_right 0
 foreach node $nodes {
     set tiles_right [expr {max($tiles_right, [row $center(low_$node) - chT_$node $low($node)])}]
