@@ -861,3 +861,25 @@ signoff/crossings/nanbgr_crossings.toml testmux --corner ff_hot --samples 0
 without the buffer (-94.9 against -109.0 dB), and VPTAT's 11 dB above. An NMOS
 now holds nbias at VSS while enable is low, and the same run reads -109.1 dB
 for VREF and -101.4 dB for VPTAT, as before.
+
+56. Redrawing the test mux for its final schematic
+--------------------------------------------------
+
+The precharge buffer's new devices and the 4 um timer inverters first made
+the mux 147 by 238 um, and each of these was mended before it signed off
+again at its old size:
+
+- The sixteen longer inverters took the upper logic row to 137.3 um and the
+  lower timer row to 145.0 um, past the resistor column's right edge at
+  129.7 um. The weak bias pull-up (XPBU) moved to the end of the lower logic
+  row, which had room, and the last two timer ramps (XCTC, XCTD) left their
+  row to stand over it, right of the capacitor array, with their plates
+  dropped to the timer channel.
+- XNBW at 80 um in eight fingers would have made the buffer's lower row 5 um
+  taller. In sixteen fingers of 5 um it ended at 130.5 um, because the upper
+  row, placed first, pushed one unit of the VREG pair 1 um right. The lower
+  row is now placed first, and both end inside 129.7 um.
+- activeb, the gate of XNBX, needs a spine from the buffer's channel to the
+  logic channel. A column of its own would have widened the cell by 0.8 um.
+  It shares the vref and idle column instead, and idle's track moved two
+  places up so that the two spines keep 1 um apart in height.
