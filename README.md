@@ -161,10 +161,10 @@ this section).
 
 The table gives each drawn block's area and extracted wiring capacitance, from
 the clean-clone run at commit 9d4b12f for the first four and from
-`signoff run signoff/nanbgr_testmux.toml` for the test mux. Together the five
-blocks take 0.210 mm2, more than the 0.15 mm2 that the architecture allows the
-whole macro, so the core, the pre-regulator and the start-up must be made
-smaller (Design review, R12).
+`signoff run signoff/nanbgr_testmux.toml -j 2` at commit 04499ff for the test
+mux. Together the five blocks take 0.210 mm2, more than the 0.15 mm2 that the
+architecture allows the whole macro, so the core, the pre-regulator and the
+start-up must be made smaller (Design review, R12).
 
 | Block            | Area       | Wiring   | Matching drawn                                                    |
 |------------------|------------|----------|-------------------------------------------------------------------|
@@ -172,7 +172,7 @@ smaller (Design review, R12).
 | nanbgr_prereg    | 36,718 um2 | 1804 fF  | feed, cascode and bias units in one row about the bias unit, nbias units symmetric with dummies, tap interleaved with dummies |
 | nanbgr_shunt_ota | 3,259 um2  | 156 fF   | input pair and mirror as ABBA rows with dummies                    |
 | nanbgr_startup   | 30,641 um2 | 1423 fF  | PTAT bias common-centroid, replica beside the devices it copies onto ngate, detector halves drawn as the shunt OTA's input |
-| nanbgr_testmux   | 31,414 um2 | 3423 fF  | four shifters alike, eight gates alike in one row, buffer input pairs ABBA with dummies, resistor units in one column with dummies, MIM array |
+| nanbgr_testmux   | 31,414 um2 | 3476 fF  | four shifters alike, eight gates alike in one row, buffer input pairs ABBA with dummies, resistor units in one column with dummies, MIM array |
 
 Each drawn block has a configuration of its own that judges DRC, LVS and
 extraction and one row on the block, from a bench that is the analog top
@@ -185,7 +185,7 @@ these worst figures over the three corners.
 | signoff/nanbgr_prereg.toml      | prereg_psrr_100khz      | at least 35 dB  | 70.5 dB    | ss_cold         |
 | signoff/nanbgr_shunt_ota.toml   | shunt_ota_phase_margin  | at least 45 deg | 61.3 deg   | ff_hot, 125 C   |
 | signoff/nanbgr_startup.toml     | startup_block_time      | at most 50 us   | 40.0 us    | ss_cold, -40 C  |
-| signoff/nanbgr_testmux.toml     | testmux_excursion       | at most 12 mV   | 5.49 mV    | ss_cold         |
+| signoff/nanbgr_testmux.toml     | testmux_excursion       | at most 12 mV   | 6.95 mV    | ss_cold         |
 
 nanbgr_core, with its OTA, is drawn by layout/nanbgr_core.tcl. The cell is
 428 by 251 um (107,550 um2). R5, 48 long units with a dummy at each end, stands
@@ -237,14 +237,15 @@ Both input pairs of the buffer are split in halves and drawn ABBA with a
 dummy at each end. The filter and bias resistors are 0.35 um units of
 83.33 um in one column with a dummy at each end, and the eight filter units,
 the two release units and the first two timer ramps form one array of equal
-pitch over the shifters, every bottom plate on VSS. The node tracks lie at
+pitch over the shifters, every bottom plate on VSS. The last two timer ramps
+stand over the lower timer row, right of the array. The node tracks lie at
 the foot of the node channel with VSS between them and the buffer's inputs
 and the pin. No rail or select track runs in that channel, and no other
 track crosses a node spine. Its bench (benches/drawn_testmux.sp) selects each
 node from a pin precharged to 0 V and then to VDD, with only the mux
-extracted. VREF moved by at most 2.02 mV at tt, 5.49 mV at ss_cold and
-4.55 mV at ff_hot, and every select brought the pin within 0.001 mV of its
-node.
+extracted. In the run at commit 04499ff VREF moved by at most 2.08 mV at tt,
+6.95 mV at ss_cold and 3.67 mV at ff_hot, and every select brought the pin
+within 0.001 mV of its node.
 
 ![nanbgr_testmux layout](doc/nanbgr_testmux_layout.png)
 
@@ -290,26 +291,26 @@ limits on the whole extracted macro, and the area at the architecture's
 budget. Its benches (benches/macro_psrr.sp and benches/macro_tc.sp) add no
 wire load, because the extraction holds the wiring between the blocks. The
 table gives the figures of `signoff run signoff/nanbgr_macro.toml -j 2` at
-commit e231025, which ended SIGNOFF OPEN with only the area row failed and
+commit 04499ff, which ended SIGNOFF OPEN with only the area row failed and
 its planted fault caught.
 
 | Row         | Limit               | tt          | ss_cold    | ff_hot     |
 |-------------|---------------------|-------------|------------|------------|
-| psrr_100hz  | at least 60 dB      | 127.0 dB    | 124.5 dB   | 114.3 dB   |
-| psrr_100khz | at least 35 dB      | 62.7 dB     | 61.5 dB    | 65.1 dB    |
+| psrr_100hz  | at least 60 dB      | 127.0 dB    | 124.5 dB   | 117.0 dB   |
+| psrr_100khz | at least 35 dB      | 62.8 dB     | 61.3 dB    | 64.4 dB    |
 | tc          | at most 60 ppm/C    | 21.6 ppm/C  | 21.6 ppm/C | 21.9 ppm/C |
 | area        | at most 150,000 um2 | 249,565 um2 |            |            |
 
-The whole run took 5 min 4 s on two cores. Run alone at each corner with
+The whole run took 5 min 11 s on two cores. Run alone at each corner with
 `signoff sim`, the psrr bench took 35 to 38 s and the tc bench 103 to 117 s,
 each with about 16 s of extraction, on a machine shared with other
 simulations.
 
 The macro's own wiring adds 0.13 fF between VDD and pgate, 0.17 fF between
 VDD and vtap, 0.07 fF between VDD and VREF and 0.02 fF between VDD and ngate
-to the coupling inside the blocks. The psrr deck of that run at ss_cold,
-rerun with these four capacitors cut back to the blocks' own, read
-61.55 dB at 100 kHz against 61.47 dB. Rerun with all of one net's extracted
+to the coupling inside the blocks. The psrr deck of the run at commit
+e231025 at ss_cold, rerun with these four capacitors cut back to the blocks'
+own, read 61.55 dB at 100 kHz against 61.47 dB. Rerun with all of one net's extracted
 capacitance to VDD removed, it read 63.6 dB for pgate (1.24 fF), 58.6 dB for
 ngate (1.58 fF), 61.1 dB for VREF (0.51 fF) and 61.4 dB for vtap (0.91 fF),
 so the pgate coupling inside the start-up and the pre-regulator costs about
