@@ -801,3 +801,17 @@ signoff/crossings/nanbgr_crossings.toml testmux --corner ff_hot --samples 0
 without the buffer (-94.9 against -109.0 dB), and VPTAT's 11 dB above. An NMOS
 now holds nbias at VSS while enable is low, and the same run reads -109.1 dB
 for VREF and -101.4 dB for VPTAT, as before.
+
+54. Waiting owner latch set in a transient
+------------------------------------------
+
+In the mux block bench at ss_cold (`signoff sim
+signoff/crossings/nanbgr_crossings.toml testmux --corner ss_cold --samples 0
+--schematic`) the third mux's VREG latch, waiting while VREF owned the mux,
+set itself 50 ns before VREF's request fell, and both gates conducted for
+54 ns (swap_break_us -0.054, swap_both_max_v 3.0). The same deck with steps of
+at most 20 ns kept the latch, so the simulator left a stable state at a large
+step. It could, because the request device stood on top of the latch's
+pull-down, which left the node below it floating near 2 V while the latch
+waited. The request device now stands at the foot, that node sits at VSS, and
+the same run keeps the latch.

@@ -45,13 +45,16 @@ Xshift_vptat VDD vddf VSS VDDL tsel3 request_vptat requestb_vptat nanbgr_level_s
 * A request takes the mux only while it is idle and keeps it until the request
 * falls, so a second request waits, whatever the controller does, until the
 * first has let go and the timer has started over. XCO holds ownerb up with VDD
-* in a ramp, so no gate can close before the logic has power.
+* in a ramp, so no gate can close before the logic has power. The request device
+* stands at the foot of the pull-down, so that no node of a waiting latch floats.
+* With it on top that node floated, and a block-bench transient at ss_cold set a
+* waiting latch.
 XPOS_vref ownerb_vref     request_vref VDD             VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOO_vref latch_up_vref   owner_vref   VDD             VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOI_vref ownerb_vref     idle         latch_up_vref   VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOS_vref ownerb_vref     request_vref latch_down_vref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOO_vref latch_down_vref owner_vref   VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOI_vref latch_down_vref idle         VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOS_vref latch_down_vref request_vref VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOO_vref ownerb_vref     owner_vref   latch_down_vref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOI_vref ownerb_vref     idle         latch_down_vref VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOV_vref owner_vref      ownerb_vref  VDD             VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XNOV_vref owner_vref      ownerb_vref  VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XCO_vref VDD ownerb_vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                               $ 50 fF, several times the rest of ownerb
@@ -59,9 +62,9 @@ XCO_vref VDD ownerb_vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5                     
 XPOS_vreg ownerb_vreg     request_vreg VDD             VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOO_vreg latch_up_vreg   owner_vreg   VDD             VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOI_vreg ownerb_vreg     idle         latch_up_vreg   VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOS_vreg ownerb_vreg     request_vreg latch_down_vreg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOO_vreg latch_down_vreg owner_vreg   VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOI_vreg latch_down_vreg idle         VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOS_vreg latch_down_vreg request_vreg VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOO_vreg ownerb_vreg     owner_vreg   latch_down_vreg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOI_vreg ownerb_vreg     idle         latch_down_vreg VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOV_vreg owner_vreg      ownerb_vreg  VDD             VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XNOV_vreg owner_vreg      ownerb_vreg  VSS             VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XCO_vreg VDD ownerb_vreg sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                               $ 50 fF, several times the rest of ownerb
@@ -69,9 +72,9 @@ XCO_vreg VDD ownerb_vreg sky130_fd_pr__cap_mim_m3_1 w=5 l=5                     
 XPOS_vbe ownerb_vbe     request_vbe VDD            VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOO_vbe latch_up_vbe   owner_vbe   VDD            VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOI_vbe ownerb_vbe     idle        latch_up_vbe   VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOS_vbe ownerb_vbe     request_vbe latch_down_vbe VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOO_vbe latch_down_vbe owner_vbe   VSS            VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOI_vbe latch_down_vbe idle        VSS            VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOS_vbe latch_down_vbe request_vbe VSS            VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOO_vbe ownerb_vbe     owner_vbe   latch_down_vbe VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOI_vbe ownerb_vbe     idle        latch_down_vbe VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOV_vbe owner_vbe      ownerb_vbe  VDD            VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XNOV_vbe owner_vbe      ownerb_vbe  VSS            VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XCO_vbe VDD ownerb_vbe sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                             $ 50 fF, several times the rest of ownerb
@@ -79,9 +82,9 @@ XCO_vbe VDD ownerb_vbe sky130_fd_pr__cap_mim_m3_1 w=5 l=5                       
 XPOS_vptat ownerb_vptat     request_vptat VDD              VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOO_vptat latch_up_vptat   owner_vptat   VDD              VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOI_vptat ownerb_vptat     idle          latch_up_vptat   VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOS_vptat ownerb_vptat     request_vptat latch_down_vptat VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOO_vptat latch_down_vptat owner_vptat   VSS              VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
-XNOI_vptat latch_down_vptat idle          VSS              VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOS_vptat latch_down_vptat request_vptat VSS              VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOO_vptat ownerb_vptat     owner_vptat   latch_down_vptat VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
+XNOI_vptat ownerb_vptat     idle          latch_down_vptat VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XPOV_vptat owner_vptat      ownerb_vptat  VDD              VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XNOV_vptat owner_vptat      ownerb_vptat  VSS              VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum logic
 XCO_vptat VDD ownerb_vptat sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                                 $ 50 fF, several times the rest of ownerb
