@@ -718,9 +718,9 @@ proc shifter_high {node tsel} {
         [list XN2_$node  n 0.42 0.5 1 single [list VSS request_$node requestb_$node]   ddd] \
         [list XP2_$node  p 0.42 0.5 1 single [list vddf request_$node requestb_$node]  ddd] \
         [list XP1_$node  p 0.42 2   1 single [list VDD x_$node request_$node]          ddd] \
-        [list XNOS_$node n 0.42 0.5 1 single [list latch_down_$node request_$node ownerb_$node] ddd] \
-        [list XNOO_$node n 0.42 0.5 1 single [list VSS owner_$node latch_down_$node]   ddd] \
-        [list XNOI_$node n 0.42 0.5 1 single [list VSS idle latch_down_$node]          ddd] \
+        [list XNOS_$node n 0.42 0.5 1 single [list VSS request_$node latch_down_$node] ddd] \
+        [list XNOO_$node n 0.42 0.5 1 single [list latch_down_$node owner_$node ownerb_$node] ddd] \
+        [list XNOI_$node n 0.42 0.5 1 single [list latch_down_$node idle ownerb_$node] ddd] \
         [list XNOV_$node n 0.42 0.5 1 single [list VSS ownerb_$node owner_$node]       ddd] \
         [list XPOS_$node p 0.42 0.5 1 single [list VDD request_$node ownerb_$node]     ddd] \
         [list XPO_$node  p 0.42 0.5 2 series [list VDD owner_$node idle ownerb_$node] dddd] \
