@@ -848,3 +848,52 @@ passed drc and lvs:
 - The mux's spines stand 0.8 um apart, which the script's own spacing check
   (0.9 um) refused. A via pad next to a spine needs 0.64 um, and the check
   now uses that.
+
+55. Idle sense node on a floating bias
+--------------------------------------
+
+While no select is active the lower follower's preset holds sense_low on
+nbias, and nbias first had no path of its own to VSS: with the bias off it sat
+on the junctions of the off PMOS copy and of the pair's well, which follow
+VDD. The mux block bench at ff_hot (`signoff sim
+signoff/crossings/nanbgr_crossings.toml testmux --corner ff_hot --samples 0
+--schematic`) read the VDD-to-VREF coupling at 100 kHz 14 dB above the mux
+without the buffer (-94.9 against -109.0 dB), and VPTAT's 11 dB above. An NMOS
+now holds nbias at VSS while enable is low, and the same run reads -109.1 dB
+for VREF and -101.4 dB for VPTAT, as before.
+
+56. Redrawing the test mux for its final schematic
+--------------------------------------------------
+
+The precharge buffer's new devices and the 4 um timer inverters first made
+the mux 147 by 238 um, and each of these was mended before it signed off
+again at its old size:
+
+- The sixteen longer inverters took the upper logic row to 137.3 um and the
+  lower timer row to 145.0 um, past the resistor column's right edge at
+  129.7 um. The weak bias pull-up (XPBU) moved to the end of the lower logic
+  row, which had room, and the last two timer ramps (XCTC, XCTD) left their
+  row to stand over it, right of the capacitor array, with their plates
+  dropped to the timer channel.
+- XNBW at 80 um in eight fingers would have made the buffer's lower row 5 um
+  taller. In sixteen fingers of 5 um it ended at 130.5 um, because the upper
+  row, placed first, pushed one unit of the VREG pair 1 um right. The lower
+  row is now placed first, and both end inside 129.7 um.
+- activeb, the gate of XNBX, needs a spine from the buffer's channel to the
+  logic channel. A column of its own would have widened the cell by 0.8 um.
+  It shares the vref and idle column instead, and idle's track moved two
+  places up so that the two spines keep 1 um apart in height.
+
+57. Waiting owner latch set in a transient
+------------------------------------------
+
+In the mux block bench at ss_cold (`signoff sim
+signoff/crossings/nanbgr_crossings.toml testmux --corner ss_cold --samples 0
+--schematic`) the third mux's VREG latch, waiting while VREF owned the mux,
+set itself 50 ns before VREF's request fell, and both gates conducted for
+54 ns (swap_break_us -0.054, swap_both_max_v 3.0). The same deck with steps of
+at most 20 ns kept the latch, so the simulator left a stable state at a large
+step. It could, because the request device stood on top of the latch's
+pull-down, which left the node below it floating near 2 V while the latch
+waited. The request device now stands at the foot, that node sits at VSS, and
+the same run keeps the latch.
