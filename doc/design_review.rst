@@ -17,10 +17,9 @@ the requirements, the architecture and the changed netlists, and its
 findings SR1 to SR4 follow them.
 
 The review of the signed-off design and of the plan beyond it (architecture,
-section 7) gave DR19 to DR26. DR19, DR20, DR24, DR25 and DR26 are built.
-DR21 and DR22 belong to the step that draws the test mux, and DR23 to the
-step that adds the trim. They are listed with the fix that the plan gives and
-are not built yet.
+section 7) gave DR19 to DR26. Every one is built except DR23, which belongs
+to the step that adds the trim and is listed with the fix that the plan
+gives.
 
 The review of the trim and power-down plan (architecture, sections 7.6 and
 7.7) gave DR27 to DR32. DR30 and DR31 belong to the power-down and the rest
@@ -394,20 +393,35 @@ to the trim. None is built yet.
        0.16 V, VREG to 0.8 V or 5.44 V, VREF back within 1 mV only up to
        45 us after the select (ss_cold).
      - high (product)
-     - Not built yet. The plan: a precharge buffer in the mux copies the
-       node onto the pin before the node's gate closes, with the sequence
-       and the break before make made in the mux in the VDD domain.
-     - Planned: an own row on VREF's largest excursion from each select
-       edge, both precharges, at most 12 mV.
+     - A precharge buffer in the mux (spice/nanbgr_precharge.spice) drives
+       the pin to the selected node before the node's gate closes. A
+       select takes the mux through an owner latch only while it is idle,
+       and a timer from the mux's own delays presets the buffer, closes the
+       sense switch, lets the buffer go and then closes the gate, so the
+       sequence and the break before make hold whatever tck does (Design
+       failures, entries 49 to 52 and 57).
+     - Own rows testmode_excursion (at most 12 mV) and testmode_overlap
+       (0 ns of two gates conducting together) in benches/testmode.sp at
+       every corner, with a swap whose break carries four runt tck edges
+       and rst_n dropped while VREG is selected; testmux_excursion of
+       signoff/nanbgr_testmux.toml with the drawn mux.
    * - DR22
      - The precharge buffer's own input (25 to 40 fF) on VREF's 2.2 pF
        would put about 30 mV on VREF at turn-on; a sense switch left at
        another node's level shares about 25 mV.
      - high
-     - Not built yet. The plan: the buffer's input is preset to its output
-       before a sense switch of about 10 fF touches the node, and lets go
-       before the gate closes.
-     - Planned: the excursion row of DR21 at every corner.
+     - The buffer is biased and drives the pin to a preset level before
+       the sense switch (0.42/0.5) touches the node: near VREF for VREF
+       and VREG, about one NMOS threshold for VBE and VPTAT. Each input
+       device sits in a well of its own source, the buffer lets go of the
+       pin before the gate closes, and an NMOS holds the idle bias node at
+       VSS, which keeps the off sense switch from coupling VDD into VREF
+       (Design failures, entries 51 and 55). The buffer's random offset,
+       about 13 mV at 3 sigma for the lower pair by a hand estimate from
+       the kit's matching, is left on the pin when the gate closes and
+       moves VREF by about 0.9 times that. No bench samples it.
+     - testmode_excursion at every corner, both precharges. Mismatch of
+       the buffer is not simulated.
    * - DR23
      - A trim on R4 in series can only lower VREF, and a series switch's
        on-resistance passes supply and gate ripple into VREF.

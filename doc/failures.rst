@@ -897,3 +897,27 @@ step. It could, because the request device stood on top of the latch's
 pull-down, which left the node below it floating near 2 V while the latch
 waited. The request device now stands at the foot, that node sits at VSS, and
 the same run keeps the latch.
+
+58. Macro area over its budget
+------------------------------
+
+The architecture allows the macro 0.15 mm2 (nanbgr_macro.toml, row area).
+Three floor plans were drawn by layout/nanbgr.tcl, and each missed it:
+
+==================================================  ==============  ===========
+Floor plan                                          Macro (um)      Area
+==================================================  ==============  ===========
+four blocks and the mux before its buffer was in    451.0 x 507.6   228,958 um2
+mux with its buffer (252 um tall), OTA beside core  507.4 x 535.9   271,911 um2
+mux compacted to 132 by 238 um, OTA under start-up  478.6 x 521.5   249,565 um2
+==================================================  ==============  ===========
+
+The third is the one built. The five blocks alone take 0.210 mm2 (core
+107,553 um2, pre-regulator 36,718, test mux 31,414, start-up 30,641, shunt
+OTA 3,259), and the channel between the rows takes 13,350 um2, so no floor
+plan of these cells can meet the row. The core alone is 72 % of the budget:
+its split mirror row sets its width of 428 um, and its 13 MIM units stand in
+an array of their own beside the OTA. The row stays on the pending list with
+its best figure until the blocks are compacted (Design review, R12): the MIM
+units of the core, the mux and the pre-regulator over their devices, and the
+routing channels of the start-up and the pre-regulator narrowed.
