@@ -141,10 +141,10 @@ low, or VDDL left at 0 V, which keeps every select off.
 
 The tables below are written by doc/datasheet.py from a sign-off run and from
 the noise and supply-current runs of ``make datasheet``. Each row gives its
-source. The whole-circuit benches simulate the core, the pre-regulator, the
-shunt OTA and the start-up extracted from their layouts (capacitance only),
-with the test mux as a schematic, which carries estimated wire loads and
-junction areas.
+source. The whole-circuit benches simulate every block extracted from its
+layout (capacitance only), joined by estimated wire loads
+(benches/wire_loads.spice). The PSRR and TC of the whole extracted macro,
+its wiring between the blocks included, are given in section 2.
 
 .. include:: datasheet_figures.rst
 
@@ -209,38 +209,59 @@ PSRR curve and the rows ripple_10mhz and ripple_30mhz.
 8.1 Selects and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A select joins its node to VTEST through a transmission gate, so the node
-shares its charge with the pin's 20 pF at the select edge. The node is pulled
-far from its value and recovers through the core and the shunt loop, and
-VTEST follows it. In the sign-off runs a select from a pin precharged to
-5.5 V carries VREF to about 4.0 V and VREG to about 4.3 V (ff_hot). From a
-pin at 0 V, VREF falls to about 0.16 V and VREG to 0.8 V, and while VREF is
-held low VREG rises towards VDD, to 5.44 V at ff_hot, because the start-up
-takes over and feeds VREG. Every node recovers within the 146 us for which
-the testmode bench holds each select. The
-test-mode settling table of section 5 gives the settling time of each select
-from each precharge, at each corner, with the range of VREF and VREG until
-VTEST has settled.
+The mux precharges the pin itself, so a select leaves VREF, VREG and the
+other nodes where they are, whatever the pin held before. A select is made
+in the VDD domain, in this order, by the mux's own delays:
 
-The tester must therefore precharge the pin near the node it selects
-(1.2 V for VREF, 2.4 V for VREG, 0.5 to 0.85 V for VBE, 0.4 to 0.75 V for
-VPTAT), which keeps the excursion small, and wait longer than the settling
-time of its select and corner after the select edge before it measures
-VTEST. Two settling times apply. VTEST is within 5 mV of its final value at
-most 40 us after the select edge, while VREF is back within 1 mV of its own
-final value only up to 45 us after it (ss_cold, in the clean-clone sign-off
-run at commit bd8116b). Circuits that use VREF must allow the longer time.
+1. The select's request takes the mux through an owner latch, only while no
+   other select owns it, and keeps it until the request falls. A second
+   request waits until the first has let go and the timer has started over,
+   so no two gates conduct together, whatever tck does.
+2. The precharge buffer is biased and drives the pin to a preset level near
+   the node (near VREF for VREF and VREG, about one NMOS threshold for VBE
+   and VPTAT).
+3. The sense switch joins the buffer's input to the node, and the buffer
+   drives the pin to the node's level. VREF, VBE and VPTAT are followed by a
+   PMOS-input buffer and VREG by an NMOS-input one.
+4. The buffer lets go of the pin, and the node's transmission gate closes.
+   The sense switch opens 1 us later.
 
-A select from a pin far from the node's level could leave the core in a low
-state (VREF 0.84 V, VREG 1.69 V) at the crossing sf, 3.0 V, -40 C with high
-R and C. The start-up now refuses that state, because it also senses that
-the core OTA carries its tail current, and the low_state bench shows the
-recovery at every corner (Design failures, entries 42 and 44).
+The buffer draws nothing while no select is active. The table gives the
+timer's delay and the mux's current, from the mux block bench on the
+schematic (``signoff sim signoff/crossings/nanbgr_crossings.toml testmux
+--corner C --samples 0 --schematic``) and, for the peak, from the testmode
+bench.
 
-The pin must never be joined to a low impedance, because the node would then
-follow the pin and not the reverse. VREF, VREG and the start-up are disturbed
-for as long as such a load is connected. Circuits that use VREF see the same
-excursions, so they must not rely on VREF until VTEST has settled.
+==================================  =========  =========  =========
+Figure                              tt         ss_cold    ff_hot
+==================================  =========  =========  =========
+Gate closes after the select edge   19.7 us    27.6 us    13.6 us
+Pin less node when the gate closes  3.8 mV     3.2 mV     8.8 mV
+Mux current while a select is held  30 uA      7 uA       51 uA
+Mux current, peak over 1 us         50 uA      11 uA      87 uA
+Mux current, no select              1.2 nA     0.7 nA     46 nA
+==================================  =========  =========  =========
+
+The testmode bench selects every node through the controller from a pin
+precharged by the tester to 0 V and to VDD, swaps VREF for VREG with four
+runt tck edges inside the controller's break, and drops rst_n while VREG is
+selected. The row testmode_excursion holds VREF's largest deviation from its
+settled value, from each select and deselect edge until VTEST has settled,
+within 12 mV. The row testmode_overlap holds the time for which two gates
+conduct together (en above 0.5 V, or enb more than 0.5 V below VDD) at 0 ns.
+The figures of the clean-clone sign-off run are in section 5.
+
+The buffer's offset is left on the pin when the gate closes, and the pin's
+20 pF then share it with the node. Its systematic part is in the runs above.
+Its random part, about 13 mV at 3 sigma for the PMOS-input pair by an
+estimate from the kit's matching, moves VREF by about 0.9 times that for a
+few microseconds after the gate closes. No bench samples it, so a part at
+3 sigma may reach the 12 mV of the row.
+
+The tester needs no precharge. It measures VTEST after the settling time of
+the test-mode table of section 5, which counts from the select edge and
+includes the timer's delay. The pin must never be joined to a low impedance
+while a node is selected, because the node would then follow the pin.
 
 .. image:: datasheet/testmode.png
 

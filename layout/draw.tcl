@@ -25,6 +25,13 @@ proc via2 {x y} { square m2 $x $y 0.3;  square via2 $x $y 0.16; square m3 $x $y 
 proc via3 {x y} { square m3 $x $y 0.35; square via3 $x $y 0.18; square m4 $x $y 0.35 }
 proc mcon {x y} { square li $x $y 0.2;  square mcon $x $y 0.1;  square m1 $x $y 0.2 }
 
+# On a strip of a 0.42 um unit the metal1 pad stays 0.42 um tall, clear of the
+# gate contacts
+proc via1_thin {x y} {
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.21}] [expr {$x + 0.25}] [expr {$y + 0.21}]
+    square via1 $x $y 0.15; square m2 $x $y 0.25
+}
+
 proc hwire {layer x1 x2 y width} {
     set h [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]

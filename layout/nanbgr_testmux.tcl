@@ -7,13 +7,6 @@
 load nanbgr_testmux -silent
 source [file join [file dirname [info script]] draw.tcl]
 
-# On a strip of a 0.42 um unit the metal1 pad stays 0.42 um tall, clear of the
-# gate contacts
-proc via1_thin {x y} {
-    rect m1 [expr {$x - 0.25}] [expr {$y - 0.21}] [expr {$x + 0.25}] [expr {$y + 0.21}]
-    square via1 $x $y 0.15; square m2 $x $y 0.25
-}
-
 # ------------------------------------------------------------------------------
 # MOS units
 # ------------------------------------------------------------------------------
