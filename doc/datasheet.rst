@@ -16,15 +16,16 @@ tester pin.
 -----------
 
 - 1.200 V output, 0.35 % worst error over -40 to 125 C and every corner
-- 123 dB PSRR at 100 Hz and 73 dB at 100 kHz, worst corner, through a real
+- 117 dB PSRR at 100 Hz and 62 dB at 100 kHz, worst corner, through a real
   supply impedance
 - 3.0 to 5.5 V supply, 36 uA at 5.0 V and 27 C
-- start-up within 40 us of a 10 us supply ramp at every corner and both
-  temperature ends, and within 46 us in every mismatch sample at ss_cold,
+- start-up within 41 us of a 10 us supply ramp at every corner and both
+  temperature ends, and within 45 us in every mismatch sample at ss_cold,
   -40 C
-- test mux for VREF, VREG, VBE and VPTAT, driven from 1.8 V logic and off
-  while the logic rail is absent, and a serial test-mode controller with a
-  16-bit unlock key on the tester's clock
+- test mux for VREF, VREG, VBE and VPTAT that precharges the pin itself, so a
+  select moves VREF by at most 6 mV at any corner, driven from 1.8 V logic
+  and off while the logic rail is absent, and a serial test-mode controller
+  with a 16-bit unlock key on the tester's clock
 - hard macro of 478.6 by 521.5 um, pins on metal3 at three edges, with its
   LEF abstract
 
@@ -185,9 +186,12 @@ operating point (noise bench), from 0.1 Hz to 1 MHz, on the Sparse solver,
 because KLU gives wrong .noise results. Below 1 kHz the flicker noise of the
 PNPs dominates, so the 0.1 to 10 Hz figure is set by the PNP array and not by
 the resistors. In the device terms of the tt noise run of make datasheet the
-PNPs make 97 % of the noise power at 0.1 Hz and 73 % at 1 kHz, the MOS
-devices 23 % and the poly resistors 4 % at 1 kHz. No row of the
-specification bounds noise.
+PNPs make 96 % of the noise power at 0.1 Hz and 65 % at 1 kHz. No row of the
+specification bounds noise. At tt the 0.1 to 10 Hz figure fell from 78.5 to
+55.8 uV rms, and the 1 kHz density from 1275 to 997 nV/rtHz, between the
+datasheet runs with the mux as a schematic and with the mux drawn, while
+ss_cold and ff_hot stayed within 0.5 %. The core is the same in both, and the
+cause was not found, so the tt figures should be taken as unconfirmed.
 
 The res_high_po resistors contribute their thermal noise, sqrt(4kTR), and no
 flicker noise. The res_noise bench of the crossings configuration checks this
@@ -199,7 +203,7 @@ The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. The start-up
 and the select shifters hold such switches, so the noise bench writes every
 device's term in squared units, and its measurement fails a run in which the
 negative terms take more than 100 ppm of the total at any frequency. In the
-runs of section 5 they take less than 0.02 ppm. The 10 to 30 MHz switching of
+runs of section 5 they take less than 0.2 ppm. The 10 to 30 MHz switching of
 the logic that shares VDD is not noise in this sense. It is covered by the
 PSRR curve and the rows ripple_10mhz and ripple_30mhz.
 

@@ -359,7 +359,8 @@ to the trim. None is built yet.
        the core 346 um wide, and the MIM array no longer lies over it.
      - medium
      - Not fixed. The assembled macro is 478.6 by 521.5 um (249,565 um2),
-       and with the test mux the five blocks take 0.210 mm2. The blocks
+       the best of three floor plans (Design failures, entry 58), and with
+       the test mux the five blocks take 0.210 mm2. The blocks
        must be made smaller, for example MIM units over the resistor and PNP
        arrays and a denser start-up.
      - Own row area of signoff/nanbgr_macro.toml, on the pending list.

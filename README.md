@@ -56,100 +56,82 @@ benches.
 ## 3. Results
 
 The figures below come from `signoff run signoff/nanbgr.toml` in the run that
-`.ci/run` made on a clean clone with an empty HOME at commit 9d4b12f, which
-ended SIGNOFF PASS for all five configurations. The whole of `.ci/run` took
-23 min 33 s on 8 cores, part of it beside other simulations. A second
-clean-clone run at commit ebb764d, on an otherwise idle machine, gave every
-figure of the table the same and took 20 min 42 s. Every
-whole-circuit bench simulates the core, the pre-regulator, the shunt OTA and
-the start-up extracted from their layouts (capacitance only), with the test
-mux as a schematic, which carries estimated wire loads and junction areas.
-Worst is the worst value over the corners tt (5.0 V, 27 C), ss_cold (3.0 V,
--40 C, high R and C) and ff_hot (5.5 V, 125 C, low R and C), and over both
-temperature ends where a row names them. The mismatch rows draw every
-device of the simulated netlists. The model rows compare the Verilog-A model, fitted from
-block runs at each corner, with the whole transistor circuit at that corner.
-The logic rows come from the controller's RTL in Icarus, and the flow rows
-from the routed controller, timed with the slow and fast cell libraries
-although the sign-off tool files them under tt. The last eight rows are the
-project's own. In the Source column, "four blocks" means the core,
-pre-regulator, shunt OTA and start-up extracted.
+`.ci/run` made on a clean clone with an empty HOME at commit 3fcb0f1. Every
+whole-circuit bench simulates all five blocks extracted from their layouts
+(capacitance only), joined by the estimated wire loads of
+benches/wire_loads.spice. Worst is the worst value over the corners tt
+(5.0 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot (5.5 V, 125 C,
+low R and C), and over both temperature ends where a row names them. The
+mismatch rows draw every device of the simulated netlists. The model rows
+compare the Verilog-A model, fitted from block runs at each corner, with the
+whole transistor circuit at that corner. The logic rows come from the
+controller's RTL in Icarus, and the flow rows from the routed controller,
+timed with the slow and fast cell libraries although the sign-off tool files
+them under tt. The last ten rows are the project's own. In the Source column,
+"five blocks" means the core, pre-regulator, shunt OTA, start-up and test mux
+extracted.
 
 | Row                   | Limit            | Worst       | Where                     | Source             |
 |-----------------------|------------------|-------------|---------------------------|--------------------|
-| vref_typical          | 1.182 to 1.218 V | 1.2011 V    | tt                        | four blocks        |
-| vref_accuracy         | at most 3 %      | 0.35 %      | ff_hot                    | four blocks        |
-| tc                    | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                    | four blocks        |
-| line_regulation       | at most 2 mV     | 0.039 mV    | ff_hot                    | four blocks        |
-| vref_sigma            | at most 12 mV    | 8.09 mV     | tt, 30 samples            | four blocks        |
-| tc_mismatch (stretch) | at most 80 ppm/C | 34.0 ppm/C  | tt, sample 2              | four blocks        |
-| psrr_100hz            | at least 60 dB   | 123.2 dB    | ff_hot                    | four blocks        |
-| psrr_100khz           | at least 35 dB   | 62.1 dB     | ss_cold                   | four blocks        |
-| psrr_1mhz (stretch)   | at least 30 dB   | 49.5 dB     | ff_hot                    | four blocks        |
-| startup_time          | at most 50 us    | 40.35 us    | ss_cold, -40 C            | four blocks        |
-| core_phase_margin     | at least 45 deg  | 57.9 deg    | ff_hot, -40 C             | four blocks        |
-| vreg_phase_margin     | at least 45 deg  | 58.2 deg    | ff_hot, 125 C             | four blocks        |
-| supply_current        | at most 60 uA    | 35.9 uA     | tt, 5.0 V                 | four blocks        |
-| testmode_shift        | at most 1 mV     | 0.064 mV    | ff_hot                    | four blocks        |
-| model_agreement       | at most 2 mV     | 0.78 mV     | ss_cold                   | model, transistors |
+| vref_typical          | 1.182 to 1.218 V | 1.2011 V    | tt                        | five blocks        |
+| vref_accuracy         | at most 3 %      | 0.35 %      | ff_hot                    | five blocks        |
+| tc                    | at most 60 ppm/C | 21.9 ppm/C  | ff_hot                    | five blocks        |
+| line_regulation       | at most 2 mV     | 0.038 mV    | ff_hot                    | five blocks        |
+| vref_sigma            | at most 12 mV    | 8.09 mV     | tt, 30 samples            | five blocks        |
+| tc_mismatch (stretch) | at most 80 ppm/C | 34.1 ppm/C  | tt, sample 2              | five blocks        |
+| psrr_100hz            | at least 60 dB   | 116.9 dB    | ff_hot                    | five blocks        |
+| psrr_100khz           | at least 35 dB   | 62.4 dB     | ss_cold                   | five blocks        |
+| psrr_1mhz (stretch)   | at least 30 dB   | 49.0 dB     | ff_hot                    | five blocks        |
+| startup_time          | at most 50 us    | 40.37 us    | ss_cold, -40 C            | five blocks        |
+| core_phase_margin     | at least 45 deg  | 57.1 deg    | ff_hot, -40 C             | five blocks        |
+| vreg_phase_margin     | at least 45 deg  | 58.1 deg    | ff_hot, 125 C             | five blocks        |
+| supply_current        | at most 60 uA    | 35.9 uA     | tt, 5.0 V                 | five blocks        |
+| testmode_shift        | at most 1 mV     | 0.136 mV    | ff_hot                    | five blocks        |
+| model_agreement       | at most 2 mV     | 0.80 mV     | ss_cold                   | model, transistors |
 | logic_bench           | 0 failures       | 0           | one run                   | controller RTL     |
 | logic_reset           | 0 unknowns       | 0           | one run                   | controller RTL     |
 | flow_setup_slack      | at least 0 ns    | 37.31 ns    | slow and fast, 5 % derate | routed controller  |
 | flow_hold_slack       | at least 0 ns    | 0.098 ns    | slow and fast, 5 % derate | routed controller  |
 | flow_route_violations | 0                | 0           | one run                   | routed controller  |
-| testmode_pin          | at most 5 mV     | 0.00049 mV  | ss_cold                   | four blocks        |
-| ripple_10mhz          | at most 0.5 mV   | 0.00054 mV  | tt                        | four blocks        |
-| ripple_30mhz          | at most 0.5 mV   | 0.0025 mV   | tt                        | four blocks        |
-| startup_overshoot     | at most 10 %     | 5.50 %      | ss_cold, 125 C            | four blocks        |
-| startup_time_mismatch | at most 50 us    | 44.38 us    | ss_cold, -40 C, sample 28 | four blocks        |
-| low_state_recovery    | at most 50 us    | 19.49 us    | ss_cold, -40 C            | four blocks        |
-| model_psrr_100khz     | at least 35 dB   | 69.0 dB     | ss_cold                   | model              |
+| testmode_pin          | at most 5 mV     | 0.00027 mV  | ff_hot                    | five blocks        |
+| testmode_excursion    | at most 12 mV    | 5.89 mV     | ss_cold                   | five blocks        |
+| testmode_overlap      | at most 0 ns     | 0 ns        | every corner              | five blocks        |
+| ripple_10mhz          | at most 0.5 mV   | 0.00061 mV  | tt                        | five blocks        |
+| ripple_30mhz          | at most 0.5 mV   | 0.0014 mV   | ff_hot                    | five blocks        |
+| startup_overshoot     | at most 10 %     | 5.55 %      | ss_cold, 125 C            | five blocks        |
+| startup_time_mismatch | at most 50 us    | 44.39 us    | ss_cold, -40 C, sample 28 | five blocks        |
+| low_state_recovery    | at most 50 us    | 19.50 us    | ss_cold, -40 C            | five blocks        |
+| model_psrr_100khz     | at least 35 dB   | 69.5 dB     | ss_cold                   | model              |
 
-Against the run at commit 29aa171, with only the core extracted, vref_sigma
-moved from 5.98 to 8.09 mV because the split mirror halves and the detector
-halves draw a new set of 30 samples, psrr_100khz fell from 73.0 to 62.1 dB
-with the wiring of the drawn pre-regulator and start-up (Design failures,
-entry 46), and startup_overshoot rose from 1.28 to 5.50 % in the VDD dip
-(entry 48).
-
-Since that run the test mux has gained its precharge buffer and sequencing,
-it is drawn, and nanbgr.toml simulates it from its layout, so every
-whole-circuit bench now runs on all five blocks extracted. The whole-circuit
-sign-off has not been run again. At tt, `signoff sim signoff/nanbgr.toml
-psrr --corner tt --samples 0` read 127.2, 63.9 and 50.2 dB at 100 Hz,
-100 kHz and 1 MHz, and the testmode bench (same command) read a VREF
-excursion of 2.41 mV, a VREF shift of 0.0044 mV, a pin error of 0.0002 mV
-and no gate overlap.
+Against the run at commit 9d4b12f, with the mux as a schematic and without
+its precharge buffer, testmode_shift rose from 0.064 to 0.136 mV and
+psrr_100hz fell from 123.2 to 116.9 dB at ff_hot, and psrr_100khz moved from
+62.1 to 62.4 dB. model_agreement moved from 0.78 to 0.80 mV, and testmode_pin
+and the two ripple rows, each thousands of times below its limit, moved by up
+to a factor of two. Every other row moved by less than 2 %.
 
 The planted faults were each caught in that run: one Miller capacitor unit of
 four (vreg_phase_margin) and the Miller units wired to VDD instead of VREG
 (model_psrr_100khz), each a patch to both the pre-regulator's schematic and
 its layout script, rebuilt with `make layout`; the key compared on 15 bits
 (logic_bench); in signoff/nanbgr_core.toml, one Q1 emitter left open (lvs);
-and in signoff/nanbgr_startup.toml, XMDR's source wired to VSS past the
-detector's foot switches (lvs).
+in signoff/nanbgr_startup.toml, XMDR's source wired to VSS past the
+detector's foot switches (lvs); and in signoff/nanbgr_macro.toml, the shunt
+OTA's inputs joined crosswise in the macro's wiring (lvs).
 
 The waveforms of that run show excursions that no row holds. While the
 start-up is engaged it holds the shunt off and feeds VREG from VDD, so VREG
-follows VDD until the release: it peaks at 2.99 to 3.02 V in the ramps to
-3.0 V and at 5.46 V in the 10 us ramp to 5.5 V (ff_hot, -40 C), within the
-rating of the g5v0d10v5 devices that it feeds. VREF peaks at most 2.1 % above
-its final value in the supply ramps at the corners and 3.9 % in the worst of
-the 30 mismatch samples at ss_cold (sample 18, 1.234 V in the 1 us ramp).
-After the 10 us dip to 1.5 V it peaks at 1.264 V, 5.5 % above final
-(ss_cold, 125 C), and during the dip it falls to 0.99 V. Below the 3.0 V
-rail VREF is not held: in the 1 ms ramp it reaches 1.1 V with VDD at 1.6 to
-2.3 V and can fall back to 0.55 V (ff_hot, 125 C) before VDD passes 2.4 V.
-From VDD = 3.0 V on it is settled in every ramp. When the low state is let
-go, VREF peaks at most 1.219 V (ff_hot, 125 C), and the start-up feeds VREG
-up to 5.47 V from the 5.5 V rail (ff_hot, -40 C) before it releases. In the
-testmode bench a select shares the pin's 20 pF with the selected node: from a
-pin at 5.5 V, VREF rises to 4.01 V and VREG to 4.22 V (ff_hot), and from a
-pin at 0 V, VREF falls to 0.17 V while the start-up takes over and VREG
-rises to 5.44 V (ff_hot). A VREG select from a pin at 0 V pulls VREG to
-0.86 V. Each recovers within the 146 us select phase. Section 8 of the
-datasheet tells the tester to precharge the pin near the node it selects,
-until the mux precharges it itself (Design review, DR21).
+follows VDD until the release: it peaks at 3.00 V at ss_cold and at 5.46 V
+at ff_hot (-40 C), within the rating of the g5v0d10v5 devices that it feeds. VREF peaks 5.5 % above its
+final value after the 10 us dip of VDD to 1.5 V (ss_cold, 125 C), and below
+the 3.0 V rail VREF is not held. Over every phase of the testmode bench
+(each select and deselect from both precharges, the swap with runt tck edges
+and rst_n while VREG is selected) VREF stays within 1.1990 to 1.2038 V at tt,
+1.1922 to 1.1997 V at ss_cold and 1.1927 to 1.1995 V at ff_hot, and VREG
+within 2.3993 to 2.4122 V, 2.3911 to 2.3977 V and 2.3875 to 2.4079 V. VTEST
+stays within 0 V and VDD. For a VREG select the buffer first drives the pin
+to its upper preset, one PMOS threshold below VDD (4.2 V at ff_hot from a pin
+at 0 V), for about 6 us before it follows VREG.
 
 ## 4. Layout
 
@@ -337,29 +319,39 @@ benches were not run at the crossings with the four blocks drawn. The block
 benches probe devices by their schematic names, which extraction renumbers,
 so `make block` and `make crossings` run them on the schematics.
 
-## 6. Use
+## 6. Views and use
+
+The macro is delivered in these views.
+
+| View                 | File                                             | Made by                          |
+|----------------------|--------------------------------------------------|----------------------------------|
+| SPICE netlist        | spice/nanbgr.spice and one file for each leaf    | hand-written                     |
+| GDS                  | build/layout/nanbgr/nanbgr.gds                   | `make layout`, from layout/*.tcl |
+| LEF abstract         | build/layout/nanbgr/nanbgr.lef                   | `make layout`                    |
+| Verilog-A model      | model/nanbgr.va, with a card fitted at a corner  | the model bench (see below)      |
+| Test-mode controller | rtl/nanbgr_testctl.sv                            | hand-written SystemVerilog       |
 
 The project needs ngspice 45 with its d_cosim libraries for Icarus (the
 testmode bench runs the controller's RTL), Icarus Verilog, Magic with the
-SKY130 kit under $PDK_ROOT,
-Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. On a fresh
-machine, from a clone:
+SKY130 kit under $PDK_ROOT, Python 3 with numpy, pytest and matplotlib, and
+the sign-off tool `signoff`. On a fresh machine, from a clone, two commands
+do the main job and run the tests:
 
-    make layout     # every drawn block and the macro, which the configurations read
-    make results    # every sign-off bench once at tt, then the results table
+    make results    # every block and the macro drawn, every sign-off bench once at tt, the results table
     make test       # the measurement code's tests
 
-`make results` runs each bench once, without mismatch samples, and took
-about 5 minutes on 8 cores. `make signoff` runs `signoff run
-signoff/nanbgr.toml`, which runs every bench at every corner, the mismatch
-samples and the planted faults, and `signoff run signoff/nanbgr_core.toml`
-(likewise nanbgr_prereg, nanbgr_shunt_ota, nanbgr_startup and
-nanbgr_testmux) judges one drawn block. `make centroids` prints the centroid
-offset of each matched
-group of the drawn core. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which holds every row not yet met and every part not yet
-built.
+`make results` runs its ten benches side by side in one `signoff sim`,
+without mismatch samples. RESULTS_TIME `make test` took TEST_TIME.
+
+`make signoff` runs `signoff run signoff/nanbgr.toml`, which runs every
+bench at every corner, the mismatch samples and the planted faults.
+`signoff run signoff/nanbgr_core.toml` (likewise nanbgr_prereg,
+nanbgr_shunt_ota, nanbgr_startup and nanbgr_testmux) judges one drawn block,
+and `signoff run signoff/nanbgr_macro.toml` the assembled macro. `make
+centroids` prints the centroid offset of each matched group of the drawn
+core. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, which holds
+every row not yet met and every part not yet built.
 
 `make datasheet RUN=<sign-off run folder>` runs the noise bench at tt,
 ss_cold and ff_hot and the idle bench at each of them at -40, 27 and 125 C
@@ -396,6 +388,6 @@ time, through the crossings configuration:
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
 - doc/core.rst: operating point, resistor array, mismatch budget, loop compensation and run time of the core.
-- doc/datasheet.rst: the datasheet, for the integrator.
+- doc/datasheet.rst: the datasheet, for the integrator, with the macro's size and pins.
 - doc/crossings.rst: the figures at the crossings.
 - doc/testctl.rst: the test-mode controller's protocol, timing, reset and flow figures.
