@@ -108,6 +108,19 @@ nanbgr_startup     30,641 um2
 nanbgr_shunt_ota   3,259 um2
 =================  ===========
 
+The whole macro, extracted from its assembled layout with the wiring between
+the blocks, is simulated by the configuration signoff/nanbgr_macro.toml. The
+table gives its rows from the sign-off run of .ci/run on a clean clone at
+commit 3fcb0f1.
+
+===========  ================  ===========  ===========  ===========
+Row          Limit             tt           ss_cold      ff_hot
+===========  ================  ===========  ===========  ===========
+psrr_100hz   at least 60 dB    127.0 dB     124.6 dB     117.1 dB
+psrr_100khz  at least 35 dB    62.6 dB      61.2 dB      64.4 dB
+tc           at most 60 ppm/C  21.6 ppm/C   21.6 ppm/C   21.9 ppm/C
+===========  ================  ===========  ===========  ===========
+
 3. Operating conditions
 -----------------------
 

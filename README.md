@@ -272,20 +272,20 @@ and rows of its own: psrr_100hz, psrr_100khz and tc at the specification's
 limits on the whole extracted macro, and the area at the architecture's
 budget. Its benches (benches/macro_psrr.sp and benches/macro_tc.sp) add no
 wire load, because the extraction holds the wiring between the blocks. The
-table gives the figures of `signoff run signoff/nanbgr_macro.toml -j 2` at
-commit 04499ff, which ended SIGNOFF OPEN with only the area row failed and
-its planted fault caught.
+table gives the figures of the clean-clone run of `.ci/run` at commit
+3fcb0f1, which ended SIGNOFF OPEN for this configuration with only the area
+row failed (signoff/pending) and its planted fault caught.
 
 | Row         | Limit               | tt          | ss_cold    | ff_hot     |
 |-------------|---------------------|-------------|------------|------------|
-| psrr_100hz  | at least 60 dB      | 127.0 dB    | 124.5 dB   | 117.0 dB   |
-| psrr_100khz | at least 35 dB      | 62.8 dB     | 61.3 dB    | 64.4 dB    |
+| psrr_100hz  | at least 60 dB      | 127.0 dB    | 124.6 dB   | 117.1 dB   |
+| psrr_100khz | at least 35 dB      | 62.6 dB     | 61.2 dB    | 64.4 dB    |
 | tc          | at most 60 ppm/C    | 21.6 ppm/C  | 21.6 ppm/C | 21.9 ppm/C |
 | area        | at most 150,000 um2 | 249,565 um2 |            |            |
 
-The whole run took 5 min 11 s on two cores. Run alone at each corner with
-`signoff sim`, the psrr bench took 35 to 38 s and the tc bench 103 to 117 s,
-each with about 16 s of extraction, on a machine shared with other
+The configuration's rows took 132 s in that run. Run alone at each corner
+with `signoff sim`, the psrr bench took 35 to 38 s and the tc bench 103 to
+117 s, each with about 16 s of extraction, on a machine shared with other
 simulations.
 
 The macro's own wiring adds 0.13 fF between VDD and pgate, 0.17 fF between
