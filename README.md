@@ -319,6 +319,15 @@ benches were not run at the crossings with the four blocks drawn. The block
 benches probe devices by their schematic names, which extraction renumbers,
 so `make block` and `make crossings` run them on the schematics.
 
+With the precharge buffer in and every block drawn, the testmode bench was
+run at two crossings only, the select shifter's (ss_cold_5v5) and the
+start-up's slowest (sf_cold_high_rc), with `signoff sim
+signoff/crossings/nanbgr_crossings.toml testmode --corner C --samples 0` at
+commit b3e6d1e. Every test-mode row was met at both: vref_excursion_mv read
+2.72 and 8.63 mV (limit 12), gate_overlap_ns 0, vref_shift_mv 0.0059 and
+0.0039 mV, and pin_error_mv below 0.001 mV. The other crossings were not run
+with the new mux.
+
 ## 6. Views and use
 
 The macro is delivered in these views.
@@ -341,7 +350,14 @@ do the main job and run the tests:
     make test       # the measurement code's tests
 
 `make results` runs its ten benches side by side in one `signoff sim`,
-without mismatch samples. RESULTS_TIME `make test` took TEST_TIME.
+without mismatch samples. On a clean clone with an empty HOME and 8 cores,
+at commit b3e6d1e, `make results` took 5 min 21 s and `make test` took
+32 s. The whole of `.ci/run` on a clean clone at commit 3fcb0f1 took
+45 min 9 s (264 CPU minutes), of which the sign-off of nanbgr.toml took
+1697 s for its rows and 474 s for its three planted faults, part of it
+beside other simulations. That is over the 30 minutes that CI aims at. The
+same run took 20 min 42 s at commit ebb764d, before the mux was drawn and
+simulated extracted and before the mux and macro configurations existed.
 
 `make signoff` runs `signoff run signoff/nanbgr.toml`, which runs every
 bench at every corner, the mismatch samples and the planted faults.
