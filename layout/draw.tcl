@@ -59,6 +59,17 @@ proc place {device name cx cy args} {
     select clear
 }
 
+# Centre of source or drain strip k of a MOS unit, counted from the left, for
+# a script that keeps each unit as {cx cy w l nf ...} in its array device
+proc strip {name k} {
+    global device
+    lassign $device($name) cx cy w l nf
+    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# Width of a MOS unit of nf fingers with its guard ring
+proc unit_width {l nf} { return [expr {$nf * ($l + 0.29) + 1.34}] }
+
 # ------------------------------------------------------------------------------
 # Ports and output
 # ------------------------------------------------------------------------------

@@ -18,12 +18,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 array set device {}
 
-# Centre of source or drain strip k, counted from the left
-proc strip {name k} {
-    global device
-    lassign $device($name) cx cy w l nf
-    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
 
 proc mos {name kind w l cx cy {nf 1} {buses 1}} {
     global device

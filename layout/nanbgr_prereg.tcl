@@ -18,11 +18,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 array set device {}
 
-proc strip {name k} {
-    global device
-    lassign $device($name) cx cy w l nf
-    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
 
 proc mos {name kind w l cx cy {tie 1}} {
     global device

@@ -16,13 +16,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 array set device {}
 
-# Centre of source or drain strip k, counted from the left
-proc strip {name k} {
-    global device
-    lassign $device($name) cx cy w l
-    return [expr {$cx + ($k - 0.5) * ($l + 0.29)}]
-}
-
 proc mos {name kind w l cx cy} {
     global device
     if {$kind eq "p"} {
@@ -32,7 +25,7 @@ proc mos {name kind w l cx cy} {
         place sky130_fd_pr__nfet_g5v0d10v5 $name $cx $cy w $w l $l nf 1
         set gate 0.275
     }
-    set device($name) [list $cx $cy $w $l $gate]
+    set device($name) [list $cx $cy $w $l 1 $gate]
 
     if {$kind eq "p"} {
         set top [expr {$cy + $w / 2.0}]
@@ -45,7 +38,7 @@ proc mos {name kind w l cx cy} {
 # Terminal point: s and d strips at mid height, gate contact at top or bottom
 proc pin {name term} {
     global device
-    lassign $device($name) cx cy w l gate
+    lassign $device($name) cx cy w l nf gate
     switch $term {
         s  { return [list [strip $name 0] $cy] }
         d  { return [list [strip $name 1] $cy] }

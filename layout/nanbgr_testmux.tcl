@@ -18,14 +18,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 array set device {}
 
-# Centre of strip k, counted from the left
-proc strip {name k} {
-    global device
-    lassign $device($name) cx cy w l nf
-    return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
 
-proc unit_width {l nf} { return [expr {$nf * ($l + 0.29) + 1.34}] }
 
 proc define {name kind w l cx cy nf style} {
     global device
