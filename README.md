@@ -139,7 +139,10 @@ Every block is drawn by a short Magic script in layout/ from the kit's
 device generators. `make layout` runs every script in a folder of its own
 under build/layout and writes each block's GDS there, and then
 layout/nanbgr.tcl assembles the macro from the blocks' cells (see the end of
-this section).
+this section). The drawing procedures that every script uses (shapes and via
+stacks, a kit device placed, the strips of a MOS unit, a port at the edge and
+the cell written out) live once in layout/draw.tcl, which each script
+sources.
 
 The table gives each drawn block's area and extracted wiring capacitance, from
 the clean-clone run at commit 9d4b12f for the first four and from
