@@ -43,6 +43,10 @@ NODE_NAMES      = {"vref": "VREF", "vreg": "VREG", "vbe": "VBE", "vptat": "VPTAT
 FIGURE_SIZE     = (6.4, 3.6)
 DPI             = 100
 
+# Corners whose noise figures and curve are withdrawn (datasheet, section 7):
+# at tt the noise bench's operating point is not repeatable.
+NOISE_WITHDRAWN = ("tt",)
+
 SOURCES = {"model": "model", "logic": "controller RTL", "flow": "routed controller, ss and ff libraries"}
 
 
@@ -207,6 +211,9 @@ def supply_table(sheet):
 def noise_table(sheet):
     lines, spectra = [], {}
     for corner in CORNERS:
+        if corner in NOISE_WITHDRAWN:
+            lines.append([LABELS[corner], "withdrawn, see section 7", "withdrawn", "", ""])
+            continue
         folder = extra_folder(sheet.extra, "noise", corner)
         _, problems = operating_point(folder)
         if problems:
@@ -218,8 +225,8 @@ def noise_table(sheet):
     sheet.tables.append(("noise", ["Corner", "0.1 to 10 Hz (uV rms)", "1 kHz (nV/rtHz)", "Source", "Run"], lines))
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner in CORNERS:
-        axes.loglog(*spectra[corner], color=COLOURS[corner], label=LABELS[corner])
+    for corner, spectrum in spectra.items():
+        axes.loglog(*spectrum, color=COLOURS[corner], label=LABELS[corner])
     axes.set(xlabel="Frequency (Hz)", ylabel="VREF noise (nV/rtHz)")
     save(sheet, figure, axes, "noise.png")
 

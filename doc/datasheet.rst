@@ -187,7 +187,7 @@ supply_current holds only at tt and 5.0 V.
 
 .. image:: datasheet/supply_current.png
 
-The noise density at VREF is given at each corner.
+The noise density at VREF is given at ss_cold and ff_hot (section 7).
 
 .. image:: datasheet/noise.png
 
@@ -198,13 +198,20 @@ The noise figures come from a .noise analysis of the whole macro at its
 operating point (noise bench), from 0.1 Hz to 1 MHz, on the Sparse solver,
 because KLU gives wrong .noise results. Below 1 kHz the flicker noise of the
 PNPs dominates, so the 0.1 to 10 Hz figure is set by the PNP array and not by
-the resistors. In the device terms of the tt noise run of make datasheet the
-PNPs make 96 % of the noise power at 0.1 Hz and 65 % at 1 kHz. No row of the
-specification bounds noise. At tt the 0.1 to 10 Hz figure fell from 78.5 to
-55.8 uV rms, and the 1 kHz density from 1275 to 997 nV/rtHz, between the
-datasheet runs with the mux as a schematic and with the mux drawn, while
-ss_cold and ff_hot stayed within 0.5 %. The core is the same in both, and the
-cause was not found, so the tt figures should be taken as unconfirmed.
+the resistors. In the device terms of the ss_cold and ff_hot noise runs of
+make datasheet the PNPs make 98 % of the noise power at 0.1 Hz and 79 to 84 %
+at 1 kHz. No row of the specification bounds noise.
+
+The tt figures and curve are withdrawn. The tt noise run of make datasheet at
+commit bf9e32a, every block extracted, found the working state at its op
+command (VREG 2.403 V, VREF 1.201 V, 35.9 uA), yet its 0.1 to 10 Hz figure lay
+27 to 30 % and its 1 kHz density 21 to 22 % below those of ss_cold and ff_hot.
+The .noise analysis takes an operating point of its own, which the state lines
+do not read, and at every corner both points come from ngspice's transient
+operating point. The same deck, run again with ngspice's default relative
+tolerance in place of 1e-4, returned VREG 3.39 V, VREF 1.164 V and 84 uA at
+its op command, and 99 % of its noise power at 0.1 Hz came from the start-up,
+so the bench's operating point at tt is not repeatable.
 
 The res_high_po resistors contribute their thermal noise, sqrt(4kTR), and no
 flicker noise. The res_noise bench of the crossings configuration checks this

@@ -364,6 +364,12 @@ to the trim. None is built yet.
        must be made smaller, for example MIM units over the resistor and PNP
        arrays and a denser start-up.
      - Own row area of signoff/nanbgr_macro.toml, on the pending list.
+   * - R13
+     - The datasheet's tt noise lay 21 to 30 % below ss_cold and ff_hot;
+       the bench's state lines miss the .noise operating point.
+     - low
+     - tt noise withdrawn (datasheet, section 7).
+     - noise bench, three corners, commit bf9e32a.
    * - DR19
      - testmode at sf, 3.0 V, -40 C with high R and C: after a VBE select
        from a pin at 0 V the start-up released while node A still charged

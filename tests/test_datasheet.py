@@ -8,7 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, write_wrdata
+from conftest import CASES, ROOT, write_state, write_wrdata
 from measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
@@ -109,6 +109,57 @@ def test_psrr_plot_with_the_model(tmp_path):
     shutil.copytree(CASES / "model_psrr", run / "spec" / "model" / "tt")
     datasheet.psrr_plot(datasheet.Sheet(run, tmp_path / "extra", tmp_path / "out"))
     assert (tmp_path / "out" / "psrr.png").stat().st_size > 1000
+
+
+# ------------------------------------------------------------------------------
+# Noise table and curve
+# ------------------------------------------------------------------------------
+
+NOISE_FREQ = np.logspace(-1, 6, 141)
+
+
+def noise_runs(extra, corners, flicker):
+    """One noise run a corner: flicker noise of flicker V^2 at 1 Hz, no white noise."""
+    for corner in corners:
+        folder = make_folder(extra, f"noise_{corner}", "spec", "noise", corner)
+        write_state(folder)
+        (folder / "cells.spice").write_text("* nanbgr_core, extracted by Magic\n.subckt nanbgr_core a b\n.ends\n")
+        total = flicker[corner] / NOISE_FREQ
+        write_wrdata(folder / "noise.txt", ["frequency", "onoise_spectrum", "frequency", "inoise_spectrum",
+                                            "onoise.m.xdut.xsplit.xcore.x1"],
+                     [NOISE_FREQ, total, NOISE_FREQ, total, total])
+
+
+def test_noise_table_withdraws_tt(tmp_path):
+    # 1e-9 V^2 at 1 Hz gives sqrt(1e-9 ln 100) = 67.86 uV rms from 0.1 to 10 Hz and 1000 nV/rtHz at 1 kHz
+    flicker = {"tt": 1e-8, "ss_cold": 1e-9, "ff_hot": 4e-9}
+    noise_runs(tmp_path / "extra", flicker, flicker)
+    sheet = datasheet.Sheet(tmp_path / "run", tmp_path / "extra", tmp_path / "out")
+    datasheet.noise_table(sheet)
+
+    (key, _, lines), = sheet.tables
+    assert key == "noise"
+    rows = {line[0]: line[1:3] for line in lines}
+    assert rows["tt, 5.0 V"] == ["withdrawn, see section 7", "withdrawn"]
+    assert rows["ss_cold, 3.0 V"] == ["67.9", "1000"]
+    assert rows["ff_hot, 5.5 V"] == ["135.7", "2000"]
+    assert lines[1][3] == "extracted core"
+    assert (tmp_path / "out" / "noise.png").stat().st_size > 1000
+
+
+def test_noise_table_needs_no_tt_run(tmp_path):
+    noise_runs(tmp_path / "extra", ("ss_cold", "ff_hot"), {"ss_cold": 1e-9, "ff_hot": 1e-9})
+    sheet = datasheet.Sheet(tmp_path / "run", tmp_path / "extra", tmp_path / "out")
+    datasheet.noise_table(sheet)
+    assert [line[0] for line in sheet.tables[0][2]] == ["tt, 5.0 V", "ss_cold, 3.0 V", "ff_hot, 5.5 V"]
+
+
+def test_noise_table_without_a_kept_corner_fails(tmp_path):
+    noise_runs(tmp_path / "extra", ("tt", "ff_hot"), {"tt": 1e-9, "ff_hot": 1e-9})
+    sheet = datasheet.Sheet(tmp_path / "run", tmp_path / "extra", tmp_path / "out")
+    with pytest.raises(MeasureError, match="0 noise runs for ss_cold"):
+        datasheet.noise_table(sheet)
+    assert not (tmp_path / "out" / "noise.png").exists()
 
 
 # ------------------------------------------------------------------------------
